@@ -1,0 +1,29 @@
+"""Post of bench ac: the signed DC gain at code 4 (DR7), after the DR10 check.
+
+Prints gain_db and gain_sign. An inverted filter (signed DC gain below zero) prints a
+line starting with 'inverted:' and gain_db = -100, so the dc_gain row fails with a number.
+"""
+import lpfbench as lb
+
+INVERTED_DB = -100.0
+
+
+def post(folder):
+    lb.check_op(folder, "ac")
+    r = lb.read_raw(folder / "ac_ac.raw")
+    f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
+    try:
+        gain_db, sign = lb.mac.dc_gain(f, h)
+    except lb.MeasError as err:
+        raise lb.BenchError(str(err)) from err
+    lb.figure("gain_sign", sign)
+    if sign < 0:
+        print(f"inverted: the signed DC gain is -{10 ** (gain_db / 20):.4f}; "
+              f"gain_db is printed as {INVERTED_DB:g}")
+        lb.figure("gain_db", INVERTED_DB)
+    else:
+        lb.figure("gain_db", gain_db)
+
+
+if __name__ == "__main__":
+    lb.main(post, post=True)

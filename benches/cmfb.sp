@@ -1,0 +1,144 @@
+cmfb: loop gain of the master common-mode loop (row cmfb_pm)
+* The loop is broken on the line from the error amplifier (cmfb_ea, whose output vcmc is
+* the gate of its NMOS diode) to the master's degeneration gates (cmfb_master), the two
+* parts of the cmfb cell: a 1 GH inductor closes it at DC and opens it at AC, a 1 F
+* capacitor injects the test signal on the master side. At AC the master's two gates
+* are not on vcmc, which still carries the 8 filter cells' 16 (a ninth of the load left
+* out, on the optimistic side).
+* T = -v(vcmc)/v(vcl): positive real at low frequency for negative feedback; pm_deg = -180
+* where it is not (positive feedback, DR7) or where the loop gain never reaches 1. vcmc also
+* carries the gates of 8 filter cells (gm cells whose outputs are loaded by 1 pF a side).
+* The operating point is checked against a power-up transient (supply ramp from 0 V,
+* every node at 0 V): vcmc_err_mv is their difference.
+* vbp: a bench source set by a short search until the bias cell is in the loop: a dc sweep
+* of a replica input pair (wells at vcmref +/- 5 mV, drains at vdd/2), gmb = 12.6 uS.
+* The bias cell replaces this search in the filter.
+.param tramp=10u
+vb vb 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rref1 vb vcmref 10Meg
+rref2 vcmref 0 10Meg
+cref vcmref 0 10p
+vbp vbp 0 0.25
+ewa wa 0 vcmref 0 1
+vwa wa2 wa 0.005
+vwb wa wb 0.005
+xra da vbp vdd wa2 sg13_lv_pmos w=16u l=2u ng=4
+xrb db vbp vdd wb sg13_lv_pmos w=16u l=2u ng=4
+vda da 0 {vdd/2}
+vdb db 0 {vdd/2}
+* the loop, from the cmfb cell's own two parts
+xmaster vcmref vbp vcl mop mon vdd 0 cmfb_master
+xea mop mon vcmref vcmc vdd 0 cmfb_ea
+lbrk vcmc vcl 1G
+cinj vcl inj 1
+vinj inj 0 dc 0 ac 1
+* 8 filter cells on vcmc, 1 pF a side (the smallest filter node). Their inputs sit on
+* filter nodes, not on vcmref (a cell's wells couple its output CM into whatever holds
+* its inputs): here a 10 kOhm source a side at half the bench supply, as the driver's
+ecm scm 0 vb 0 0.5
+rs1p scm fi1p 10k
+rs1n scm fi1n 10k
+rs2p scm fi2p 10k
+rs2n scm fi2n 10k
+rs3p scm fi3p 10k
+rs3n scm fi3n 10k
+rs4p scm fi4p 10k
+rs4n scm fi4n 10k
+rs5p scm fi5p 10k
+rs5n scm fi5n 10k
+rs6p scm fi6p 10k
+rs6n scm fi6n 10k
+rs7p scm fi7p 10k
+rs7n scm fi7n 10k
+rs8p scm fi8p 10k
+rs8n scm fi8n 10k
+xf1 fi1p fi1n f1p f1n vbp vcmc vdd 0 gm
+xf2 fi2p fi2n f2p f2n vbp vcmc vdd 0 gm
+xf3 fi3p fi3n f3p f3n vbp vcmc vdd 0 gm
+xf4 fi4p fi4n f4p f4n vbp vcmc vdd 0 gm
+xf5 fi5p fi5n f5p f5n vbp vcmc vdd 0 gm
+xf6 fi6p fi6n f6p f6n vbp vcmc vdd 0 gm
+xf7 fi7p fi7n f7p f7n vbp vcmc vdd 0 gm
+xf8 fi8p fi8n f8p f8n vbp vcmc vdd 0 gm
+cf1p f1p 0 1p
+cf1n f1n 0 1p
+cf2p f2p 0 1p
+cf2n f2n 0 1p
+cf3p f3p 0 1p
+cf3n f3n 0 1p
+cf4p f4p 0 1p
+cf4n f4n 0 1p
+cf5p f5p 0 1p
+cf5n f5n 0 1p
+cf6p f6p 0 1p
+cf6n f6n 0 1p
+cf7p f7p 0 1p
+cf7n f7n 0 1p
+cf8p f8p 0 1p
+cf8n f8n 0 1p
+* the whole cell as it is used, for the power-up check, on its own supply pin (its current)
+vddc vddc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xcmfb vcmref vbp vcmc2 vddc 0 cmfb
+.save i(vddc) v(vcmref) v(vcmc) v(vcl) v(vcmc2) v(mop) v(mon) i(vda) i(vdb) v(f1p) v(f1n)
+.control
+set num_threads=1
+* vbp search at the full supply
+dc vbp 0 0.55 0.002
+let g = (i(vdb)-i(vda))/0.01
+meas dc vbp_v when g=12.6u
+alter vbp dc=$&vbp_v
+* power-up transient: supply ramp from 0 V, every node at 0 V
+* 1.5 ms: at slow the loop crosses over at a few kHz and the sense strings are hundreds
+* of MOhm, so it settles in about a millisecond
+tran 100n 1.5m uic
+meas tran vcmc_tr find v(vcmc2) at=1.5m
+meas tran vcmc_tr2 find v(vcmc2) at=1.4m
+let drift_uv = abs(vcmc_tr - vcmc_tr2)*1e6
+print drift_uv
+set vtr = $&vcmc_tr
+* operating point (DC supply) and the loop gain
+op
+let vcmc_err_mv = abs(v(vcmc2) - $vtr)*1e3
+let icmfb_ua = -i(vddc)*1e6
+let vocm_err_mv = ((v(mop)+v(mon))/2 - v(vcmref))*1e3
+let slave_err_mv = ((v(f1p)+v(f1n))/2 - v(vcmref))*1e3
+print icmfb_ua vcmc_err_mv vocm_err_mv slave_err_mv
+ac dec 20 10 100meg
+let t = -v(vcmc)/v(vcl)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let f = real(frequency)
+let dc_gain_db = tdb[0]
+let t_re = real(t[0])
+* first 0 dB crossing, searched by hand (a measure that finds nothing would void the run)
+let n = length(tdb)
+let k = 1
+let kx = 0
+while k < n
+  if kx = 0
+    if tdb[k] < 0
+      if tdb[k-1] >= 0
+        let kx = k
+      end
+    end
+  end
+  let k = k + 1
+end
+if kx > 0
+  let a = tdb[kx-1]/(tdb[kx-1]-tdb[kx])
+  let ugf_khz = (f[kx-1] + a*(f[kx]-f[kx-1]))/1e3
+  let ph_ugf = tph[kx-1] + a*(tph[kx]-tph[kx-1])
+  let pm_deg = 180 + ph_ugf
+else
+* no 0 dB crossing up to 100 MHz: the loop gain is under 1 at DC and holds nothing
+  let ugf_khz = 0
+  let pm_deg = -180
+end
+* positive feedback at DC (a swapped error amplifier) fails with a number
+if t_re <= 0
+  let pm_deg = -180
+end
+print dc_gain_db ugf_khz pm_deg
+.endc
+.end

@@ -1,0 +1,60 @@
+* body of the start-up-cut run of benches/design/bias.sp: the same circuit as that bench,
+* with the copy of the cell that benches/bias_copy.py makes without its start-up branch
+.param code=4
+.param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+* bench supply and the IP's own supply, both ramped 0 -> vdd in 10 us
+vb vb 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 10u {vdd})
+* the load devices' own source supply, so that i(vdd) is the bias cell's alone
+vl vl 0 pwl(0 0 10u {vdd})
+* vcmref from a high-impedance divider of the bench supply (0.2 pF as benches/design/bias.sp)
+rref1 vb vdiv 10Meg
+rref2 vdiv 0 10Meg
+cref vdiv 0 0.2p
+vref_i vdiv vcmref 0
+* each trim pin tied to the bench supply or ground through its own 10 kOhm
+et2 t2s 0 vb 0 {b2}
+rt2 t2s t2 10k
+et1 t1s 0 vb 0 {b1}
+rt1 t1s t1 10k
+et0 t0s 0 vb 0 {b0}
+rt0 t0s t0 10k
+xdut vcmref t2 t1 t0 vbp vdd 0 bias_nostart
+* the filter's 18 input devices as vbp's load: wells and drains at a copy of vcmref
+ecm vc 0 vcmref 0 1
+xl1 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl2 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl3 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl4 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl5 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl6 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl7 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl8 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl9 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl10 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl11 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl12 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl13 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl14 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl15 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl16 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+* a copy of the string between the code-4 taps (same rppd, w=1u), fed 1 uA: Rt4 = v(rr)/1uA
+irr 0 rr 1u
+xrr1 rr r1 0 rppd w=1u l=261.66u
+xrr2 r1 r2 0 rppd w=1u l=18.05u
+xrr3 r2 r3 0 rppd w=1u l=19.34u
+xrr4 r3 r4 0 rppd w=1u l=20.71u
+xrr5 r4 r5 0 rppd w=1u l=261.66u
+xrr6 r5 r6 0 rppd w=1u l=18.05u
+xrr7 r6 r7 0 rppd w=1u l=19.34u
+xrr8 r7 0 0 rppd w=1u l=20.71u
+* two probes (the 17th and 18th device): wells 1 mV above and below vcmref, drains at vcmref;
+* the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
+* a mismatch sample shows the bias cell's share alone
+ewp wp vc vb 0 {1m/vdd}
+ewn wn vc vb 0 {-1m/vdd}
+xp1 dp vbp vl wp sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+vip dp vc 0
+xp2 dn vbp vl wn sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+vin dn vc 0
+.end

@@ -1,0 +1,60 @@
+"""Design bench design_biquad (command, no row): each biquad's fo, Q and DC gain in situ.
+
+Runs the whole filter's AC response at code 4 at the run's point and fits a second-order
+low-pass to each section (biquad1: m1 over in; biquad2: out over m1) by least squares on
+1/H = (1 - w^2/w0^2 + j w/(w0 Q)) / K over 20 kHz - 2 MHz, where parasitic poles are far.
+Prints fo1_mhz q1 k1_db fo2_mhz q2 k2_db and the filter's fc_mhz. Used to set the MIM
+capacitors against the nodes' parasitics (architecture: 'Each C is the total node
+capacitance').
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import lpfbench as lb  # noqa: E402
+
+
+def fit_lp2(f, h):
+    w = 2 * np.pi * f
+    y = 1.0 / h
+    # Re(1/H) = a + b w^2, Im(1/H) = c w
+    A = np.vstack([np.ones_like(w), w ** 2]).T
+    (a, b), *_ = np.linalg.lstsq(A, y.real, rcond=None)
+    c = float(np.sum(y.imag * w) / np.sum(w * w))
+    if a <= 0 or b >= 0 or c <= 0:
+        raise lb.BenchError(f"not a second-order low-pass: a={a:.3g} b={b:.3g} c={c:.3g}")
+    w0 = np.sqrt(-a / b)
+    return w0 / (2 * np.pi), a / (c * w0), 1.0 / a
+
+
+def bench(env):
+    body = lb.SUPPLIES + """\
+vsig sig 0 dc 0 ac 1
+.control
+set num_threads=1
+ac dec 40 20k 20Meg
+write bq.raw v(outp) v(outn) v(inp) v(inn) v(xdut.m1p) v(xdut.m1n)
+.endc
+"""
+    deck = env.dir / "bq.sp"
+    deck.write_text(lb.deck_text("biquads in situ", env.header, env.netlist, body))
+    lb.run_ngspice(deck)
+    r = lb.read_raw(env.dir / "bq.raw")
+    f = r.x.real
+    vin = r.v("inp") - r.v("inn")
+    vm = r.v("xdut.m1p") - r.v("xdut.m1n")
+    vo = r.v("outp") - r.v("outn")
+    sel = (f >= 20e3) & (f <= 2e6)
+    for k, h in ((1, vm / vin), (2, vo / vm)):
+        fo, q, gain = fit_lp2(f[sel], h[sel])
+        lb.figure(f"fo{k}_mhz", fo / 1e6)
+        lb.figure(f"q{k}", q)
+        lb.figure(f"k{k}_db", 20 * np.log10(abs(gain)))
+    ff, hh = lb.mac.response(r, "outp", "outn", "inp", "inn")
+    lb.figure("fc_mhz", lb.fc_of(ff, hh) / 1e6)
+
+
+if __name__ == "__main__":
+    lb.main(bench)

@@ -1,0 +1,33 @@
+* Bench fixture around lpf, shared by every bench of the filter (included by each deck).
+* The deck defines:
+*   vb    the bench's own supply (for the vcmref divider, trim pins and source CM)
+*   vdd   the IP's own supply pin, fed through its own source so that power is the IP's
+*   sig   the differential signal, as a voltage to ground (volts differential)
+* and the parameters vdd and code (trim code 0-7, code 4 nominal).
+.param code=4
+.param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+* vcmref from a high-impedance divider of the bench's supply (DR6): 1 MOhm Thevenin with
+* 1 pF of pin and wiring, a 1 us time constant (the IP takes under 1 nA from it)
+rref1 vb vcmref_div 2Meg
+rref2 vcmref_div 0 2Meg
+cref vcmref_div 0 1p
+* 0 V ammeter: the current into the IP's vcmref pin (DR6: gates and wells only)
+vrefpin vcmref_div vcmref dc 0
+* each trim pin tied to the bench supply or ground through its own resistor
+et2 t2s 0 vb 0 {b2}
+rt2 t2s t2 10k
+et1 t1s 0 vb 0 {b1}
+rt1 t1s t1 10k
+et0 t0s 0 vb 0 {b0}
+rt0 t0s t0 10k
+* the driver: input CM at half the bench supply, the signal split into two halves, and a
+* real source impedance of 10 kOhm a side
+ecm scm 0 vb 0 0.5
+esp sp scm sig 0 0.5
+esn sn scm sig 0 -0.5
+rsp sp inp 10k
+rsn sn inn 10k
+* the next stage: 0.25 pF a side (counted in biquad2's C2)
+clp outp 0 0.25p
+cln outn 0 0.25p
+xdut inp inn outp outn vcmref t2 t1 t0 vdd 0 lpf

@@ -1,0 +1,256 @@
+"""Shared driver of the filter's command benches (cutoff, thd, noise, yield).
+
+A command bench runs once for each corner, point and sample. It writes its own ngspice
+decks in $SIGNOFF_DIR from three parts: the header that sign-off gives for the run
+($SIGNOFF_HEADER: models, temperature, seed, vdd), the listed cells ($SIGNOFF_NETLIST) with
+the level above them (cells/lpf.spice), and the bench fixture (benches/fixture.inc).
+
+Trim (DR8): one search on the nominal circuit -- the run's header with the mismatch libraries
+replaced by the plain ones, at 0.6 V and 27 C of the run's process -- picks the code whose
+cutoff is nearest 1 MHz; that code is then applied at the run's point and to its sample.
+
+Operating points (DR10): every analysis that rests on an operating point (ac, noise) is run
+together with a power-up transient from 0 V, and the common modes of the filter's nodes in
+the operating point must agree with the end of the transient within OP_TOL_V, or the run
+fails: ngspice silently turns a failed operating point into a transient one, and the CM
+ring of a biquad has an unstable balanced point.
+
+Any simulation error, a missing raw file or a failed measure raises BenchError: the bench
+exits non-zero with its message and prints no figure.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas import MeasError  # noqa: E402
+from meas import ac as mac  # noqa: E402
+from meas import raw as mraw  # noqa: E402
+
+# nominal point of the trim search (specification: the code that centres the process
+# corner at 0.6 V and 27 C)
+TRIM_VDD = 0.6
+TRIM_TEMP = 27.0
+CODES = range(8)
+FC_TARGET_HZ = 1.0e6
+
+# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles
+RAMP_S = 10e-6
+POWERUP_S = 60e-6
+OP_TOL_V = 5e-3
+
+# nodes whose common mode is checked (differential pairs) and single nodes
+CM_PAIRS = {
+    "bq1_a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
+    "bq1_out": ("xdut.m1p", "xdut.m1n"),
+    "bq2_a": ("xdut.xbq2.ap", "xdut.xbq2.an"),
+    "out": ("outp", "outn"),
+}
+SINGLE_NODES = ("xdut.vbp", "xdut.vcmc", "vcmref")
+
+
+class BenchError(Exception):
+    """A simulation or measurement that could not give its figure."""
+
+
+class RunEnv:
+    """What sign-off sets for one run of a command bench."""
+
+    def __init__(self):
+        try:
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as err:
+            raise BenchError(f"sign-off variable {err} is not set: run through signoff") from err
+        if not self.netlist.is_file():
+            raise BenchError(f"netlist {self.netlist} is missing")
+
+
+def plain_header(header: str) -> str:
+    """The run's header with the mismatch libraries replaced by the plain ones."""
+    return "\n".join(re.sub(r"_mismatch\b", "", ln) if ln.strip().lower().startswith(".lib")
+                     else ln for ln in header.splitlines()) + "\n"
+
+
+def nominal_header(header: str) -> str:
+    """The run's header without mismatch, at 0.6 V and 27 C: the trim search's circuit."""
+    out, n_temp, n_vdd = [], 0, 0
+    for line in plain_header(header).splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp"):
+            line, n_temp = f".temp {TRIM_TEMP:g}", n_temp + 1
+        elif re.match(r"\.param\s+vdd\s*=", low):
+            line, n_vdd = f".param vdd={TRIM_VDD:g}", n_vdd + 1
+        out.append(line)
+    if n_temp != 1 or n_vdd != 1:
+        raise BenchError(f"header has {n_temp} .temp and {n_vdd} vdd lines, expected one each")
+    return "\n".join(out) + "\n"
+
+
+def deck_text(title: str, header: str, netlist: Path, body: str) -> str:
+    return (
+        f"* {title}\n{header}\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'cells' / 'lpf.spice'}\n"
+        f".include {ROOT / 'benches' / 'fixture.inc'}\n"
+        f"{body}\n.end\n"
+    )
+
+
+def run_ngspice(deck: Path) -> str:
+    """Runs one deck in its own folder; returns the log, or raises on any error."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                              stdout=fh, stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|singular matrix|no such vector",
+                        ln, re.I) and "error(s)" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
+                         + "; ".join(bad[:3]))
+    return text
+
+
+def temps_of(log: str):
+    return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)]
+
+
+SUPPLIES = """\
+vbsup vb 0 dc {vdd} pwl(0 0 %(ramp)g {vdd})
+vddip vdd 0 dc {vdd} pwl(0 0 %(ramp)g {vdd})
+""" % {"ramp": RAMP_S}
+
+
+def search_code(env: RunEnv, tag="search"):
+    """DR8: trim search on the nominal circuit; returns (code, {code: fc_hz})."""
+    body = SUPPLIES + """\
+vsig sig 0 dc 0 ac 1
+.control
+set num_threads=1
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code=$c
+  reset
+  op
+  set fname = %(tag)s_{$c}_op.raw
+  write $fname v(vdd)
+  ac dec 40 20k 20Meg
+  set fname = %(tag)s_{$c}.raw
+  write $fname v(outp) v(outn) v(inp) v(inn)
+end
+.endc
+""" % {"tag": tag}
+    deck = env.dir / f"{tag}.sp"
+    deck.write_text(deck_text("trim search on the nominal circuit", nominal_header(env.header),
+                              env.netlist, body))
+    log = run_ngspice(deck)
+    temps = temps_of(log)
+    if len(temps) != 2 * len(CODES) or any(abs(t - TRIM_TEMP) > 1e-6 for t in temps):
+        raise BenchError(f"trim search did not run at {TRIM_TEMP} C: {temps}")
+    fcs = {}
+    for c in CODES:
+        vdd = float(read_raw(env.dir / f"{tag}_{c}_op.raw").v("vdd")[0].real)
+        if abs(vdd - TRIM_VDD) > 1e-9:
+            raise BenchError(f"trim search ran at vdd = {vdd}, not {TRIM_VDD}")
+        r = read_raw(env.dir / f"{tag}_{c}.raw")
+        f, h = mac.response(r, "outp", "outn", "inp", "inn")
+        fcs[c] = fc_of(f, h)
+    code = min(CODES, key=lambda c: (abs(math.log(fcs[c] / FC_TARGET_HZ)), c))
+    return code, fcs
+
+
+def read_raw(path: Path):
+    try:
+        return mraw.read(path)
+    except MeasError as err:
+        raise BenchError(str(err)) from err
+
+
+def fc_of(f, h):
+    try:
+        return mac.cutoff_hz(f, h)
+    except MeasError as err:
+        raise BenchError(str(err)) from err
+
+
+def save_line():
+    nodes = []
+    for p, n in CM_PAIRS.values():
+        nodes += [p, n]
+    nodes += list(SINGLE_NODES)
+    return " ".join(f"v({n})" for n in nodes)
+
+
+def powerup_lines(tag: str) -> str:
+    """Control lines: a power-up transient from 0 V whose last point is compared with the
+    operating point (see check_op). tag may hold a control variable, as pt_{$c}."""
+    return f"""\
+tran 20n {POWERUP_S:g} uic
+set fname = {tag}_pu.raw
+write $fname {save_line()} v(vdd)
+"""
+
+
+def op_lines(tag: str) -> str:
+    return f"""\
+op
+set fname = {tag}_op.raw
+write $fname {save_line()} v(vdd)
+"""
+
+
+def node_cm(raw, idx):
+    """Common modes and single nodes at sample idx of a raw file: {name: volts}."""
+    out = {}
+    for name, (p, n) in CM_PAIRS.items():
+        out[name] = 0.5 * (float(raw.v(p)[idx].real) + float(raw.v(n)[idx].real))
+    for n in SINGLE_NODES:
+        out[n] = float(raw.v(n)[idx].real)
+    return out
+
+
+def check_op(folder: Path, tag: str):
+    """DR10: the operating point's node voltages equal the end of a power-up transient.
+    Returns the transient's end values {name: volts}."""
+    op = node_cm(read_raw(folder / f"{tag}_op.raw"), 0)
+    pu = node_cm(read_raw(folder / f"{tag}_pu.raw"), -1)
+    bad = {k: (op[k], pu[k]) for k in op if abs(op[k] - pu[k]) > OP_TOL_V}
+    if bad:
+        detail = ", ".join(f"{k}: op {a:.4f} V, power-up {b:.4f} V" for k, (a, b) in bad.items())
+        raise BenchError("operating point differs from the power-up transient: " + detail)
+    return pu
+
+
+def cm_errors_mv(values):
+    """Each node pair's CM against vcmref, in mV."""
+    ref = values["vcmref"]
+    return {k: 1e3 * (values[k] - ref) for k in CM_PAIRS}
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(fn, post=False):
+    """Runs a bench body (a command bench gets the run's RunEnv; a deck's post gets the
+    run's folder); a BenchError ends the run non-zero with its message."""
+    try:
+        if post:
+            fn(Path(os.environ.get("SIGNOFF_DIR", ".")))
+        else:
+            fn(RunEnv())
+    except BenchError as err:
+        print(f"bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+"""Bench yield (command): one mismatch sample against the nominal circuit.
+
+The trim code comes from the nominal circuit at 0.6 V, 27 C (DR8) and is applied both to the
+nominal circuit and to the sample at the run's point. ok = 1 when the sample's output common
+mode (end of a power-up transient) is within 50 mV of vcmref and its cutoff within 5% of the
+nominal circuit's. Prints code, ok, fc_dev_pct, vocm_err_mv. A run without mismatch reads
+fc_dev_pct = 0.
+"""
+import lpfbench as lb
+
+FC_DEV_MAX_PCT = 5.0
+VOCM_MAX_MV = 50.0
+
+
+def point_body(code, tag):
+    return lb.SUPPLIES + """\
+vsig sig 0 dc 0 ac 1
+.control
+set num_threads=1
+alterparam code=%(code)d
+reset
+%(op)s
+ac dec 40 20k 20Meg
+write %(tag)s_ac.raw v(outp) v(outn) v(inp) v(inn)
+%(pu)s
+.endc
+""" % {"code": code, "tag": tag, "op": lb.op_lines(tag), "pu": lb.powerup_lines(tag)}
+
+
+def fc_at_point(env, header, code, tag):
+    deck = env.dir / f"{tag}.sp"
+    deck.write_text(lb.deck_text(f"{tag} at the run's point", header, env.netlist,
+                                 point_body(code, tag)))
+    lb.run_ngspice(deck)
+    end = lb.check_op(env.dir, tag)
+    r = lb.read_raw(env.dir / f"{tag}_ac.raw")
+    f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
+    return lb.fc_of(f, h), end
+
+
+def bench(env):
+    code, _ = lb.search_code(env)
+    fc_nom, _ = fc_at_point(env, lb.plain_header(env.header), code, "nominal")
+    fc_smp, end = fc_at_point(env, env.header, code, "sample")
+    dev = 100.0 * (fc_smp / fc_nom - 1.0)
+    vocm = lb.cm_errors_mv(end)["out"]
+    ok = abs(dev) <= FC_DEV_MAX_PCT and abs(vocm) <= VOCM_MAX_MV
+    lb.figure("code", code)
+    lb.figure("ok", 1 if ok else 0)
+    lb.figure("fc_dev_pct", dev)
+    lb.figure("vocm_err_mv", vocm)
+
+
+if __name__ == "__main__":
+    lb.main(bench)
