@@ -6,27 +6,31 @@ cmfb: loop gain of the master common-mode loop (row cmfb_pm)
 * are not on vcmc, which still carries the 8 filter cells' 16 (a ninth of the load left
 * out, on the optimistic side).
 * T = -v(vcmc)/v(vcl): positive real at low frequency for negative feedback; pm_deg = -180
-* where it is not (positive feedback, DR7) or where the loop gain never reaches 1. vcmc also
-* carries the gates of 8 filter cells (gm cells whose outputs are loaded by 1 pF a side).
-* The operating point is checked against a power-up transient (supply ramp from 0 V,
-* every node at 0 V): vcmc_err_mv is their difference.
-* vbp: a bench source set by a short search until the bias cell is in the loop: a dc sweep
-* of a replica input pair (wells at vcmref +/- 5 mV, drains at vdd/2), gmb = 12.6 uS.
-* The bias cell replaces this search in the filter.
+* where it is not (positive feedback, DR7), where the loop gain never reaches 1, or where
+* its phase passes through 180 degrees below the crossover. vcmc also carries the gates of
+* 8 filter cells (gm cells whose outputs are loaded by 1 pF a side).
+* vbp comes from the bias cell itself (trim code 4, each trim pin through 10 kOhm), with
+* vcmref from a divider of the bench supply like the filter fixture's (1 MOhm Thevenin,
+* 1 pF). The bias also feeds the whole cmfb cell of the power-up check below, so vbp
+* carries 20 input gates here (two masters and 8 cells) against 18 in the filter.
+* The operating point is checked against a power-up transient (bench supply and IP supply
+* ramped together from 0 V in 10 us, every node at 0 V, the bias starting by itself):
+* vcmc_err_mv is their difference (DR10).
 .param tramp=10u
-vb vb 0 {vdd}
+.param code=4
+.param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+vb vb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-rref1 vb vcmref 10Meg
-rref2 vcmref 0 10Meg
-cref vcmref 0 10p
-vbp vbp 0 0.25
-ewa wa 0 vcmref 0 1
-vwa wa2 wa 0.005
-vwb wa wb 0.005
-xra da vbp vdd wa2 sg13_lv_pmos w=16u l=2u ng=4
-xrb db vbp vdd wb sg13_lv_pmos w=16u l=2u ng=4
-vda da 0 {vdd/2}
-vdb db 0 {vdd/2}
+rref1 vb vcmref 2Meg
+rref2 vcmref 0 2Meg
+cref vcmref 0 1p
+et2 t2s 0 vb 0 {b2}
+rt2 t2s t2 10k
+et1 t1s 0 vb 0 {b1}
+rt1 t1s t1 10k
+et0 t0s 0 vb 0 {b0}
+rt0 t0s t0 10k
+xbias vcmref t2 t1 t0 vbp vdd 0 bias
 * the loop, from the cmfb cell's own two parts
 xmaster vcmref vbp vcl mop mon vdd 0 cmfb_master
 xea mop mon vcmref vcmc vdd 0 cmfb_ea
@@ -80,30 +84,29 @@ cf8n f8n 0 1p
 * the whole cell as it is used, for the power-up check, on its own supply pin (its current)
 vddc vddc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xcmfb vcmref vbp vcmc2 vddc 0 cmfb
-.save i(vddc) v(vcmref) v(vcmc) v(vcl) v(vcmc2) v(mop) v(mon) i(vda) i(vdb) v(f1p) v(f1n)
+.save i(vddc) v(vcmref) v(vbp) v(vcmc) v(vcl) v(vcmc2) v(mop) v(mon) v(f1p) v(f1n)
 .control
 set num_threads=1
-* vbp search at the full supply
-dc vbp 0 0.55 0.002
-let g = (i(vdb)-i(vda))/0.01
-meas dc vbp_v when g=12.6u
-alter vbp dc=$&vbp_v
-* power-up transient: supply ramp from 0 V, every node at 0 V
-* 1.5 ms: at slow the loop crosses over at a few kHz and the sense strings are hundreds
-* of MOhm, so it settles in about a millisecond
-tran 100n 1.5m uic
-meas tran vcmc_tr find v(vcmc2) at=1.5m
-meas tran vcmc_tr2 find v(vcmc2) at=1.4m
+* power-up transient: bench and IP supplies ramped from 0 V, every node at 0 V, the bias
+* starting by itself. 1 ms: at slow the master's own sense node (strings of hundreds of
+* MOhm) leaves a tail of a few hundred us; vcmc_settle_us is the last time vcmc is more
+* than 5 mV from its value at the end of the run.
+tran 100n 1m uic
+meas tran vcmc_tr find v(vcmc2) at=1m
+meas tran vcmc_tr2 find v(vcmc2) at=0.9m
 let drift_uv = abs(vcmc_tr - vcmc_tr2)*1e6
-print drift_uv
+let vcmc_off = abs(v(vcmc2) - vcmc_tr) gt 0.005
+let vcmc_settle_us = vecmax(time * vcmc_off)*1e6
+print drift_uv vcmc_settle_us
 set vtr = $&vcmc_tr
 * operating point (DC supply) and the loop gain
 op
 let vcmc_err_mv = abs(v(vcmc2) - $vtr)*1e3
 let icmfb_ua = -i(vddc)*1e6
+let vbp_v = v(vbp)
 let vocm_err_mv = ((v(mop)+v(mon))/2 - v(vcmref))*1e3
 let slave_err_mv = ((v(f1p)+v(f1n))/2 - v(vcmref))*1e3
-print icmfb_ua vcmc_err_mv vocm_err_mv slave_err_mv
+print vbp_v icmfb_ua vcmc_err_mv vocm_err_mv slave_err_mv
 ac dec 20 10 100meg
 let t = -v(vcmc)/v(vcl)
 let tdb = db(t)
@@ -125,11 +128,30 @@ while k < n
   end
   let k = k + 1
 end
+* Below the crossover the phase (folded into -180..180) must not pass through 180
+* degrees: where it does with the loop gain above 1 (a resonance of the loops that
+* share vbp and vcmref), the margin at the crossover does not decide stability, and
+* the bench says so with pm_deg = -180 (phase_wraps counts the passes).
+let phw = 180/pi*ph(t)
+let phase_wraps = 0
 if kx > 0
+  let k = 1
+  while k < kx
+    if abs(phw[k] - phw[k-1]) > 180
+      let phase_wraps = phase_wraps + 1
+    end
+    let k = k + 1
+  end
   let a = tdb[kx-1]/(tdb[kx-1]-tdb[kx])
   let ugf_khz = (f[kx-1] + a*(f[kx]-f[kx-1]))/1e3
   let ph_ugf = tph[kx-1] + a*(tph[kx]-tph[kx-1])
-  let pm_deg = 180 + ph_ugf
+* the margin is the distance of the phase from -180 (= 180) degrees, whatever turn the
+* continuous phase is on
+  let ph_fold = ph_ugf - 360*floor((ph_ugf + 180)/360)
+  let pm_deg = 180 - abs(ph_fold)
+  if phase_wraps > 0
+    let pm_deg = -180
+  end
 else
 * no 0 dB crossing up to 100 MHz: the loop gain is under 1 at DC and holds nothing
   let ugf_khz = 0
@@ -139,6 +161,6 @@ end
 if t_re <= 0
   let pm_deg = -180
 end
-print dc_gain_db ugf_khz pm_deg
+print dc_gain_db ugf_khz phase_wraps pm_deg
 .endc
 .end

@@ -19,14 +19,14 @@ x2 an ap ap an vbp vcmc vdd vss gm
 x3 ap an outp outn vbp vcmc vdd vss gm
 * Gm4: B -> A, inverted: the feedback that closes the resonator
 x4 outn outp ap an vbp vcmc vdd vss gm
-* C1 MIM a side: 0.657 pF of a 1.34 pF node total (A carries three cells' outputs with
-* their 100 fF sense capacitors, and two wells: about 0.68 pF at tt)
-xc1p ap vss cap_cmim w=20.88u l=20.88u
-xc1n an vss cap_cmim w=20.88u l=20.88u
-* C2 MIM a side: 2.85 pF of a 3.25 pF node total (B carries one cell's output and two
-* wells: about 0.40 pF at tt)
-xc2p outp vss cap_cmim w=43.52u l=43.52u
-xc2n outn vss cap_cmim w=43.52u l=43.52u
+* C1 MIM a side: 0.211 pF of a 1.34 pF node total (A carries three cells' outputs with
+* their 250 fF sense capacitors, and two wells: about 1.13 pF at tt)
+xc1p ap vss cap_cmim w=11.81u l=11.81u
+xc1n an vss cap_cmim w=11.81u l=11.81u
+* C2 MIM a side: 2.72 pF of a 3.25 pF node total (B carries one cell's output and two
+* wells: about 0.53 pF at tt)
+xc2p outp vss cap_cmim w=42.53u l=42.53u
+xc2n outn vss cap_cmim w=42.53u l=42.53u
 * estimated wire loads
 xwap ap vss cparasitic c=10f
 xwan an vss cparasitic c=10f

@@ -21,14 +21,14 @@ x2 an ap ap an vbp vcmc vdd vss gm
 x3 ap an outp outn vbp vcmc vdd vss gm
 * Gm4: B -> A, inverted: the feedback that closes the resonator
 x4 outn outp ap an vbp vcmc vdd vss gm
-* C1 MIM a side: 3.07 pF of a 3.72 pF node total (three cells' outputs and two wells:
-* about 0.66 pF at tt)
-xc1p ap vss cap_cmim w=45.16u l=45.16u
-xc1n an vss cap_cmim w=45.16u l=45.16u
-* C2 MIM a side: 0.637 pF of a 1.17 pF node total (one cell's output, one well and the
-* 0.25 pF load of the next stage: about 0.53 pF at tt)
-xc2p outp vss cap_cmim w=20.55u l=20.55u
-xc2n outn vss cap_cmim w=20.55u l=20.55u
+* C1 MIM a side: 2.63 pF of a 3.72 pF node total (three cells' outputs and two wells:
+* about 1.10 pF at tt)
+xc1p ap vss cap_cmim w=41.8u l=41.8u
+xc1n an vss cap_cmim w=41.8u l=41.8u
+* C2 MIM a side: 0.494 pF of a 1.17 pF node total (one cell's output, one well and the
+* 0.25 pF load of the next stage: about 0.67 pF at tt)
+xc2p outp vss cap_cmim w=18.1u l=18.1u
+xc2n outn vss cap_cmim w=18.1u l=18.1u
 * estimated wire loads
 xwap ap vss cparasitic c=10f
 xwan an vss cparasitic c=10f

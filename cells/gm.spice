@@ -57,10 +57,15 @@ xs5 outn vdd sq1 vss sg13_lv_nmos w=0.15u l=50u
 xs6 sq1 vdd sq2 vss sg13_lv_nmos w=0.15u l=50u
 xs7 sq2 vdd sq3 vss sg13_lv_nmos w=0.15u l=50u
 xs8 sq3 vdd sn vss sg13_lv_nmos w=0.15u l=50u
-* feed-forward capacitors, 100 fF a side: make the sense linear at signal frequencies;
-* small because each adds to the filter node's capacitance (C1 of biquad1 is 1.08 pF)
-xcfp outp sn cap_cmim w=8.2u l=8.2u
-xcfn outn sn cap_cmim w=8.2u l=8.2u
+* feed-forward capacitors, 250 fF a side: make the sense linear above its RC corner
+* (a few kHz). Against the loads' gates on sn (about 1 pF), they set the cell's CM
+* conductance between that corner and the filter nodes' own poles; with 100 fF it fell to
+* about 0.2 gmb there and the CM ring of each biquad (two inverting CM stages) had a
+* gain of several: the filter's CM relaxed rail to rail with a 15-20 us period (startup
+* and tran at tt). 250 fF stops it (CM within about 1 mV, startup 20 us at tt); each adds
+* to its filter node, which the biquads' MIM capacitors take out.
+xcfp outp sn cap_cmim w=12.9u l=12.9u
+xcfn outn sn cap_cmim w=12.9u l=12.9u
 * estimated wire loads
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f

@@ -3,10 +3,12 @@
 First cut. Every figure on this page is from the **schematic** (cells/gm.spice,
 cells/cmfb.spice) in ngspice with the kit's models, junction areas from w and
 ng, and estimated wire loads (cparasitic); nothing here is from a layout or from
-the model. Until the bias cell is in the loop, vbp in both benches is a bench
-source set by a short search (a dc sweep of a replica input pair, wells at
-vcmref +/- 5 mV, drains at vdd/2, until gmb = 12.6 uS); the bias cell replaces
-it in the filter.
+the model. In the design bench (benches/design/gm.sp) vbp is a bench source
+set by a short search (a dc sweep of a replica input pair, wells at vcmref
++/- 5 mV, drains at vdd/2, until gmb = 12.6 uS); the loop bench
+(benches/cmfb.sp) takes vbp from the bias cell itself (cells/bias.spice, trim
+code 4, each trim pin through 10 kOhm, vcmref from a 2 MOhm / 2 MOhm divider
+with 1 pF, as in benches/fixture.inc).
 
 ## The gm cell
 
@@ -50,14 +52,31 @@ the line between them with the very same parts:
 - cmfb_ea, two stages:
   1. pseudo-differential NMOS pair, four equal sg13_lv_nmos w=0.25u l=16u (one
      gate on each master output against two at vcmref), PMOS mirror w=16u l=4u
-     with its diode on the vcmref side; output e carries the 9.6 pF dominant-pole
-     capacitor (cap_cmim 80u x 80u);
+     with its diode on the vcmref side; output e carries the dominant-pole
+     capacitor, 9.6 pF (cap_cmim 80u x 80u) in series with about 40 kOhm of
+     rppd (w=1u l=157u; 80.7 kOhm read for l=314u in a scratch op at tt),
+     returned to vdd. The series resistor puts a zero near 410 kHz, about twice
+     the crossover, which gives back the phase that the bias's vbp (a loop of
+     its own, not a stiff source) takes; the return to vdd makes the power-up
+     start with M11 off (below);
   2. M11 (sg13_lv_pmos w=96u l=2u ng=24, gate e) feeds the NMOS diode M10
      (w=4u l=2u), whose gate is vcmc. Each cell's M5/M6 (W/L 4, twice M10) then
      takes a mirrored share of the correction: vcmc follows the NMOS threshold
      over the corners, and the amplifier only has to span the current ratio
      (M10 carries 3.6 uA at slow, 1.1 uA at tt, 0.3 uA at fast; e sits at 0.17,
      0.31 and 0.50 V; op of the loop bench).
+
+Power-up. With every node at 0 V, a capacitor from e to vss held e at 0 V while
+the supply ramped: M11 fully on, vcmc at 0.55 V by the end of the ramp, then a
+slew back at the first stage's current (about 0.1 uA into 9.6 pF): vcmc settled
+after about 60 us in the filter. Returned to vdd, the capacitor carries e up
+with the supply, so M11 is off and vcmc low during the ramp; as the bias
+starts, the master's output CM rises, and the input pair, driven far above its
+quiescent 40 nA a device, pulls e down quickly (the pull-down side of this
+pseudo-differential stage is not limited to its bias current, the pull-up side
+is). A complementary PMOS half (inputs at the master's outputs, wells at vdd,
+W/L 1/16) was tried as a pull-up: it changed nothing at slow (its devices carry
+about 0.1 nA there) and took the margin at fast to 46 degrees; not kept.
 
 The gm cell's sense node is not one of its ports (the interface fixes them), so
 the error amplifier senses the master's output CM with its own gates instead of
@@ -97,28 +116,104 @@ by M5 (gm 73.5 uS against M5's 4.9 uS) to about 0.2 uS, sense string about
 73.5 uS / 15.9 = 4.6 uS: 17.8 uS, 1.41 gmb.
 
 Master loop (benches/cmfb.sp, row cmfb_pm; 8 filter cells on vcmc, 1 pF a side,
-their inputs from a 10 kOhm source a side at half the bench supply):
+their inputs from a 10 kOhm source a side at half the bench supply; vbp from the
+bias cell, code 4; vcmref from the fixture's divider):
 
     signoff sim signoff/lpf.toml cmfb --corner tt,slow,fast -j 3
 
 | figure | tt | slow | fast | aim |
 |---|---|---|---|---|
-| pm_deg | 60.4 | 122.0 | 68.2 | >= 50 (row), 60 (aim) |
-| ugf_khz | 185.7 | 5.2 | 151.2 | |
-| dc_gain_db | 47.1 | 30.9 | 30.4 | > 30 |
-| master output CM - vcmref (mV) | 0.01 | 1.20 | -2.11 | a few mV |
-| a filter cell's output CM - vcmref (mV) | 0.07 | 1.20 | 3.24 | |
-| cmfb cell current (uA, master gm included) | 8.27 | 10.75 | 7.60 | |
-| vcmc (V, power-up transient at 1.5 ms) | 0.2432 | 0.3604 | 0.1207 | |
-| vcmc, op against transient (mV) | 0.001 | 0.002 | 0.028 | |
-| vcmc drift from 1.4 to 1.5 ms (uV) | 0 | 0.5 | 0 | |
+| pm_deg | 76.7 | 123.9 | 71.9 | >= 50 (row), 60 (aim) |
+| phase_wraps (phase through 180 below the crossover) | 0 | 0 | 0 | 0 |
+| ugf_khz | 193.5 | 8.9 | 200.7 | |
+| dc_gain_db | 47.2 | 33.1 | 36.5 | > 30 |
+| vbp from the bias (V, op) | 0.2345 | 0.1450 | 0.3743 | |
+| master output CM - vcmref (mV) | 0.01 | 1.04 | -1.52 | a few mV |
+| a filter cell's output CM - vcmref (mV) | 0.03 | 1.04 | -0.18 | |
+| cmfb cell current (uA, master gm included) | 8.28 | 9.17 | 8.51 | |
+| vcmc (V, power-up transient at 1 ms) | 0.2433 | 0.3442 | 0.1414 | |
+| vcmc, op against transient (mV) | 0.002 | 0.0001 | 0.029 | |
+| vcmc drift from 0.9 to 1 ms (uV) | 0 | 2 | 0 | |
+| vcmc_settle_us (last time more than 5 mV from final) | 33.5 | 378.0 | 24.1 | |
 
-The filter cells read 3.2 mV at fast where the master reads -2.1 mV: their inputs
-sit at half the bench supply, and vcmref sits 9 mV above it at fast (see the
-finds below), so their input CM is 9 mV lower than the master's.
+pm_deg is the distance of the loop gain's phase from -180 degrees at the first
+0 dB crossing; the bench prints -180 where the loop gain is negative at 10 Hz
+(DR7), where it never reaches 1, or where the phase passes through 180 degrees
+anywhere below the crossover with the loop gain above 1 (then the margin at the
+crossover decides nothing). The loop gain has a resonance near 60-80 kHz, about
+where the bias loop crosses over, from the loops that share vbp and vcmref with
+the master (the bias, the whole cmfb cell of the power-up check, the filter
+cells); the nearest the phase came to -180 below the crossover (a scratch copy
+of each run that writes the loop gain out) was 71.8 degrees at tt (112 kHz),
+104.5 at slow, 71.9 at fast.
+
+The first-cut cell (9.6 pF from e to vss, no series resistor) on this same bench
+read pm_deg 55.3 / 122.5 / 54.2, ugf 175.9 / 8.9 / 188.8 kHz and vcmc_settle_us
+73.5 / 381.1 / 53.8 (tt / slow / fast): the bias's vbp in place of the bench
+source took 5 degrees at tt and 14 at fast. What is left of vcmc's settling
+after the ramp is a tail with a time constant of about 15 us at tt (13 mV off at
+20 us, 6 at 30 us, 1.7 at 50 us), which the loop's crossover does not shorten
+(crossovers of 340, 265 and 193 kHz at tt gave the same tail, 32.8 to 33.5 us):
+most likely the master gm's own sense node behind its sense strings (about 46
+MOhm a side at tt by the length scaling above), which the error amplifier
+cannot reach; at slow, where the strings are hundreds of MOhm, vcmc runs to
+0.52 V and comes back over some 300 us (264 us with 4.8 pF and 80 kOhm, a
+variant not kept, see below). Not separated by a run.
+
+Crossings with the present cell (once, outside CI):
+
+    signoff sim signoff/lpf.toml cmfb --corner slow --at temp=70 --out build/cmfb_x1
+    signoff sim signoff/lpf.toml cmfb --corner fast --at temp=0 --out build/cmfb_x2
+    signoff sim signoff/lpf.toml cmfb --corner fast --at vdd=0.57 --out build/cmfb_x3
+    signoff sim signoff/lpf.toml cmfb --corner slow --at vdd=0.66 --out build/cmfb_x4
+
+| figure | ss 0.57 V 70 C | ff 0.66 V 0 C | ff 0.57 V 70 C | ss 0.66 V 0 C |
+|---|---|---|---|---|
+| pm_deg | 83.4 | 73.8 | 71.5 | 81.7 |
+| ugf_khz | 79.8 | 275.5 | 264.6 | 110.1 |
+| dc_gain_db | 44.4 | 41.2 | 45.1 | 46.4 |
+| nearest approach of the phase to -180 below the crossover (deg) | 83.4 | 72.0 | 61.7 (112 kHz) | 81.5 |
+| vcmc_settle_us | 73.7 | 26.8 | 15.2 | 66.2 |
+| master output CM - vcmref (mV) | 0.52 | -0.82 | -0.53 | 0.21 |
+
+At ff 0.57 V 70 C the 4.8 pF / 80 kOhm variant read phase_wraps = 1 (the
+resonance at 71 kHz rose to 36 dB and its phase passed 180 degrees) and the
+6.4 pF / 60 kOhm variant came within 42 degrees of -180 there: the reason the
+cell keeps 9.6 pF. The first cut read pm_deg 49.2 at that crossing on this
+bench. A 300 us transient of the 4.8 pF variant's bench at that crossing was
+still (vcmc within 0.1 uV, vbp within 0.1 uV over 250-300 us): the closed loop
+did not oscillate, but the bench cannot prove it, and says so.
+
+Start-up of the filter (benches/startup.sp, row startup; the cmfb cell above in
+cells/lpf.spice):
+
+    signoff sim signoff/lpf.toml startup --corner tt,slow,fast -j 3
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| t_settle_us (row: at most 20) | 59.2 (not settled) | 46.9 | 60 (not settled) |
+| vcmc at 10 / 12 / 15 / 20 us (V) | 0.065 / 0.246 / 0.276 / 0.256 | 0.075 / 0.068 / 0.183 / 0.423 | 0.053 / 0.144 / 0.143 / 0.144 |
+| vcmc at 60 us (V) | 0.2446 | 0.5216 | 0.1392 |
+| first cut: vcmc at 10 / 20 / 60 us (V) | 0.554 / 0.533 / 0.256 | 0.523 / 0.531 / 0.524 | 0.603 / 0.396 / 0.145 |
+| first cut: t_settle_us | 60 | 43.6 | 60 |
+
+vcmc now reaches its final region at tt and fast within about 2 us of the end of
+the ramp (tt: 0.256 V at 20 us against 0.2433 final, then the 15 us tail above), but the row is still missed, for a cause outside this cell: the
+filter's output CM swings nearly rail to rail with a period of about 15-20 us
+at tt and fast once vcmc is near its final value (at tt: 0.07 to 0.54 V between
+20 and 60 us, the supply current between 64 and 75 uA). A copy of the startup
+run at tt with vcmc held by an ideal source at its final value (0.2433 V, the
+cmfb cell's error amplifier removed; scratch run outside the project) showed the
+same swing (0.07-0.54 V, 63.6-70.5 uA), so it is the filter cells' own CM, not
+the master loop. In the first cut it was hidden at tt because vcmc was still
+0.01-0.3 V high at 60 us. At slow vcmc stays near 0.52 V until past 60 us (see
+above), and t_settle_us of 47 us there is a point where the supply current passes
+into its still-moving final window, not a settled state (output CM 12 mV below
+vcmref and moving at 60 us).
 
 Crossings (process of one corner with the supply or temperature of another; once,
-outside CI):
+outside CI; first-cut cmfb cell and the earlier bench with vbp from a search, not
+rerun with the present cell):
 
     signoff sim signoff/lpf.toml cmfb design_gm --corner slow --at temp=70 --out build/gmw_x1
     signoff sim signoff/lpf.toml cmfb design_gm --corner fast --at temp=0 --out build/gmw_x2
@@ -138,9 +233,12 @@ outside CI):
 Other crossings (ss at 0.66 V, tt at the supply and temperature ends) were not
 run.
 
-A copy of cells/cmfb.spice with the error amplifier's inputs swapped (the pair's
-gates exchanged, run once at every corner, outside the project's faults, then
-restored) read pm_deg = -180 at tt, slow and fast: the loop latched (output CM
+A copy of the present cells/cmfb.spice with the error amplifier's inputs
+swapped (M6a/M6b gates on vcmref, M7a/M7b gates on the master's outputs, run once
+at every corner on the present bench, outside the project's faults, then
+restored) read pm_deg = -180 at tt, slow and fast (loop gain -66, -42, -36 dB,
+master output CM 122, 234, 57 mV off). The first cut's copy also read -180
+at tt, slow and fast: the loop latched (output CM
 34-240 mV off, loop gain -27 to -66 dB), which the bench prints as -180; the sign
 check on the low-frequency real part is in the bench for a loop that is not
 latched. At tt and fast that copy's op and power-up transient disagreed by 554
@@ -158,11 +256,31 @@ and 590 mV on vcmc.
   0.57 V, 70 C. M3b adds little at tt because M5, with 0.1 V across it, runs near
   saturation; a wider fixed part raises G_cm but leaves M3b too little at fast
   (M3a at W/L 0.5 and l=4u: vcmc 0.10 V and 24 dB of loop gain at fast).
-- Loop gain at fast is 30.4 dB, at the 30 dB aim with no margin.
+- Loop gain at slow is 33.2 dB and at fast 36.5 dB with the bias's vbp (30.9 and
+  30.4 dB with the searched vbp of the earlier bench): over the 30 dB aim with
+  little margin.
+- Row startup (at most 20 us): 59.2 us (not settled) at tt, 46.9 us at slow (not
+  a settled state), 60 us (not settled) at fast, on the schematic; the filter
+  cells' own CM swing and, at slow, the master's slow sense-node tail (above).
+  vcmc itself is within 5 mV of its final value after 33.5 us at tt, 378 us at
+  slow, 24.1 us at fast (loop bench, cmfb cell alone on the bias).
+- Power-up settling of vcmc at slow (378 us) follows the master gm's sense
+  strings at slow, which this cell cannot change (a smaller capacitor shortened
+  it to 264 us but cost the margin at ff 0.57 V 70 C).
+- No step response of the closed loop was run; stability is judged from the
+  broken loop's gain and from the power-up transients settling still.
 - No mismatch run was made (cmfb_pm has no samples; the slave CM error under
   mismatch is the yield bench's).
 
 ## Finds outside these cells
+
+- The filter's output CM swings nearly rail to rail (0.07-0.54 V at tt, period
+  about 15-20 us, seen at tt and fast in the startup run between 20 and 60 us)
+  with vcmc at its final value, and does so with vcmc held by an ideal source
+  (scratch copy of the startup run at tt): a CM instability of the filter cells
+  themselves (the biquads' CM ring, DR1: G_cm/gmb under 1.73 at tt), not of the
+  master loop. It alone keeps the row startup missed at tt and fast, and would
+  show in any run long enough for vcmc to settle (tran, cutoff, thd).
 
 - Input wells leak into vcmref at fast. One input device (w=16u l=2u ng=4, well
   at vdd/2, source at vdd, drain at vdd/2, gate at vbp) sends 0.56 nA out of its
