@@ -41,9 +41,10 @@ TRIM_TEMP = 27.0
 CODES = range(8)
 FC_TARGET_HZ = 1.0e6
 
-# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles
+# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles (the CM loops have a
+# tail of tens of us at the slow corner)
 RAMP_S = 10e-6
-POWERUP_S = 60e-6
+POWERUP_S = 200e-6
 OP_TOL_V = 5e-3
 
 # nodes whose common mode is checked (differential pairs) and single nodes

@@ -34,7 +34,8 @@ xcln mon vss cap_cmim w=25.8u l=25.8u
 * error amplifier, two stages:
 *  1. NMOS pseudo-differential pair (no tail: no headroom at 0.57 V) with a PMOS mirror
 *     load, the diode on the vcmref side, output e on the sensing side: e falls as the
-*     master's output CM rises. Cc at e sets the loop's dominant pole.
+*     master's output CM rises. Cc (with a series zero resistor, to vdd) at e sets the
+*     loop's dominant pole.
 *  2. M11 (PMOS, gate e) drives the NMOS diode M10, whose gate voltage is vcmc: the
 *     correction reaches the cells as a current mirrored into their M5/M6 (a triode
 *     "output" at slow), so vcmc follows the NMOS threshold over the corners and only
@@ -53,8 +54,20 @@ xm7b d7 vcmref vss vss sg13_lv_nmos w=0.25u l=16u
 * systematic offset), long for output resistance
 xm8 d7 d7 vdd vdd sg13_lv_pmos w=16u l=4u
 xm9 e d7 vdd vdd sg13_lv_pmos w=16u l=4u
-* dominant pole at e: 9.6 pF
-xcc e vss cap_cmim w=80u l=80u
+* dominant pole at e: 4.8 pF (56.6u x 56.6u) in series with 80 kOhm of rppd (w=1u l=314u,
+* 80.7 kOhm at tt): the zero at about 410 kHz, above the crossover (about 220-240 kHz at
+* tt and fast), gives back the phase that the bias's own vbp (not a stiff source) takes
+* from the loop (the first cut on the bias, with the gm's earlier 100 fF: 55 deg at tt, 54
+* at fast). Half the first cut's 9.6 pF: the loop settles after the bias's start-up in a
+* few us at tt and fast; 3.2 pF / 120 kOhm gained 1 us more at tt with a 470 kHz
+* crossover at ff 0.57 V 70 C, not taken.
+* Returned to vdd, not vss: at power-up, with every node at 0 V, the capacitor carries e
+* up with the supply, M11 stays off and vcmc low while the supply ramps; the master's
+* output CM then rises as the bias starts, and M6a/M6b, driven far above their quiescent
+* 40 nA, pull e down fast. To vss it held e at 0 V, M11 fully on, and vcmc ran to
+* 0.55 V during the ramp, then slewed back at the first stage's 0.1 uA (50 us).
+xcc ez vdd cap_cmim w=56.6u l=56.6u
+xrz e ez vss rppd w=1u l=314u
 * second stage: M11 W/L 48 (24 fingers of 4u; one 48u finger read a 0.15 V higher
 * threshold) delivers the slow corner's current with e above the first stage's floor
 * (e 0.17 V at slow, 0.31 V at tt, 0.50 V at fast); M10 W/L 2, half a cell's M5: its 1/gm

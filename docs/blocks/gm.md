@@ -53,12 +53,12 @@ the line between them with the very same parts:
   1. pseudo-differential NMOS pair, four equal sg13_lv_nmos w=0.25u l=16u (one
      gate on each master output against two at vcmref), PMOS mirror w=16u l=4u
      with its diode on the vcmref side; output e carries the dominant-pole
-     capacitor, 9.6 pF (cap_cmim 80u x 80u) in series with about 40 kOhm of
-     rppd (w=1u l=157u; 80.7 kOhm read for l=314u in a scratch op at tt),
-     returned to vdd. The series resistor puts a zero near 410 kHz, about twice
-     the crossover, which gives back the phase that the bias's vbp (a loop of
-     its own, not a stiff source) takes; the return to vdd makes the power-up
-     start with M11 off (below);
+     capacitor, 4.8 pF (cap_cmim 56.6u x 56.6u) in series with about 80 kOhm
+     of rppd (w=1u l=314u; 80.7 kOhm in a scratch op at tt), returned to vdd.
+     The series resistor puts a zero near 410 kHz, above the crossover, which
+     gives back the phase that the bias's vbp (a loop of its own, not a stiff
+     source) takes; the return to vdd makes the power-up start with M11 off
+     (below);
   2. M11 (sg13_lv_pmos w=96u l=2u ng=24, gate e) feeds the NMOS diode M10
      (w=4u l=2u), whose gate is vcmc. Each cell's M5/M6 (W/L 4, twice M10) then
      takes a mirrored share of the correction: vcmc follows the NMOS threshold
@@ -117,48 +117,48 @@ by M5 (gm 73.5 uS against M5's 4.9 uS) to about 0.2 uS, sense string about
 
 Master loop (benches/cmfb.sp, row cmfb_pm; 8 filter cells on vcmc, 1 pF a side,
 their inputs from a 10 kOhm source a side at half the bench supply; vbp from the
-bias cell, code 4; vcmref from the fixture's divider):
+bias cell, code 4; vcmref from the fixture's divider; the gm cell with 250 fF
+feed-forward capacitors):
 
     signoff sim signoff/lpf.toml cmfb --corner tt,slow,fast -j 3
 
 | figure | tt | slow | fast | aim |
 |---|---|---|---|---|
-| pm_deg | 76.7 | 123.9 | 71.9 | >= 50 (row), 60 (aim) |
+| pm_deg | 86.0 | 99.3 | 79.6 | >= 50 (row), 60 (aim) |
 | phase_wraps (phase through 180 below the crossover) | 0 | 0 | 0 | 0 |
-| ugf_khz | 193.5 | 8.9 | 200.7 | |
-| dc_gain_db | 47.2 | 33.1 | 36.5 | > 30 |
+| ugf_khz | 235.8 | 15.1 | 217.3 | |
+| dc_gain_db | 47.2 | 33.2 | 36.5 | > 30 |
 | vbp from the bias (V, op) | 0.2345 | 0.1450 | 0.3743 | |
 | master output CM - vcmref (mV) | 0.01 | 1.04 | -1.52 | a few mV |
 | a filter cell's output CM - vcmref (mV) | 0.03 | 1.04 | -0.18 | |
 | cmfb cell current (uA, master gm included) | 8.28 | 9.17 | 8.51 | |
 | vcmc (V, power-up transient at 1 ms) | 0.2433 | 0.3442 | 0.1414 | |
-| vcmc, op against transient (mV) | 0.002 | 0.0001 | 0.029 | |
-| vcmc drift from 0.9 to 1 ms (uV) | 0 | 2 | 0 | |
-| vcmc_settle_us (last time more than 5 mV from final) | 33.5 | 378.0 | 24.1 | |
+| vcmc, op against transient (mV) | 0.002 | 0.002 | 0.029 | |
+| vcmc drift from 0.9 to 1 ms (uV) | 0 | 0.3 | 0 | |
+| vcmc_settle_us (last time more than 5 mV from final) | 32.8 | 263.8 | 27.3 | |
+
+The error amplifier and M10/M11 take 1.3 uA at tt of the 8.3 uA (the rest is the
+master gm), as in the first cut: the change added no current.
 
 pm_deg is the distance of the loop gain's phase from -180 degrees at the first
 0 dB crossing; the bench prints -180 where the loop gain is negative at 10 Hz
 (DR7), where it never reaches 1, or where the phase passes through 180 degrees
 anywhere below the crossover with the loop gain above 1 (then the margin at the
-crossover decides nothing). The loop gain has a resonance near 60-80 kHz, about
-where the bias loop crosses over, from the loops that share vbp and vcmref with
-the master (the bias, the whole cmfb cell of the power-up check, the filter
-cells); the nearest the phase came to -180 below the crossover (a scratch copy
-of each run that writes the loop gain out) was 71.8 degrees at tt (112 kHz),
-104.5 at slow, 71.9 at fast.
+crossover decides nothing). The nearest the phase came to -180 below the
+crossover (a scratch copy of each run that writes the loop gain out) was 79.4
+degrees at tt (100 kHz), 100.0 at slow, 79.4 at fast.
 
-The first-cut cell (9.6 pF from e to vss, no series resistor) on this same bench
-read pm_deg 55.3 / 122.5 / 54.2, ugf 175.9 / 8.9 / 188.8 kHz and vcmc_settle_us
-73.5 / 381.1 / 53.8 (tt / slow / fast): the bias's vbp in place of the bench
-source took 5 degrees at tt and 14 at fast. What is left of vcmc's settling
-after the ramp is a tail with a time constant of about 15 us at tt (13 mV off at
-20 us, 6 at 30 us, 1.7 at 50 us), which the loop's crossover does not shorten
-(crossovers of 340, 265 and 193 kHz at tt gave the same tail, 32.8 to 33.5 us):
-most likely the master gm's own sense node behind its sense strings (about 46
-MOhm a side at tt by the length scaling above), which the error amplifier
-cannot reach; at slow, where the strings are hundreds of MOhm, vcmc runs to
-0.52 V and comes back over some 300 us (264 us with 4.8 pF and 80 kOhm, a
-variant not kept, see below). Not separated by a run.
+The first-cut cell (9.6 pF from e to vss, no series resistor) on this bench,
+with the gm cell's earlier 100 fF feed-forward capacitors, read pm_deg 55.3 /
+122.5 / 54.2, ugf 175.9 / 8.9 / 188.8 kHz and vcmc_settle_us 73.5 / 381.1 /
+53.8 (tt / slow / fast): the bias's vbp in place of the bench source took 5
+degrees at tt and 14 at fast. What is left of vcmc's settling after the ramp is
+a tail with a time constant of about 15 us at tt (13 mV off at 20 us, 6 at
+30 us, 1.7 at 50 us), which the loop's crossover does not shorten (crossovers
+from 134 to 340 kHz at tt all gave 32.6-34.3 us): most likely the master gm's
+own sense node behind its sense strings, which the error amplifier cannot reach;
+at slow, where the strings are hundreds of MOhm, vcmc runs to 0.5 V and comes
+back over some 250 us. Not separated by a run.
 
 Crossings with the present cell (once, outside CI):
 
@@ -169,51 +169,50 @@ Crossings with the present cell (once, outside CI):
 
 | figure | ss 0.57 V 70 C | ff 0.66 V 0 C | ff 0.57 V 70 C | ss 0.66 V 0 C |
 |---|---|---|---|---|
-| pm_deg | 83.4 | 73.8 | 71.5 | 81.7 |
-| ugf_khz | 79.8 | 275.5 | 264.6 | 110.1 |
-| dc_gain_db | 44.4 | 41.2 | 45.1 | 46.4 |
-| nearest approach of the phase to -180 below the crossover (deg) | 83.4 | 72.0 | 61.7 (112 kHz) | 81.5 |
-| vcmc_settle_us | 73.7 | 26.8 | 15.2 | 66.2 |
+| pm_deg | 87.3 | 82.9 | 80.9 | 88.3 |
+| ugf_khz | 89.3 | 314.3 | 329.9 | 125.8 |
+| dc_gain_db | 44.5 | 41.2 | 45.1 | 46.4 |
+| nearest approach of the phase to -180 below the crossover (deg) | 86.9 | 80.2 | 72.4 | 86.6 |
+| vcmc_settle_us | 71.5 | 26.4 | 15.1 | 61.0 |
 | master output CM - vcmref (mV) | 0.52 | -0.82 | -0.53 | 0.21 |
 
-At ff 0.57 V 70 C the 4.8 pF / 80 kOhm variant read phase_wraps = 1 (the
-resonance at 71 kHz rose to 36 dB and its phase passed 180 degrees) and the
-6.4 pF / 60 kOhm variant came within 42 degrees of -180 there: the reason the
-cell keeps 9.6 pF. The first cut read pm_deg 49.2 at that crossing on this
-bench. A 300 us transient of the 4.8 pF variant's bench at that crossing was
-still (vcmc within 0.1 uV, vbp within 0.1 uV over 250-300 us): the closed loop
-did not oscillate, but the bench cannot prove it, and says so.
+With the gm cell's earlier 100 fF feed-forward capacitors, the loop gain had a
+resonance near 70 kHz at ff 0.57 V 70 C (the loops that share vbp and vcmref
+with the master: the bias, the whole cmfb cell of the power-up check, the
+filter cells); with 4.8 pF / 80 kOhm it rose to 36 dB and its phase passed 180
+degrees (the bench then read pm_deg = 431, a continuous phase one turn off,
+which is why it now folds the phase and fails such a pass). A 300 us transient
+of that bench was still at the end (vcmc and vbp within 0.1 uV over 250-300 us).
+With 250 fF the resonance is gone (72.4 degrees nearest, above).
 
 Start-up of the filter (benches/startup.sp, row startup; the cmfb cell above in
-cells/lpf.spice):
+cells/lpf.spice, the gm cell with 250 fF):
 
     signoff sim signoff/lpf.toml startup --corner tt,slow,fast -j 3
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| t_settle_us (row: at most 20) | 59.2 (not settled) | 46.9 | 60 (not settled) |
-| vcmc at 10 / 12 / 15 / 20 us (V) | 0.065 / 0.246 / 0.276 / 0.256 | 0.075 / 0.068 / 0.183 / 0.423 | 0.053 / 0.144 / 0.143 / 0.144 |
-| vcmc at 60 us (V) | 0.2446 | 0.5216 | 0.1392 |
-| first cut: vcmc at 10 / 20 / 60 us (V) | 0.554 / 0.533 / 0.256 | 0.523 / 0.531 / 0.524 | 0.603 / 0.396 / 0.145 |
-| first cut: t_settle_us | 60 | 43.6 | 60 |
+| t_settle_us (row: at most 20) | 16.1 | 41.4 (not a settled state) | 16.9 |
+| idd_final_ua (mean over 50-60 us) | 72.2 | 85.5 | 77.4 |
+| vocm_err_mv | -0.30 | -2.60 | -0.91 |
+| first cut: t_settle_us | 51.3 | 35.7 (not a settled state) | 32.6 |
 
-vcmc now reaches its final region at tt and fast within about 2 us of the end of
-the ramp (tt: 0.256 V at 20 us against 0.2433 final, then the 15 us tail above), but the row is still missed, for a cause outside this cell: the
-filter's output CM swings nearly rail to rail with a period of about 15-20 us
-at tt and fast once vcmc is near its final value (at tt: 0.07 to 0.54 V between
-20 and 60 us, the supply current between 64 and 75 uA). A copy of the startup
-run at tt with vcmc held by an ideal source at its final value (0.2433 V, the
-cmfb cell's error amplifier removed; scratch run outside the project) showed the
-same swing (0.07-0.54 V, 63.6-70.5 uA), so it is the filter cells' own CM, not
-the master loop. In the first cut it was hidden at tt because vcmc was still
-0.01-0.3 V high at 60 us. At slow vcmc stays near 0.52 V until past 60 us (see
-above), and t_settle_us of 47 us there is a point where the supply current passes
-into its still-moving final window, not a settled state (output CM 12 mV below
-vcmref and moving at 60 us).
+Capacitor and resistor against t_settle_us (tt / slow / fast), same bench:
+9.6 pF / 40 kOhm 19.9 / 48.1 / 17.3; 6.4 pF / 60 kOhm 17.4 / 44.4 / 17.2;
+4.8 pF / 80 kOhm 16.1 / 41.4 / 16.9 (kept); 3.2 pF / 120 kOhm 15.0 / 36.9 / 16.5
+(pm_deg 85.6 / 95.9 / 77.9, 78.2 at ff 0.57 V 70 C with a 470 kHz crossover;
+not taken for 1 us).
+
+At slow the run ends before the filter settles: a scratch copy of the slow run
+300 us long (9.6 pF / 40 kOhm) had the supply current at 80.7 uA at 80 us and
+67.6 uA at 280 us, still falling, with vcmc going from 0.48 V at 60 us towards
+its final value (0.354 V at 280 us), the output CM within 13 mV of vcmref
+throughout. The 60 us bench takes its final value from 50-60 us and so reads a
+settling time of 41 us there that is not one. Row startup is missed at slow.
 
 Crossings (process of one corner with the supply or temperature of another; once,
-outside CI; first-cut cmfb cell and the earlier bench with vbp from a search, not
-rerun with the present cell):
+outside CI; first-cut gm and cmfb cells and the earlier bench with vbp from a
+search, not rerun with the present cells):
 
     signoff sim signoff/lpf.toml cmfb design_gm --corner slow --at temp=70 --out build/gmw_x1
     signoff sim signoff/lpf.toml cmfb design_gm --corner fast --at temp=0 --out build/gmw_x2
@@ -259,14 +258,25 @@ and 590 mV on vcmc.
 - Loop gain at slow is 33.2 dB and at fast 36.5 dB with the bias's vbp (30.9 and
   30.4 dB with the searched vbp of the earlier bench): over the 30 dB aim with
   little margin.
-- Row startup (at most 20 us): 59.2 us (not settled) at tt, 46.9 us at slow (not
-  a settled state), 60 us (not settled) at fast, on the schematic; the filter
-  cells' own CM swing and, at slow, the master's slow sense-node tail (above).
-  vcmc itself is within 5 mV of its final value after 33.5 us at tt, 378 us at
-  slow, 24.1 us at fast (loop bench, cmfb cell alone on the bias).
-- Power-up settling of vcmc at slow (378 us) follows the master gm's sense
-  strings at slow, which this cell cannot change (a smaller capacitor shortened
-  it to 264 us but cost the margin at ff 0.57 V 70 C).
+- Row startup (at most 20 us): met at tt (16.1 us) and fast (16.9 us), missed at
+  slow, where the filter is still settling at the end of the 60 us run (the
+  bench's 41.4 us is not a settled state; above). At slow vcmc comes back from
+  about 0.5 V over some 250 us, following the master gm's sense node behind
+  strings of hundreds of MOhm, which this cell cannot reach; the master loop's
+  crossover at slow is 15 kHz.
+- Rows function and function_typical (tran, at least 40 dB), with this cell and
+  the gm cell with 250 fF: 55.5 dB at tt, 50.3 dB at fast, and no passband at
+  slow (G(100 kHz) = -7.3 dB, selectivity_db printed as 0), where vcmc sits at
+  0.50-0.51 V over the 40-60 us window, against 0.344 V at the end of the loop
+  bench's 1 ms power-up:
+
+      signoff sim signoff/lpf.toml tran --corner tt,slow,fast -j 3
+
+  The first-cut cell, with the same gm cell, read the same at slow (G(100 kHz)
+  = -7.4 dB, no passband), so this is not the change to this cell; whether
+  vcmc's tail or the cells' losses at slow (go/gmb 0.19, above) take the
+  passband was not separated by a run.
+
 - No step response of the closed loop was run; stability is judged from the
   broken loop's gain and from the power-up transients settling still.
 - No mismatch run was made (cmfb_pm has no samples; the slave CM error under
@@ -274,13 +284,16 @@ and 590 mV on vcmc.
 
 ## Finds outside these cells
 
-- The filter's output CM swings nearly rail to rail (0.07-0.54 V at tt, period
-  about 15-20 us, seen at tt and fast in the startup run between 20 and 60 us)
-  with vcmc at its final value, and does so with vcmc held by an ideal source
-  (scratch copy of the startup run at tt): a CM instability of the filter cells
-  themselves (the biquads' CM ring, DR1: G_cm/gmb under 1.73 at tt), not of the
-  master loop. It alone keeps the row startup missed at tt and fast, and would
-  show in any run long enough for vcmc to settle (tran, cutoff, thd).
+- With the gm cell's earlier 100 fF feed-forward capacitors, the filter's output
+  CM swung nearly rail to rail (0.07-0.54 V at tt, period about 15-20 us) once
+  vcmc was near its final value, and did so with vcmc held by an ideal source
+  (scratch copy of the startup run at tt): the filter cells' own CM ring, not
+  the master loop. The first-cut master hid it for about 70 us (a 150 us
+  scratch copy of the startup run at tt with the first-cut cells swings from
+  about 75 us on); with this cell and those capacitors it fell inside the tran
+  bench's 40-60 us window (no passband at tt and fast). The gm cell's 250 fF
+  capacitors stop it: startup and tran at tt and fast above show the CM within
+  about 1 mV.
 
 - Input wells leak into vcmref at fast. One input device (w=16u l=2u ng=4, well
   at vdd/2, source at vdd, drain at vdd/2, gate at vbp) sends 0.56 nA out of its

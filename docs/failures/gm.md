@@ -44,41 +44,43 @@
   (9.6 pF) ran from e to vss, so with every node at 0 V it held e at 0 V while the
   supply ramped: M11 fully on, vcmc at 0.55 V by the end of the ramp (startup
   bench), then a slew back at the first stage's 0.1 uA a device: vcmc still 0.28 V
-  (final 0.243) at 50 us at tt, 0.52 V (final 0.344) at 60 us at slow. Attempts:
-  (1) capacitor returned to vdd: e rises with the supply, M11 stays off and vcmc
-  low during the ramp, and the input pair pulls e down fast once the bias starts
-  (its pull-down is not limited to its bias current); vcmc at tt 0.259 V at 20 us
-  in the filter; pm_deg 55.3 / 122.5 / 54.2 (tt / slow / fast), below the 60 aim.
-  Runs: startup and cmfb at tt, slow, fast. (2) a complementary PMOS half
-  (PMOS pair at the master's outputs against two at vcmref, wells at vdd, W/L
-  1/16, NMOS mirror into e) as a pull-up for the slow corner: no change at slow
-  (its devices carry about 0.1 nA there), pm_deg 45.9 at fast; removed. Runs:
-  startup and cmfb at tt, slow, fast. (3) 4 pF from vcmref to vss inside the
-  cell, to stop the master's wells coupling its output into vcmref: pm_deg +0.4
-  degrees, slower settling; removed. Run: cmfb at tt, slow, fast. (4) a series
-  resistor with the capacitor (zero at about twice the crossover): 9.6 pF with
-  about 40 kOhm of rppd, pm_deg 76.7 / 123.9 / 71.9, ugf 193 / 8.9 / 201 kHz,
-  loop gain 47.2 / 33.1 / 36.5 dB, vcmc within 5 mV of final after 33.5 / 378 /
-  24.1 us (73.5 / 381 / 53.8 us for the first cut on the same bench). Kept.
-  Smaller capacitors with larger resistors (6.4 pF / 60 kOhm, 4.8 pF / 80 kOhm)
-  crossed over at 265 and 340 kHz at tt with 78 degrees, shortened the slow
-  corner's tail to 264 us, but at ff 0.57 V 70 C raised a resonance near 70 kHz
-  of the loops that share vbp and vcmref (to 36 dB), whose phase came within 42
-  degrees of -180 or passed it (the first bench then read pm_deg = 431, a
-  continuous phase one turn off; the bench now folds the phase and fails a pass
-  through 180 below the crossover). Runs: cmfb at tt, slow, fast and at the
-  crossing ff 0.57 V 70 C, each variant. Row startup is still missed: see the
-  next entry and docs/blocks/gm.md.
-- A start-up row missed by the filter cells, not the master. Cause: once vcmc
-  sits at its final value, the filter's output CM swings 0.07-0.54 V with a period
-  of about 15-20 us at tt and fast; a scratch copy of the startup run at tt with
-  vcmc held by an ideal source at 0.2433 V swings the same way (supply current
-  63.6-70.5 uA). Not fixed here: the gm cell and the biquads are outside this
-  cell; listed in docs/blocks/gm.md under finds.
+  (final 0.243) at 50 us at tt, 0.52 V at 60 us at slow. Attempts, with the gm
+  cell's 100 fF feed-forward capacitors: (1) capacitor returned to vdd: e rises
+  with the supply, M11 stays off and vcmc low during the ramp, and the input
+  pair pulls e down fast once the bias starts (its pull-down is not limited to
+  its bias current); vcmc at tt 0.259 V at 20 us in the filter; pm_deg 55.3 /
+  122.5 / 54.2 (tt / slow / fast), below the 60 aim. Runs: startup and cmfb at
+  tt, slow, fast. (2) a complementary PMOS half (PMOS pair at the master's
+  outputs against two at vcmref, wells at vdd, W/L 1/16, NMOS mirror into e) as a
+  pull-up for the slow corner: no change at slow (its devices carry about 0.1 nA
+  there), pm_deg 45.9 at fast; removed. Runs: startup and cmfb at tt, slow,
+  fast. (3) 4 pF from vcmref to vss inside the cell, to stop the master's wells
+  coupling its output into vcmref: pm_deg +0.4 degrees, slower settling;
+  removed. Run: cmfb at tt, slow, fast. (4) a series resistor with the
+  capacitor (a zero near 410 kHz): 9.6 pF / 40 kOhm pm_deg 76.7 / 123.9 / 71.9;
+  smaller capacitors with larger resistors crossed over higher, but at ff
+  0.57 V 70 C raised a resonance near 70 kHz of the loops that share vbp and
+  vcmref (to 36 dB with 4.8 pF / 80 kOhm, whose phase passed 180 degrees: the
+  bench then read pm_deg = 431, a continuous phase one turn off; it now folds
+  the phase and fails such a pass). Runs: cmfb at tt, slow, fast and at that
+  crossing. With the gm cell's 250 fF capacitors that resonance is gone and
+  4.8 pF / 80 kOhm is kept: pm_deg 86.0 / 99.3 / 79.6 (80.9 at ff 0.57 V 70 C),
+  t_settle_us 16.1 / 41.4 / 16.9 (first cut 51.3 / 35.7 / 32.6; slow is not
+  settled in either). Runs: cmfb and startup at tt, slow, fast; cmfb at four
+  crossings. Row startup is still missed at slow: the master gm's sense node,
+  docs/blocks/gm.md.
+- A filter CM ring hidden by a slow master. Cause: with the gm cell's 100 fF
+  feed-forward capacitors the filter's output CM swung 0.07-0.54 V (period
+  15-20 us at tt and fast) once vcmc sat at its final value, also with vcmc held
+  by an ideal source (scratch copy of the startup run at tt), and with the
+  first-cut master from about 75 us on (scratch 150 us copy); the first cut's
+  slow vcmc kept it out of the 60 us benches. Fix (gm cell, not this cell): 250
+  fF feed-forward capacitors; startup and tran at tt and fast now hold the CM
+  within about 1 mV.
 - A loop bench on a searched vbp. Cause: the bench set vbp by a dc search of a
   replica pair, a stiff source; the bias cell's vbp is a loop of its own, and
   the first-cut master read 5 degrees less at tt and 14 less at fast on it (55.3
   and 54.2 against 60.4 and 68.2). Fix: benches/cmfb.sp instantiates the bias
   cell (code 4, trim pins through 10 kOhm, vcmref from the fixture's divider);
-  the power-up check is 1 ms (slow's tail ends near 380 us) and prints
+  the power-up check is 1 ms (slow's tail ends near 260-380 us) and prints
   vcmc_settle_us. Run: cmfb at tt, slow, fast.
