@@ -3,12 +3,14 @@
 Prints code (the trim code found on the nominal circuit at 0.6 V, 27 C of the run's
 process), fc_mhz (cutoff at that code, at the run's point), fc_mid_mhz (cutoff at code 4 at
 the run's point). Both operating points are checked against a power-up transient.
+Also prints the search's cutoff at each of the eight codes (fc_trim<k>_mhz, nominal circuit,
+0.6 V, 27 C), the trim's reach and steps (DR3); no row holds these.
 """
 import lpfbench as lb
 
 
 def bench(env):
-    code, _ = lb.search_code(env)
+    code, fcs = lb.search_code(env)
     body = lb.SUPPLIES + """\
 vsig sig 0 dc 0 ac 1
 .control
@@ -34,6 +36,8 @@ end
         r = lb.read_raw(env.dir / f"pt_{c}_ac.raw")
         f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
         fc[c] = lb.fc_of(f, h)
+    for c in sorted(fcs):
+        lb.figure(f"fc_trim{c}_mhz", fcs[c] / 1e6)
     lb.figure("code", code)
     lb.figure("fc_mhz", fc[code] / 1e6)
     lb.figure("fc_mid_mhz", fc[4] / 1e6)

@@ -116,9 +116,17 @@ def run_ngspice(deck: Path) -> str:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                               stdout=fh, stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|aborted|timestep too small|singular matrix|no such vector",
-                        ln, re.I) and "error(s)" not in ln.lower()]
+    lines = text.splitlines()
+    bad = [ln for ln in lines
+           if re.search(r"\berror\b|aborted|timestep too small|no such vector", ln, re.I)
+           and "error(s)" not in ln.lower()]
+    # a singular matrix is a failure unless ngspice's own gmin or source stepping, started
+    # right after it, reports that it completed (a recovered operating point)
+    for k, ln in enumerate(lines):
+        if re.search(r"singular matrix", ln, re.I):
+            after = " ".join(lines[k + 1:k + 4]).lower()
+            if not ("stepping completed" in after and "failed" not in after):
+                bad.append(ln)
     if proc.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
                          + "; ".join(bad[:3]))
@@ -198,7 +206,7 @@ def powerup_lines(tag: str) -> str:
     """Control lines: a power-up transient from 0 V whose last point is compared with the
     operating point (see check_op). tag may hold a control variable, as pt_{$c}."""
     return f"""\
-tran 20n {POWERUP_S:g} uic
+tran 20n {POWERUP_S:g} 0 0.5u uic
 set fname = {tag}_pu.raw
 write $fname {save_line()} v(vdd)
 """

@@ -71,7 +71,11 @@ print vbp_mv vcmc_mv vocm_err_mv icell_ua load_share
 * output conductance of xb: common mode (both sides driven) and differential
 ac lin 1 1 1
 let gcm_gmb = 1/real(v(bop))/$gmbs
-print gcm_gmb
+* CM ring gain of a biquad (DR1): two inverting CM stages, node A with three cells'
+* CM conductance, node B with one: gmb^2 / (3 G_cm^2); Gm2's own CM conductance on A is
+* left out (it lowers the gain), so this is the review's estimate, to stay under 1/9
+let ring_gain = 1/(3*gcm_gmb^2)
+print gcm_gmb ring_gain
 alter ibn ac=-1
 ac lin 1 1 1
 let go_gmb = 1/real(v(bop))/$gmbs
