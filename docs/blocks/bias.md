@@ -103,6 +103,9 @@ corner needs; the residual after trim is then up to half a step, 3.8%.
 
 ## Mismatch
 
+Held by the project's row bias_mismatch (signoff/lpf.toml: sigma/mean at most 0.02, the
+same 40 samples), listed in signoff/pending while missed.
+
 `signoff sim signoff/lpf.toml design_bias_mc --corner slow --samples 40 --at vdd=0.57`
 (schematic; probes and loads without mismatch, so only the bias cell's devices
 draw): gmb at code 4 mean 11.79 uS, sigma 0.431 uS, **sigma/mean 3.7%** against
@@ -143,6 +146,11 @@ Attempts, each with the same 40-sample run:
 
 ## Open
 
+- The filter's cutoff follows gmb less at the upper codes, where the cells carry
+  more current and lose more: on the whole filter (cutoff bench's search, 0.6 V,
+  27 C, schematic, `signoff run signoff/lpf.toml`) code 7 gives +19.8% at tt,
+  +10.3% at slow and +24.4% at fast, and fast's lower steps reach 8.1%
+  (signoff/pending, trim_span).
 - Mismatch: sigma/mean 3.7% at slow, 0.57 V, against the 2% share (above).
 - Start-up with the filter fixture's vcmref (5 MOhm, 1 pF): 21-28 us, over 20 us.
   vcmref's own 5 us time constant holds the current off its final value (the
