@@ -220,6 +220,21 @@ write $fname {save_line()} v(vdd)
 """
 
 
+def at_code_body(code: int, tag: str, analysis: str) -> str:
+    """Deck body for one trim code at the run's point: the supplies, a zero source with an AC
+    magnitude of 1, the code, the operating point (written for check_op), the analysis
+    lines, then the power-up transient that check_op compares with."""
+    return SUPPLIES + f"""\
+vsig sig 0 dc 0 ac 1
+.control
+set num_threads=1
+alterparam code={code:d}
+reset
+{op_lines(tag)}{analysis.rstrip()}
+{powerup_lines(tag)}.endc
+"""
+
+
 def node_cm(raw, idx):
     """Common modes and single nodes at sample idx of a raw file: {name: volts}."""
     out = {}

@@ -12,18 +12,8 @@ import lpfbench as lb
 
 def bench(env):
     code, _ = lb.search_code(env)
-    body = lb.SUPPLIES + """\
-vsig sig 0 dc 0 ac 1
-.control
-set num_threads=1
-alterparam code=%(code)d
-reset
-%(op)s
-noise v(outp,outn) vsig dec 20 1k 1Meg
-print inoise_total onoise_total
-%(pu)s
-.endc
-""" % {"code": code, "op": lb.op_lines("nz"), "pu": lb.powerup_lines("nz")}
+    body = lb.at_code_body(code, "nz", "noise v(outp,outn) vsig dec 20 1k 1Meg\n"
+                                       "print inoise_total onoise_total")
     deck = env.dir / "noise.sp"
     deck.write_text(lb.deck_text("input-referred noise", env.header, env.netlist, body))
     log = lb.run_ngspice(deck)

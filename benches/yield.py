@@ -13,18 +13,8 @@ VOCM_MAX_MV = 50.0
 
 
 def point_body(code, tag):
-    return lb.SUPPLIES + """\
-vsig sig 0 dc 0 ac 1
-.control
-set num_threads=1
-alterparam code=%(code)d
-reset
-%(op)s
-ac dec 40 20k 20Meg
-write %(tag)s_ac.raw v(outp) v(outn) v(inp) v(inn)
-%(pu)s
-.endc
-""" % {"code": code, "tag": tag, "op": lb.op_lines(tag), "pu": lb.powerup_lines(tag)}
+    return lb.at_code_body(code, tag, "ac dec 40 20k 20Meg\n"
+                                      f"write {tag}_ac.raw v(outp) v(outn) v(inp) v(inn)")
 
 
 def fc_at_point(env, header, code, tag):

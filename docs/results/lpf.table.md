@@ -20,3 +20,4 @@
 | Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 19.644 | us | fast vdd=0.57 | 19.644 | 19.644 | met on the schematic |
 | Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 80.856 | deg | fast vdd=0.57 | 80.856 | 80.856 | met on the schematic |
 | Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 92.322 | deg | fast vdd=0.57 | 92.322 | 92.322 | met on the schematic |
+| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.02 | 0.036585 |  | slow, sigma/mean of 40 samples | 0.036585 | 0.036585 | missed on the schematic |
