@@ -3,7 +3,6 @@
 #   make test     the tests: measurement code (pytest), signoff on every configuration,
 #                 then the pending list
 #   make design   the design benches (no rows), results in build/design/
-#   make design-mc  the bias cell's mismatch run (40 samples)
 #   make sim BENCH=cutoff CORNER=tt    one bench at one corner while designing
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +12,7 @@ CORNER  ?= tt
 DESIGN_BENCHES := design_gm design_bias design_biquad
 CORNERS := tt slow fast
 
-.PHONY: all test pytest signoff pending results design design-mc sim lock clean
+.PHONY: all test pytest signoff pending results design sim lock clean
 
 all: signoff results
 
@@ -43,12 +42,6 @@ design:
 	@mkdir -p build/design
 	@for b in $(DESIGN_BENCHES); do for k in $(CORNERS); do \
 	  signoff sim signoff/lpf.toml $$b --corner $$k | tee build/design/$$b.$$k.txt; done; done
-
-# the bias cell's mismatch, 40 fixed-seed samples at slow, 0.57 V (docs/blocks/bias.md)
-design-mc:
-	@mkdir -p build/design
-	signoff sim signoff/lpf.toml design_bias_mc --corner slow --samples 40 --at vdd=0.57 \
-	  | tee build/design/design_bias_mc.slow.txt
 
 sim:
 	signoff sim signoff/lpf.toml $(BENCH) --corner $(CORNER)

@@ -12,6 +12,7 @@ op
 write ac_op.raw v(xdut.xbq1.ap) v(xdut.xbq1.an) v(xdut.m1p) v(xdut.m1n) v(xdut.xbq2.ap) v(xdut.xbq2.an) v(outp) v(outn) v(xdut.vbp) v(xdut.vcmc) v(vcmref) v(vdd)
 ac dec 40 1k 20Meg
 write ac_ac.raw v(outp) v(outn) v(inp) v(inn)
+* the command benches' power-up (benches/lpfbench.py, powerup_lines): keep the two alike
 tran 20n 200u 0 0.5u uic
 write ac_pu.raw v(xdut.xbq1.ap) v(xdut.xbq1.an) v(xdut.m1p) v(xdut.m1n) v(xdut.xbq2.ap) v(xdut.xbq2.an) v(outp) v(outn) v(xdut.vbp) v(xdut.vcmc) v(vcmref) v(vdd)
 .endc

@@ -11,31 +11,8 @@ import lpfbench as lb
 
 def bench(env):
     code, fcs = lb.search_code(env)
-    body = lb.SUPPLIES + """\
-vsig sig 0 dc 0 ac 1
-.control
-set num_threads=1
-foreach c %(code)d 4
-  alterparam code=$c
-  reset
-%(op)s
-  ac dec 40 20k 20Meg
-  set fname = pt_{$c}_ac.raw
-  write $fname v(outp) v(outn) v(inp) v(inn)
-%(pu)s
-end
-.endc
-""" % {"code": code,
-       "op": lb.op_lines("pt_{$c}"), "pu": lb.powerup_lines("pt_{$c}")}
-    deck = env.dir / "point.sp"
-    deck.write_text(lb.deck_text("cutoff at the run's point", env.header, env.netlist, body))
-    lb.run_ngspice(deck)
-    fc = {}
-    for c in (code, 4):
-        lb.check_op(env.dir, f"pt_{c}")
-        r = lb.read_raw(env.dir / f"pt_{c}_ac.raw")
-        f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
-        fc[c] = lb.fc_of(f, h)
+    # code 4 is simulated once where the search picks it
+    fc = {c: lb.fc_at_point(env, env.header, c, f"pt_{c}")[0] for c in sorted({code, 4})}
     for c in sorted(fcs):
         lb.figure(f"fc_trim{c}_mhz", fcs[c] / 1e6)
     lb.figure("code", code)

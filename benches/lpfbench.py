@@ -204,7 +204,7 @@ def save_line():
 
 def powerup_lines(tag: str) -> str:
     """Control lines: a power-up transient from 0 V whose last point is compared with the
-    operating point (see check_op). tag may hold a control variable, as pt_{$c}."""
+    operating point (see check_op)."""
     return f"""\
 tran 20n {POWERUP_S:g} 0 0.5u uic
 set fname = {tag}_pu.raw
@@ -233,6 +233,21 @@ reset
 {op_lines(tag)}{analysis.rstrip()}
 {powerup_lines(tag)}.endc
 """
+
+
+def fc_at_point(env: RunEnv, header: str, code: int, tag: str):
+    """Cutoff at one trim code at the run's point, in its own deck <tag>.sp under the given
+    header; the operating point is checked against the power-up (check_op). Returns
+    (fc_hz, the power-up's last point)."""
+    body = at_code_body(code, tag, "ac dec 40 20k 20Meg\n"
+                                   f"write {tag}_ac.raw v(outp) v(outn) v(inp) v(inn)")
+    deck = env.dir / f"{tag}.sp"
+    deck.write_text(deck_text(f"{tag} at the run's point", header, env.netlist, body))
+    run_ngspice(deck)
+    end = check_op(env.dir, tag)
+    r = read_raw(env.dir / f"{tag}_ac.raw")
+    f, h = mac.response(r, "outp", "outn", "inp", "inn")
+    return fc_of(f, h), end
 
 
 def node_cm(raw, idx):

@@ -12,26 +12,10 @@ FC_DEV_MAX_PCT = 5.0
 VOCM_MAX_MV = 50.0
 
 
-def point_body(code, tag):
-    return lb.at_code_body(code, tag, "ac dec 40 20k 20Meg\n"
-                                      f"write {tag}_ac.raw v(outp) v(outn) v(inp) v(inn)")
-
-
-def fc_at_point(env, header, code, tag):
-    deck = env.dir / f"{tag}.sp"
-    deck.write_text(lb.deck_text(f"{tag} at the run's point", header, env.netlist,
-                                 point_body(code, tag)))
-    lb.run_ngspice(deck)
-    end = lb.check_op(env.dir, tag)
-    r = lb.read_raw(env.dir / f"{tag}_ac.raw")
-    f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
-    return lb.fc_of(f, h), end
-
-
 def bench(env):
     code, _ = lb.search_code(env)
-    fc_nom, _ = fc_at_point(env, lb.plain_header(env.header), code, "nominal")
-    fc_smp, end = fc_at_point(env, env.header, code, "sample")
+    fc_nom, _ = lb.fc_at_point(env, lb.plain_header(env.header), code, "nominal")
+    fc_smp, end = lb.fc_at_point(env, env.header, code, "sample")
     dev = 100.0 * (fc_smp / fc_nom - 1.0)
     vocm = lb.cm_errors_mv(end)["out"]
     ok = abs(dev) <= FC_DEV_MAX_PCT and abs(vocm) <= VOCM_MAX_MV

@@ -29,6 +29,14 @@ unless it says "scratch" (a copy run by hand and not kept).
   compare the filter nodes' CM in the operating point with the end of a power-up
   transient (DR10); at 60 us the CM loops had not settled, and cutoff and noise
   stopped on the check. Fix: 200 us power-up. Run: cutoff and noise at tt.
+- A recovered operating point read as a failed run. Cause: the command benches'
+  log check failed any line with "singular matrix"; in the trim search at slow,
+  ngspice printed that warning for an internal node of the cmfb cell's rppd
+  (xrz) at the first try of an operating point, then completed it by its own
+  gmin stepping, and all 80 yield runs stopped there. Fix: such a warning fails
+  the run unless ngspice reports, within the next lines, that its stepping
+  completed; errors, aborts and "timestep too small" still fail every run.
+  Run: the whole signoff run (yield at slow).
 - A dead filter that read as selective. Cause: at slow the filter passed almost
   nothing at 100 kHz either (G(100 kHz) -7.3 dB), and the ratio of two small
   tones still gave a figure. Fix: tran's post prints selectivity_db = 0 where

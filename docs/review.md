@@ -10,7 +10,7 @@ that would answer it is not built yet; listed in signoff/pending).
 Runs named below: **whole run** is `signoff run signoff/lpf.toml` of this cut, whose table and figures
 are in docs/results/; **design_gm**, **design_bias**, **design_biquad** are
 `signoff sim signoff/lpf.toml BENCH --corner tt,slow,fast`; **design_bias_mc** is
-`make design-mc`; **x_ffl** is `signoff sim signoff/lpf.toml thd startup bias cmfb --corner fast --at vdd=0.57`
+`signoff sim signoff/lpf.toml design_bias_mc --corner slow` (40 samples, the row bias_mismatch); **x_ffl** is `signoff sim signoff/lpf.toml thd startup bias cmfb --corner fast --at vdd=0.57`
 (fast process, 70 C, 0.57 V). All are schematic runs.
 
 ## First review (DR1-DR10)
