@@ -28,7 +28,8 @@ Top cell `lpf` (cells/lpf.spice): `inp inn outp outn vcmref t2 t1 t0 vdd vss`. L
 cells, one file each in `cells/`: `gm` (unit bulk-driven transconductor), `cmfb` (master
 transconductor and error amplifier), `bias` (constant-gmb loop, trim, start-up),
 `biquad1`, `biquad2` (four gm cells and their MIM capacitors each). Trim code 4
-(t2 t1 t0 = 1 0 0) is nominal; each code step moves the cutoff by 5.6-7.8% at tt (docs/review.md, DR3).
+(t2 t1 t0 = 1 0 0) is nominal; each code step moves the cutoff by 5.6-7.8% at tt (schematic, the whole signoff run
+of the results below; docs/review.md, DR3).
 
 ## Results
 
