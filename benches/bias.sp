@@ -2,10 +2,10 @@
 * 1. The cell as it is, from a 10 us supply ramp (uic): vbp at the end is the reference
 *    operating point.
 * 2. benches/bias_copy.py makes a copy of the run's own cell with the loop cut at vbp
-*    (the drains that drive vbp moved to a new port vbpd); the copy's operating point
+*    (the follower and its sink, which drive vbp, moved to a new port vbpd); the operating point
 *    must agree with the transient's within 2 mV, or the run stops with an error.
-* 3. Tian / Middlebrook double injection at the cut, vbp loaded with the 18 input devices
-*    (about 6 pF): pm_deg, ugf (Hz), dc_gain_db. pm_deg = -180 where the DC loop gain has
+* 3. Tian / Middlebrook double injection at the cut, vbp loaded with the 20 input devices
+*    (20u/5u): pm_deg, ugf (Hz), dc_gain_db. pm_deg = -180 where the DC loop gain has
 *    the positive-feedback sign.
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
@@ -23,24 +23,26 @@ et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
 xdut vcmref t2 t1 t0 vbp vdd 0 bias
 ecm vc 0 vcmref 0 1
-xl1 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl2 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl3 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl4 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl5 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl6 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl7 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl8 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl9 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl10 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl11 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl12 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl13 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl14 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl15 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl16 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl17 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl18 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
+xl1 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl2 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl3 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl4 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl5 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl6 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl7 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl8 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl9 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl10 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl11 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl12 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl13 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl14 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl19 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl20 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
 xw vbp 0 cparasitic c=5f
 .save v(vbp)
 .control

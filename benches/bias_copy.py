@@ -5,9 +5,10 @@ Used from the .control block of benches/bias.sp and benches/design/bias.sp (run 
 run's own folder, which holds run.sp and cells.spice). The copy is the product's own
 netlist with one change, so that a bench never simulates a drifted hand copy:
 
-  cut      subckt bias_cut, ports + vbpd: every device that drives vbp (drain on vbp),
-           except the start-up branch, drives vbpd instead, so that the bench can put
-           an AC probe between the loop's output (vbpd) and its input (vbp).
+  cut      subckt bias_cut, ports + vbpd: every device that drives vbp (vbp on its drain,
+           source or bulk: the follower and its sink), except the start-up branch,
+           drives vbpd instead, so that the bench can put an AC probe between the
+           loop's output (vbpd) and its input (vbp, every gate).
   nostart  subckt bias_nostart: the start-up branch (the devices named xsu*, the cell's
            convention; comments don't reach the run's cells.spice) is dropped.
 
@@ -56,8 +57,10 @@ def main():
         elif mode == "nostart" and start_up:
             changed += 1
             continue
-        elif mode == "cut" and not start_up and w and w[0][0] in "xXmM" and len(w) > 2 and w[1] == "vbp":
-            w[1] = "vbpd"
+        elif mode == "cut" and not start_up and w and w[0][0] in "xXmM" and len(w) > 4 and "vbp" in (w[1], w[3], w[4]):
+            for k in (1, 3, 4):
+                if w[k] == "vbp":
+                    w[k] = "vbpd"
             l = " ".join(w)
             changed += 1
         copy.append(l)

@@ -19,26 +19,28 @@ rt0 t0s t0 10k
 xdut vcmref t2 t1 t0 vbp vdd 0 vbpd bias_cut
 vi vbp vbpd dc 0 ac 1
 ii 0 vbpd dc 0 ac 0
-* the filter's 18 input devices as vbp's load, wells and drains at a copy of vcmref
+* the filter's 20 input devices as vbp's load, wells and drains at a copy of vcmref
 ecm vc 0 vcmref 0 1
-xl1 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl2 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl3 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl4 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl5 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl6 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl7 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl8 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl9 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl10 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl11 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl12 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl13 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl14 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl15 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl16 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl17 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
-xl18 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4
+xl1 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl2 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl3 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl4 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl5 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl6 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl7 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl8 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl9 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl10 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl11 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl12 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl13 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl14 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl19 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
+xl20 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
 * estimated wire load of the vbp line
 xw vbp 0 cparasitic c=5f
 .end

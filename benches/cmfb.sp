@@ -99,7 +99,19 @@ let vcmc_off = abs(v(vcmc2) - vcmc_tr) gt 0.005
 let vcmc_settle_us = vecmax(time * vcmc_off)*1e6
 print drift_uv vcmc_settle_us
 set vtr = $&vcmc_tr
-* operating point (DC supply) and the loop gain
+* operating point (DC supply) and the loop gain. The supplies are held at vdd first:
+* ngspice's last resort for an operating point, a transient op, takes a pwl at its
+* time-0 value (0 V); optran ramps the held supplies instead (doc/failures.md).
+let vdd_dc = @vdd[dc]
+alter @vb[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
+alter @vdd[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
+alter @vddc[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
+optran 1 1 1 0.5u 300u 20u
+* In a transient op the 1 GH inductor passes no current, so the 1 F capacitor holds the
+* master's gates: the injection source carries vcmc from the power-up at DC, so that the
+* broken loop starts at its closed-loop state there. A 1 ms transient op let the
+* inductor's current grow and broke the loop's DC gain.
+alter vinj dc = $&vcmc_tr
 op
 let vcmc_err_mv = abs(v(vcmc2) - $vtr)*1e3
 let icmfb_ua = -i(vddc)*1e6

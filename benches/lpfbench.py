@@ -110,21 +110,26 @@ def deck_text(title: str, header: str, netlist: Path, body: str) -> str:
 
 
 def run_ngspice(deck: Path) -> str:
-    """Runs one deck in its own folder; returns the log, or raises on any error."""
+    """Runs one deck in its own folder; returns its standard output, or raises on any error
+    in either stream."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as fh:
+    err = deck.with_suffix(".err")
+    # stderr apart: the OSDI models' warnings on stderr cut into stdout's lines when both
+    # share one file, and the search counts stdout's "Doing analysis" lines
+    with open(log, "w") as out_fh, open(err, "w") as err_fh:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                              stdout=fh, stderr=subprocess.STDOUT, timeout=1800)
+                              stdout=out_fh, stderr=err_fh, timeout=1800)
     text = log.read_text(errors="replace")
-    lines = text.splitlines()
+    lines = text.splitlines() + err.read_text(errors="replace").splitlines()
     bad = [ln for ln in lines
            if re.search(r"\berror\b|aborted|timestep too small|no such vector", ln, re.I)
            and "error(s)" not in ln.lower()]
     # a singular matrix is a failure unless ngspice's own gmin or source stepping, started
     # right after it, reports that it completed (a recovered operating point)
-    for k, ln in enumerate(lines):
+    out_lines = text.splitlines()
+    for k, ln in enumerate(out_lines):
         if re.search(r"singular matrix", ln, re.I):
-            after = " ".join(lines[k + 1:k + 4]).lower()
+            after = " ".join(out_lines[k + 1:k + 4]).lower()
             if not ("stepping completed" in after and "failed" not in after):
                 bad.append(ln)
     if proc.returncode != 0 or bad:
@@ -137,14 +142,26 @@ def temps_of(log: str):
     return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)]
 
 
+# Supplies held at vdd for op and ac; a transient from 0 V first sets them to the ramp
+# (RAMP_LINES). ngspice's last resort for an operating point, a transient op, takes a pwl
+# source at its time-0 value: a ramp from 0 V there gave an op at vdd = 0 at slow
+# (doc/failures.md); optran's own ramp brings the supplies up instead.
 SUPPLIES = """\
-vbsup vb 0 dc {vdd} pwl(0 0 %(ramp)g {vdd})
-vddip vdd 0 dc {vdd} pwl(0 0 %(ramp)g {vdd})
+vbsup vb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vddip vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+"""
+OPTRAN_LINE = "optran 1 1 1 0.5u 300u 20u\n"
+RAMP_LINES = """\
+let vdd_dc = @vddip[dc]
+alter @vddip[pwl] = [ 0 0 %(ramp)g $&vdd_dc ]
+alter @vbsup[pwl] = [ 0 0 %(ramp)g $&vdd_dc ]
 """ % {"ramp": RAMP_S}
 
 
-def search_code(env: RunEnv, tag="search"):
-    """DR8: trim search on the nominal circuit; returns (code, {code: fc_hz})."""
+def search_code(env: RunEnv, tag="search", out=("outp", "outn"), measure=None):
+    """DR8: trim search on the nominal circuit; returns (code, {code: fc_hz}). out names the
+    output pair and measure(f, H) the frequency held to 1 MHz (default: the -3 dB cutoff)."""
+    measure = measure or fc_of
     body = SUPPLIES + """\
 vsig sig 0 dc 0 ac 1
 .control
@@ -152,15 +169,15 @@ set num_threads=1
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
-  op
+  %(optran)s  op
   set fname = %(tag)s_{$c}_op.raw
   write $fname v(vdd)
   ac dec 40 20k 20Meg
   set fname = %(tag)s_{$c}.raw
-  write $fname v(outp) v(outn) v(inp) v(inn)
+  write $fname v(%(outp)s) v(%(outn)s) v(inp) v(inn)
 end
 .endc
-""" % {"tag": tag}
+""" % {"tag": tag, "outp": out[0], "outn": out[1], "optran": OPTRAN_LINE}
     deck = env.dir / f"{tag}.sp"
     deck.write_text(deck_text("trim search on the nominal circuit", nominal_header(env.header),
                               env.netlist, body))
@@ -174,8 +191,8 @@ end
         if abs(vdd - TRIM_VDD) > 1e-9:
             raise BenchError(f"trim search ran at vdd = {vdd}, not {TRIM_VDD}")
         r = read_raw(env.dir / f"{tag}_{c}.raw")
-        f, h = mac.response(r, "outp", "outn", "inp", "inn")
-        fcs[c] = fc_of(f, h)
+        f, h = mac.response(r, *out, "inp", "inn")
+        fcs[c] = measure(f, h)
     code = min(CODES, key=lambda c: (abs(math.log(fcs[c] / FC_TARGET_HZ)), c))
     return code, fcs
 
@@ -205,7 +222,7 @@ def save_line():
 def powerup_lines(tag: str) -> str:
     """Control lines: a power-up transient from 0 V whose last point is compared with the
     operating point (see check_op)."""
-    return f"""\
+    return RAMP_LINES + f"""\
 tran 20n {POWERUP_S:g} 0 0.5u uic
 set fname = {tag}_pu.raw
 write $fname {save_line()} v(vdd)
@@ -230,24 +247,26 @@ vsig sig 0 dc 0 ac 1
 set num_threads=1
 alterparam code={code:d}
 reset
-{op_lines(tag)}{analysis.rstrip()}
+{OPTRAN_LINE}{op_lines(tag)}{analysis.rstrip()}
 {powerup_lines(tag)}.endc
 """
 
 
-def fc_at_point(env: RunEnv, header: str, code: int, tag: str):
+def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "outn"),
+                measure=None):
     """Cutoff at one trim code at the run's point, in its own deck <tag>.sp under the given
     header; the operating point is checked against the power-up (check_op). Returns
-    (fc_hz, the power-up's last point)."""
+    (fc_hz, the power-up's last point). out and measure as for search_code."""
+    measure = measure or fc_of
     body = at_code_body(code, tag, "ac dec 40 20k 20Meg\n"
-                                   f"write {tag}_ac.raw v(outp) v(outn) v(inp) v(inn)")
+                                   f"write {tag}_ac.raw v({out[0]}) v({out[1]}) v(inp) v(inn)")
     deck = env.dir / f"{tag}.sp"
     deck.write_text(deck_text(f"{tag} at the run's point", header, env.netlist, body))
     run_ngspice(deck)
     end = check_op(env.dir, tag)
     r = read_raw(env.dir / f"{tag}_ac.raw")
-    f, h = mac.response(r, "outp", "outn", "inp", "inn")
-    return fc_of(f, h), end
+    f, h = mac.response(r, *out, "inp", "inn")
+    return measure(f, h), end
 
 
 def node_cm(raw, idx):

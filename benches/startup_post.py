@@ -11,7 +11,7 @@ import numpy as np
 
 import lpfbench as lb
 
-I_TYP_A = 90e-6        # typical design value of the IP's supply current, tt 0.6 V 27 C
+I_TYP_A = 119e-6       # typical design value of the IP's supply current, tt 0.6 V 27 C
 SETTLE_FRAC = 0.02
 I_WINDOW_FRAC = 0.30
 VOCM_MAX_V = 0.050

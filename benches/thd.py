@@ -23,10 +23,11 @@ vsig sig 0 dc 0 sin(0 %(amp)g %(f0)g %(ton)g)
 set num_threads=1
 alterparam code=%(code)d
 reset
-tran 5n %(stop)g 0 5n uic
+%(ramp)stran 5n %(stop)g 0 5n uic
 write thd.raw v(outp) v(outn)
 .endc
-""" % {"amp": AMP_PK, "f0": F0, "ton": T_TONE, "code": code, "stop": t_stop}
+""" % {"amp": AMP_PK, "f0": F0, "ton": T_TONE, "code": code, "stop": t_stop,
+       "ramp": lb.RAMP_LINES}
     deck = env.dir / "thd.sp"
     deck.write_text(lb.deck_text("THD at 330 kHz", env.header, env.netlist, body))
     lb.run_ngspice(deck)

@@ -1,169 +1,259 @@
-* bias: constant-gmb bias of the bulk-driven Gm-C filter, IHP SG13G2, 0.57-0.66 V, 0-70 C.
-*
-* vcmref    common-mode reference: one gate of the copy buffer only (no DC current, DR6)
-* t2 t1 t0  static trim pins, code = 4 t2 + 2 t1 + t0, code 4 (t2=1) nominal
-* vbp       gate voltage of every input device (gates only, about 6 pF)
-*
-* Loop: two replicas xma, xmb of the input device (half a gm input device each: same finger,
-* same gate vbp, so the same current density and inversion level) have their wells at
-* vcb + dV/2 and vcb - dV/2, where vcb is the cell's own buffered copy of vcmref and
-* dV = Is * Rt is taken across a tapped rppd string that carries Is from xms_top. The
-* difference IB - IA is compared with a copy of Is, and the error current integrates on vbp:
-*   IB - IA = gmb_rep * dV = Is  ->  gmb_rep = 1 / Rt,  gmb (input device) = 2 / Rt,
-* the secant over dV standing for the slope at vcb (within about 1% for dV = 0.16 V).
-* Rt(code) = Rt4 * 1.07^(4-code), Rt4 = 160.5 kOhm at tt (gmb 12.6 uS); gmb * Rt4 / 2 is
-* 1.01 at tt (secant, drain voltages), and moves under +/-1.5% over 0.57-0.66 V, 0-70 C.
-* The wells take no DC current, so the trim switches add only an RC (DR3).
-* Budget: 10 uA with start-up; 6.5-8.5 uA over the corners (design_bias). At tt: IA 1.37,
-* IB 2.32, Is 0.90 twice, the vbp mirrors 0.71 twice, buffer about 0.6 uA.
+****************************************************************
+* bias.spice  constant-gmb bias with trim and start-up
+****************************************************************
 .subckt bias vcmref t2 t1 t0 vbp vdd vss
 
-* ---- replicas: half of a gm input device each (2 fingers of 4u/2u), source vdd, gate vbp.
-* Half size keeps the budget; their Vt mismatch is the largest share of gmb's (design_bias_mc).
-* xma: well at the upper tap (less current), drain into the na diode.
-xma na vbp vdd wa sg13_lv_pmos w=8u l=2u ng=2
-* xmb: well at the lower tap (more current), drain into the nb diode and the Is copy.
-xmb nb vbp vdd wb sg13_lv_pmos w=8u l=2u ng=2
+* ==== replicas ====
+* Half the gm cell's input device (W/L ratio 1/2), wells at the string's ends a0 (upper, IA)
+* and b0 (lower, IB). The loop holds IB - IA = 2 Is with dV = Is Rt, so gmb = 4/Rt for the
+* input device.
+xma na vbp vdd a0 sg13_lv_pmos w=10u l=5u ng=2
+xmb nb vbp vdd b0 sg13_lv_pmos w=10u l=5u ng=2
 
-* ---- string current Is (about 0.95 uA at tt) from a device at vbp with its well at vcb.
-* Its size sets only dV (gmb = 1/Rt whatever Is is); l=8u for output resistance, since its
-* drain (the string top a0, vcb + 0.1 V) leaves it 0.15-0.25 V of Vds.
-xms_top a0 vbp vdd vcb sg13_lv_pmos w=16u l=8u ng=2
-* reference copy of Is for the NMOS side (string sink, comparison current, buffer tail)
-xms_ref nr vbp vdd vcb sg13_lv_pmos w=16u l=8u ng=2
-* its drain held near the string top's voltage by 280 kOhm of rppd above the ns diode, so
-* that xms_ref and xms_top see about the same Vds and the buffer carries little current
-xrx1 nr nx vss rppd w=1u l=550u
-xrx2 nx ns vss rppd w=1u l=550u
+* ==== string current Is ====
+* One source a code, its drain on the code's tap: the string above the tap carries no current,
+* so the top end a0 sits at the tap and every code keeps vdd - vcb - dV/2 across its source.
+* A single source at the top end lost 11% of Is at code 7 (drain at vcb + 0.83 dV).
+* W/L 1/4 of the replica's: dV about 0.21 V
+xst0 a0 gt0 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst1 a1 gt1 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst2 a2 gt2 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst3 a3 gt3 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst4 a4 gt4 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst5 a5 gt5 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst6 a6 gt6 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xst7 a7 gt7 vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+xms_ref nr vbp vdd vcb sg13_lv_pmos w=10u l=20u ng=1
+* A quarter of the code-4 span above ns: xms_ref keeps about the sources' Vds at slow
+xrnr nr ns vss rppd w=1u l=306.59u
 
-* ---- NMOS side. Unit w=8u l=8u (W/L 1): about 0.3 uA a unit, Vgs 0.12-0.23 V over the
-* corners, which is where the replica drains sit (the filter's sit at about vdd/2: a fixed
-* ratio at each process, which the trim takes out); 64 um2 a unit for mirror matching (the
-* comparison IB - Is = IA magnifies a mirror error by IA/Is, about 1.4).
-* Is diode (3 units)
-xns1 ns ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xns2 ns ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xns3 ns ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-* string sink at the bottom: 3 units, equal to Is, so the buffer carries only the mismatch
-xnk1 b0 ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnk2 b0 ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnk3 b0 ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-* comparison current Is taken out of nB: 3 units (alpha = 1)
-xnc1 nb ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnc2 nb ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnc3 nb ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-* IA diode (4 units) and its copy IA/2 sunk from vbp (2 units)
-xna1 na na vss vss sg13_lv_nmos w=8u l=8u ng=1
-xna2 na na vss vss sg13_lv_nmos w=8u l=8u ng=1
-xna3 na na vss vss sg13_lv_nmos w=8u l=8u ng=1
-xna4 na na vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnao1 vbp na vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnao2 vbp na vss vss sg13_lv_nmos w=8u l=8u ng=1
-* (IB - Is) diode (4 units) and its copy (IB - Is)/2 (2 units) into the PMOS mirror
-xnb1 nb nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnb2 nb nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnb3 nb nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnb4 nb nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnbo1 pd nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-xnbo2 pd nb vss vss sg13_lv_nmos w=8u l=8u ng=1
-* PMOS mirror 1:1 (l=4u for output resistance): sources (IB - Is)/2 into vbp. vbp rises
-* when IB - Is > IA, that is when gmb is above 1/Rt (currents too high): negative feedback,
-* one high-impedance node (vbp, with its 6 pF and xcv), loop gain about 19 dB, 64-85 kHz.
-xpd1 pd pd vdd vdd sg13_lv_pmos w=8u l=4u ng=1
-xpd2 vbp pd vdd vdd sg13_lv_pmos w=8u l=4u ng=1
+* ==== NMOS mirrors ====
+* Unit 18u/18u (324 um2) with rppd source degeneration of about 35 mV: the comparison magnifies
+* a mirror error by IA/(IB - IA), about 1.5, and these devices run in weak inversion.
+* W/L 1 keeps a diode's Vds near 5 kT/q at fast: at W/L 20 it was 77 mV there, and the
+* string sinks, at 0.2 V, ran 8% above their diode.
+* Is diode and the comparison sink 2 Is out of nb
+xns1 ns ns ssw vss sg13_lv_nmos w=18u l=18u ng=2
+* the string sinks' switch, always on
+xswns ssw vdd ss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrns ss vss vss rppd w=1u l=214u
+xnc1 nb ns scw vss sg13_lv_nmos w=18u l=18u ng=2
+xnc2 nb ns scw vss sg13_lv_nmos w=18u l=18u ng=2
+xswnc1 scw vdd sc vss sg13_lv_nmos w=4u l=0.13u ng=1
+xswnc2 scw vdd sc vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrnc sc vss vss rppd w=2u l=214u
+* IA diode and its quarter copy sunk from g1
+xna1 na na sa vss sg13_lv_nmos w=18u l=18u ng=2
+xna2 na na sa vss sg13_lv_nmos w=18u l=18u ng=2
+xna3 na na sa vss sg13_lv_nmos w=18u l=18u ng=2
+xna4 na na sa vss sg13_lv_nmos w=18u l=18u ng=2
+xrna sa vss vss rppd w=4u l=270u
+xnao g1 na sao vss sg13_lv_nmos w=18u l=18u ng=2
+xrnao sao vss vss rppd w=1u l=270u
+* (IB - 2 Is) diode and its quarter copy into the PMOS mirror
+xnb1 nb nb sb vss sg13_lv_nmos w=18u l=18u ng=2
+xnb2 nb nb sb vss sg13_lv_nmos w=18u l=18u ng=2
+xnb3 nb nb sb vss sg13_lv_nmos w=18u l=18u ng=2
+xnb4 nb nb sb vss sg13_lv_nmos w=18u l=18u ng=2
+xrnb sb vss vss rppd w=4u l=270u
+xnbo pd nb sbo vss sg13_lv_nmos w=18u l=18u ng=2
+xrnbo sbo vss vss rppd w=1u l=270u
 
-* ---- vbp referred to vdd: 2 pF MIM (36u x 36u) from vdd to vbp, so that supply steps and
-* ramps move vbp with the input devices' sources (|Vgs| held) rather than with ground.
-xcv vdd vbp cap_cmim w=36u l=36u
+* ==== PMOS mirror into g1 ====
+* Weak inversion and no degeneration, so that pd stays high enough for xnbo when the loop
+* is overdriven (vbp near 0 V): with 40 mV of degeneration here, a hard start latched with
+* xnbo and xnao both out of headroom.
+xpd1 pd pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
+xpd2 g1 pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
 
-* ---- buffered copy of vcmref (vcb), the string's centre: NMOS pair (gates at half supply
-* leave the 2-unit tail 0.08-0.22 V), PMOS mirror with its diode on the vcmref side, output
-* vcb fed back to the other gate. Gate-driven: a bulk-driven pair's offset would be magnified
-* by 1/(n-1), about 6.7, and gmb moves about 0.4% per mV of vcb. Pair 16u/4u (0.3 mV of Vt
-* mismatch, 1 sigma); loads 16u/4u. It absorbs the string's top/bottom current difference:
-* that difference over its gm is most of vcb's offset (-4.6 to +2.1 mV over the corners).
-xbi1 bd vcmref bt vss sg13_lv_nmos w=16u l=4u ng=2
-xbi2 vcb vcb bt vss sg13_lv_nmos w=16u l=4u ng=2
-xbl1 bd bd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xbl2 vcb bd vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xbt1 bt ns vss vss sg13_lv_nmos w=8u l=8u ng=1
-xbt2 bt ns vss vss sg13_lv_nmos w=8u l=8u ng=1
+* ==== g1 and the vbp follower ====
+* g1 rises when gmb is above its target. Its MIM to vdd sets the dominant pole and holds
+* the input devices' |Vgs| through supply steps.
+xcg vdd g1 cap_cmim w=52u l=52u
+* vbp sits near 0 V at slow with the upper codes, where no sink on vbp keeps its output
+* resistance: the gain is taken at g1 and an NMOS follower sets vbp.
+xf vdd g1 vbp vss sg13_lv_nmos w=20u l=2u ng=2
+* The follower's sink and the buffer's tail take a current that does not follow vbp: a sink
+* mirrored from na raised the current as vbp fell, and the follower lost vbp to it. xfr is
+* enabled by the detector (sd low), so the zero-current state has no sink on vbp.
+xfr nf sd vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+xfd nf nf vss vss sg13_lv_nmos w=8u l=8u ng=1
+xfs vbp nf vss vss sg13_lv_nmos w=16u l=8u ng=2
 
-* ---- tapped rppd string, w=1u, centre at vcb. The taps a_k, b_k sit Rt(k)/2 above and
-* below the centre; Rt(k) = Rt4 * 1.07^(4-k): geometric taps, 7% steps (DR3). The ends a0
-* (fed by xms_top) and b0 (sunk by xnk) are the code-0 taps.
-xrsa7 vcb a7 vss rppd w=1u l=254.77u
-xrsa6 a7 a6 vss rppd w=1u l=17.57u
-xrsa5 a6 a5 vss rppd w=1u l=18.83u
-xrsa4 a5 a4 vss rppd w=1u l=20.16u
-xrsa3 a4 a3 vss rppd w=1u l=21.60u
-xrsa2 a3 a2 vss rppd w=1u l=23.12u
-xrsa1 a2 a1 vss rppd w=1u l=24.77u
-xrsa0 a1 a0 vss rppd w=1u l=26.51u
-xrsb7 vcb b7 vss rppd w=1u l=254.77u
-xrsb6 b7 b6 vss rppd w=1u l=17.57u
-xrsb5 b6 b5 vss rppd w=1u l=18.83u
-xrsb4 b5 b4 vss rppd w=1u l=20.16u
-xrsb3 b4 b3 vss rppd w=1u l=21.60u
-xrsb2 b3 b2 vss rppd w=1u l=23.12u
-xrsb1 b2 b1 vss rppd w=1u l=24.77u
-xrsb0 b1 b0 vss rppd w=1u l=26.51u
+* ==== buffered copy of vcmref ====
+* Unity-gain NMOS-pair buffer driving the string's centre vcb: it absorbs only the difference
+* between the string's top and bottom currents. Gate-driven, because gmb moves about 0.25%
+* per mV of vcb.
+xbi1 bd vcmref bt vss sg13_lv_nmos w=32u l=8u ng=4
+xbi2 vcb vcb bt vss sg13_lv_nmos w=32u l=8u ng=4
+xbl1 bd bd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xbl2 vcb bd vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+* four units of xfd: a 0.3 uA tail let the sources' and sinks' mismatch move vcb by 1.5 mV
+xbt bt nf vss vss sg13_lv_nmos w=32u l=8u ng=4
 
-* ---- trim decoder: three inverters and two 8-to-1 transmission-gate trees, one for each
-* well. The trees carry no DC current (the wells are their only load).
-* inverters: minimum length, 2:1 P:N
+* ==== string sinks ====
+* One sink a code on the code's lower tap, units from ns. Each is switched at its source:
+* with the gate switched instead, the seven unselected sinks leaked 10% of Is at fast
+* (the units' Vgs is 80 mV there).
+xsk0 b0 ns sk0 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw0 sk0 en0 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk1 b1 ns sk1 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw1 sk1 en1 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk2 b2 ns sk2 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw2 sk2 en2 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk3 b3 ns sk3 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw3 sk3 en3 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk4 b4 ns sk4 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw4 sk4 en4 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk5 b5 ns sk5 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw5 sk5 en5 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk6 b6 ns sk6 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw6 sk6 en6 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsk7 b7 ns sk7 vss sg13_lv_nmos w=18u l=18u ng=2
+xsw7 sk7 en7 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrnk sk vss vss rppd w=1u l=214u
+
+* ==== tapped rppd string ====
+* Taps a_k, b_k at Rt(k)/2 above and below vcb, Rt(k) = Rt4 1.075^(4-k) (DR3)
+xrsa7 vcb a7 vss rppd w=1u l=493.59u
+xrsa6 a7 a6 vss rppd w=1u l=37.02u
+xrsa5 a6 a5 vss rppd w=1u l=39.8u
+xrsa4 a5 a4 vss rppd w=1u l=42.78u
+xrsa3 a4 a3 vss rppd w=1u l=45.99u
+xrsa2 a3 a2 vss rppd w=1u l=49.43u
+xrsa1 a2 a1 vss rppd w=1u l=53.14u
+xrsa0 a1 a0 vss rppd w=1u l=57.13u
+xrsb7 vcb b7 vss rppd w=1u l=493.59u
+xrsb6 b7 b6 vss rppd w=1u l=37.02u
+xrsb5 b6 b5 vss rppd w=1u l=39.8u
+xrsb4 b5 b4 vss rppd w=1u l=42.78u
+xrsb3 b4 b3 vss rppd w=1u l=45.99u
+xrsb2 b3 b2 vss rppd w=1u l=49.43u
+xrsb1 b2 b1 vss rppd w=1u l=53.14u
+xrsb0 b1 b0 vss rppd w=1u l=57.13u
+
+* ==== trim decoder ====
+* inverters
 xi0n t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xi0p t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xi1n t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xi1p t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xi2n t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xi2p t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* transmission gates: NMOS 2u/0.13u, PMOS 4u/0.13u; three in series to each well. Their
-* resistance with the well's capacitance is in the loop (bias_pm includes it).
-* well A tree: level t0
-xa0 a0 qa01 t0b t0 vdd vss bias_tg
-xa1 a1 qa01 t0 t0b vdd vss bias_tg
-xa2 a2 qa23 t0b t0 vdd vss bias_tg
-xa3 a3 qa23 t0 t0b vdd vss bias_tg
-xa4 a4 qa45 t0b t0 vdd vss bias_tg
-xa5 a5 qa45 t0 t0b vdd vss bias_tg
-xa6 a6 qa67 t0b t0 vdd vss bias_tg
-xa7 a7 qa67 t0 t0b vdd vss bias_tg
-* level t1
-xa01 qa01 qa03 t1b t1 vdd vss bias_tg
-xa23 qa23 qa03 t1 t1b vdd vss bias_tg
-xa45 qa45 qa47 t1b t1 vdd vss bias_tg
-xa67 qa67 qa47 t1 t1b vdd vss bias_tg
-* level t2
-xa03 qa03 wa t2b t2 vdd vss bias_tg
-xa47 qa47 wa t2 t2b vdd vss bias_tg
-* well B tree
-xb0 b0 qb01 t0b t0 vdd vss bias_tg
-xb1 b1 qb01 t0 t0b vdd vss bias_tg
-xb2 b2 qb23 t0b t0 vdd vss bias_tg
-xb3 b3 qb23 t0 t0b vdd vss bias_tg
-xb4 b4 qb45 t0b t0 vdd vss bias_tg
-xb5 b5 qb45 t0 t0b vdd vss bias_tg
-xb6 b6 qb67 t0b t0 vdd vss bias_tg
-xb7 b7 qb67 t0 t0b vdd vss bias_tg
-xb01 qb01 qb03 t1b t1 vdd vss bias_tg
-xb23 qb23 qb03 t1 t1b vdd vss bias_tg
-xb45 qb45 qb47 t1b t1 vdd vss bias_tg
-xb67 qb67 qb47 t1 t1b vdd vss bias_tg
-xb03 qb03 wb t2b t2 vdd vss bias_tg
-xb47 qb47 wb t2 t2b vdd vss bias_tg
+* source gates: a tree from vbp to the code's gate, which carries no DC current
+xt03 qt03 vbp t2b t2 vdd vss bias_tg
+xt47 qt47 vbp t2 t2b vdd vss bias_tg
+xt01 qt01 qt03 t1b t1 vdd vss bias_tg
+xt23 qt23 qt03 t1 t1b vdd vss bias_tg
+xt45 qt45 qt47 t1b t1 vdd vss bias_tg
+xt67 qt67 qt47 t1 t1b vdd vss bias_tg
+xt0 gt0 qt01 t0b t0 vdd vss bias_tg
+xt1 gt1 qt01 t0 t0b vdd vss bias_tg
+xt2 gt2 qt23 t0b t0 vdd vss bias_tg
+xt3 gt3 qt23 t0 t0b vdd vss bias_tg
+xt4 gt4 qt45 t0b t0 vdd vss bias_tg
+xt5 gt5 qt45 t0 t0b vdd vss bias_tg
+xt6 gt6 qt67 t0b t0 vdd vss bias_tg
+xt7 gt7 qt67 t0 t0b vdd vss bias_tg
+* unselected source gates to vdd, one pull-up a bit that differs
+xgu00 gt0 t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu01 gt0 t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu02 gt0 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu10 gt1 t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu11 gt1 t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu12 gt1 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu20 gt2 t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu21 gt2 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu22 gt2 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu30 gt3 t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu31 gt3 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu32 gt3 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu40 gt4 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu41 gt4 t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu42 gt4 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu50 gt5 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu51 gt5 t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu52 gt5 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu60 gt6 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu61 gt6 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu62 gt6 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu70 gt7 t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu71 gt7 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgu72 gt7 t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* sink switches' enables: a tree from vdd
+xn03 qn03 vdd t2b t2 vdd vss bias_tg
+xn47 qn47 vdd t2 t2b vdd vss bias_tg
+xn01 qn01 qn03 t1b t1 vdd vss bias_tg
+xn23 qn23 qn03 t1 t1b vdd vss bias_tg
+xn45 qn45 qn47 t1b t1 vdd vss bias_tg
+xn67 qn67 qn47 t1 t1b vdd vss bias_tg
+xn0 en0 qn01 t0b t0 vdd vss bias_tg
+xn1 en1 qn01 t0 t0b vdd vss bias_tg
+xn2 en2 qn23 t0b t0 vdd vss bias_tg
+xn3 en3 qn23 t0 t0b vdd vss bias_tg
+xn4 en4 qn45 t0b t0 vdd vss bias_tg
+xn5 en5 qn45 t0 t0b vdd vss bias_tg
+xn6 en6 qn67 t0b t0 vdd vss bias_tg
+xn7 en7 qn67 t0 t0b vdd vss bias_tg
+* unselected enables to vss
+xgd00 en0 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd01 en0 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd02 en0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd10 en1 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd11 en1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd12 en1 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd20 en2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd21 en2 t1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd22 en2 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd30 en3 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd31 en3 t1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd32 en3 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd40 en4 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd41 en4 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd42 en4 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd50 en5 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd51 en5 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd52 en5 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd60 en6 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd61 en6 t1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd62 en6 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd70 en7 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd71 en7 t1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgd72 en7 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* ---- start-up branch: the devices named xsu* (benches/bias_copy.py drops them by name).
-* With no current, ns sits at 0 V: su is pulled high by the long weak PMOS and xsu1 pulls
-* vbp down, which turns the PMOS devices on. Once Is flows, ns (0.15-0.26 V) lets xsu3
-* hold su near 0 V, xsu1 turns off, and only the weak pull-up's current remains
-* (11-60 nA: 0.2-0.7% of the bias current).
-xsu2 su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
-xsu3 su ns vss vss sg13_lv_nmos w=2u l=1u ng=1
-xsu1 vbp su vss vss sg13_lv_nmos w=1u l=1u ng=1
+* ==== detector ====
+* su is high while na carries no current. sd, its buffered copy, switches the keepers, the
+* start-up branch and the follower's sink together.
+* xdq latches su high once it rises, and is off while the cell runs: the always-on xdp alone
+* (the leftover, 0.3% at fast) then lifts su during the ramp.
+xdp su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+xdq su kb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* W/L 1, a quarter of IA: leaks 2 nA at fast with na at 0 V (10u/1u leaked 20 nA)
+xdn su na vss vss sg13_lv_nmos w=2u l=2u ng=1
+xkn kb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xkp kb su vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xen sd kb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xep sd kb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* ==== off-state keepers ====
+* They hold g1 and vbp at vdd while sd is high, so that the zero-current state is a defined
+* state that leakage and the supply ramp cannot leave (DR9).
+xkeep g1 kb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* vbp keeper: strong enough (about 1 uA) to carry vbp's 20 pF up with a 10 us supply ramp;
+* without it the fast corner's replicas conducted during the ramp and the cell started alone
+xkeepb vbp kb vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+
+* ==== start-up branch ====
+* the devices named xsu*. Both are current-limited: g1 comes down at about 0.1 V/us at tt
+* and vbp follows it, so that vbp reaches its value from above. The detector sees IA only
+* through na (some 10 pF), late: with a hard pull on g1 (1u/1u) g1 and vbp reached 0 V
+* before the release and the filter's current overshot to 2.4 times its final value.
+xsu1 vbp sd vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+* weaker at 0.15u/20u (about 0.5 us later at slow), faster at 0.15u/10u (overshoot 1.2 at tt)
+xsu2 g1 sd vss vss sg13_lv_nmos w=0.15u l=14u ng=1
 .ends bias
 
-* transmission gate of the trim trees (NMOS 2u/0.13u, PMOS 4u/0.13u)
+* ==== transmission gate of the trim trees ====
 .subckt bias_tg a b en enb vdd vss
 xn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
 xp a enb b vdd sg13_lv_pmos w=4u l=0.13u ng=1

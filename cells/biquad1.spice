@@ -1,35 +1,31 @@
-* biquad1: first section of the 1 MHz Butterworth filter, Q 0.541, fo 1 MHz.
-* Four equal gm cells and two capacitors a side (per side to vss):
-*   node A (ap/an): C1, fed by Gm1 (input) and Gm4 (feedback from B), damped by Gm2
-*   node B (outp/outn): C2, fed by Gm3 (from A)
-*   fo = gmb / (2 pi sqrt(C1 C2)), Q = sqrt(C1 / C2), DC gain = Gm1 / Gm4 = 1 (non-inverting)
-* Each C is the node's total. Lossless, C1 = 1.08 pF and C2 = 3.70 pF a side for
-* gmb = 12.6 uS. With the node losses of this first-cut cell (go about 0.068 gmb a cell at
-* tt, three cells on A, one on B) the totals that keep fo = 1 MHz and Q are
-* C1 = 1.34 pF and C2 = 3.25 pF, solved from omega0^2 = (gm^2 + GB (gm + GA)) / (C1 C2) and
-* omega0 / Q = (gm + GA) / C1 + GB / C2. The MIM part is the total less the node's device
-* parasitics (the cells' feed-forward sense capacitors, drains, input wells) and wires, as fitted in situ by
-* benches/design/biquad.py at tt.
+******************************************************************************
+* biquad1.spice  first section, Q 0.541, the drawn block
+******************************************************************************
+* fo = gmb / (2 pi sqrt(C1 C2)), Q = fo 2 pi C1 / (gmb + 2/Rd), DC gain = Gm1 / Gm4.
+* C1 and C2 are node totals a side; the MIM parts are what the cells' own capacitance
+* and the wiring leave. Node A carries three outputs and two bulk inputs (about 1.6 pF
+* on the schematic, more when drawn), more than the 1.08 pF that one damping cell
+* would need for Q 0.541, so part of the damping is a resistor.
 .subckt biquad1 inp inn outp outn vbp vcmc vdd vss
-* Gm1: input -> A
-x1 inp inn ap an vbp vcmc vdd vss gm
-* Gm2: A -> A, inverted: the damping (sets Q with C1/C2)
-x2 an ap ap an vbp vcmc vdd vss gm
-* Gm3: A -> B
-x3 ap an outp outn vbp vcmc vdd vss gm
-* Gm4: B -> A, inverted: the feedback that closes the resonator
-x4 outn outp ap an vbp vcmc vdd vss gm
-* C1 MIM a side: 0.211 pF of a 1.34 pF node total (A carries three cells' outputs with
-* their 250 fF sense capacitors, and two wells: about 1.13 pF at tt)
-xc1p ap vss cap_cmim w=11.81u l=11.81u
-xc1n an vss cap_cmim w=11.81u l=11.81u
-* C2 MIM a side: 2.72 pF of a 3.25 pF node total (B carries one cell's output and two
-* wells: about 0.53 pF at tt)
-xc2p outp vss cap_cmim w=42.53u l=42.53u
-xc2n outn vss cap_cmim w=42.53u l=42.53u
-* estimated wire loads
-xwap ap vss cparasitic c=10f
-xwan an vss cparasitic c=10f
-xwbp outp vss cparasitic c=10f
-xwbn outn vss cparasitic c=10f
+
+* ---- transconductors
+* Gm1, input
+x1 inp  inn  ap   an   vbp vcmc vdd vss gm
+* Gm2, damping
+x2 an   ap   ap   an   vbp vcmc vdd vss gm
+* Gm3, A to B
+x3 ap   an   outp outn vbp vcmc vdd vss gm
+* Gm4, B back to A
+x4 outn outp ap   an   vbp vcmc vdd vss gm
+
+* ---- damping resistor
+* rppd, like the bias's string, so that it tracks 1/gmb over process and temperature;
+* it does not follow the trim code, so Q moves about 12% over codes 0-7
+xrd ap an vss rppd w=1u l=386u
+
+* ---- capacitors
+xc1p ap vss cap_cmim w=9.48u l=9.48u
+xc1n an vss cap_cmim w=9.48u l=9.48u
+xc2p outp vss cap_cmim w=9.48u l=9.48u
+xc2n outn vss cap_cmim w=9.48u l=9.48u
 .ends biquad1

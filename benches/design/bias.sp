@@ -1,6 +1,6 @@
 * design_bias: the bias cell alone at the corner, from a 10 us supply ramp (uic)
-* Prints gmb of an input device (uS), gmb*R, bias current, vcmref pin current, start-up
-* leftover, t_settle_us, then gmb at the eight trim codes and their step ratios.
+* Prints gmb of an input device (uS), the replicas' prediction of it, gmb*R, bias current,
+* vcmref pin current, start-up leftover, t_settle_us, then gmb at the eight trim codes.
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 * bench supply and the IP's own supply, both ramped 0 -> vdd in 10 us
@@ -24,44 +24,46 @@ rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
 xdut vcmref t2 t1 t0 vbp vdd 0 bias
-* the filter's 18 input devices as vbp's load: wells and drains at a copy of vcmref
+* the filter's 20 input devices as vbp's load: wells and drains at a copy of vcmref
 ecm vc 0 vcmref 0 1
-xl1 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl2 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl3 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl4 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl5 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl6 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl7 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl8 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl9 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl10 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl11 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl12 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl13 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl14 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl15 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl16 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xl1 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl2 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl3 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl4 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl5 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl6 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl7 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl8 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl9 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl10 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl11 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl12 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl13 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl14 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 * a copy of the string between the code-4 taps (same rppd, w=1u), fed 1 uA: Rt4 = v(rr)/1uA
 irr 0 rr 1u
-xrr1 rr r1 0 rppd w=1u l=254.77u
-xrr2 r1 r2 0 rppd w=1u l=17.57u
-xrr3 r2 r3 0 rppd w=1u l=18.83u
-xrr4 r3 r4 0 rppd w=1u l=20.16u
-xrr5 r4 r5 0 rppd w=1u l=254.77u
-xrr6 r5 r6 0 rppd w=1u l=17.57u
-xrr7 r6 r7 0 rppd w=1u l=18.83u
-xrr8 r7 0 0 rppd w=1u l=20.16u
-* two probes (the 17th and 18th device): wells 1 mV above and below vcmref, drains at vcmref;
+xrr1 rr r1 0 rppd w=1u l=493.59u
+xrr2 r1 r2 0 rppd w=1u l=37.02u
+xrr3 r2 r3 0 rppd w=1u l=39.8u
+xrr4 r3 r4 0 rppd w=1u l=42.78u
+xrr5 r4 r5 0 rppd w=1u l=493.59u
+xrr6 r5 r6 0 rppd w=1u l=37.02u
+xrr7 r6 r7 0 rppd w=1u l=39.8u
+xrr8 r7 0 0 rppd w=1u l=42.78u
+* two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
 * the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
 * a mismatch sample shows the bias cell's share alone
 ewp wp vc vb 0 {1m/vdd}
 ewn wn vc vb 0 {-1m/vdd}
-xp1 dp vbp vl wp sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xp1 dp vbp vl wp sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 vip dp vc 0
-xp2 dn vbp vl wn sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xp2 dn vbp vl wn sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 vin dn vc 0
-.save v(rr) v(vbp) v(vcmref) i(vdd) i(vip) i(vin) i(vref_i) v(xdut.vcb) v(xdut.wa) v(xdut.wb) v(xdut.su) @n.xdut.xsu2.nsg13_lv_pmos[ids]
+.save v(rr) v(vbp) v(vcmref) i(vdd) i(vip) i(vin) i(vref_i) v(xdut.vcb) v(xdut.a0) v(xdut.b0) v(xdut.su) v(xdut.g1)
 .control
 set num_threads=1
 * ---- power-up at code 4: a 10 us ramp from 0 V, every node at 0 V
@@ -74,25 +76,33 @@ meas tran iref find i(vref_i) at=59u
 meas tran vcb find v(xdut.vcb) at=59u
 meas tran vcm find v(vcmref) at=59u
 meas tran rt4 find v(rr) at=59u
-meas tran isu find @n.xdut.xsu2.nsg13_lv_pmos[ids] at=59u
+meas tran vwa find v(xdut.a0) at=59u
+meas tran vwb find v(xdut.b0) at=59u
+* the replicas' currents and the detector's pull-ups (the start-up's leftover) at the end
+let ia = @n.xdut.xma.nsg13_lv_pmos[ids]
+let ib = @n.xdut.xmb.nsg13_lv_pmos[ids]
+let isu = @n.xdut.xdp.nsg13_lv_pmos[ids] + @n.xdut.xdq.nsg13_lv_pmos[ids]
 * gmb of an input device (uS) from the two probes, 2 mV apart on the well
 let gmb_us = (in - ip)/2m*1e6
-* gmb times the string's code-4 span over its design ratio (gmb = 2/Rt): 1.000 is ideal
-let gmb_r = gmb_us*1e-6*rt4/1u/2
+* gmb times the string's code-4 span over its design ratio (gmb = 4/Rt): 1.000 is ideal
+let gmb_r = gmb_us*1e-6*rt4/1u/4
+* the replicas' secant (IB - IA)/dV, times their W/L ratio to the cell's device (2), against gmb
+let gmb_rep_us = 2*(ib - ia)/(vwa - vwb)*1e6
+let track_pct = (gmb_us/gmb_rep_us - 1)*100
 let ibias_ua = -idd*1e6
 let iref_pa = iref*1e12
 let leftover_pct = abs(isu)/abs(idd)*100
 let vcb_off_mv = (vcb - vcm)*1e3
 * settled: the supply current within 2% of its final value, the final value within 30% of
-* the design value (7.5 uA at tt) and the buffered reference within 50 mV of vcmref; else the
+* the design value (9 uA at tt) and the buffered reference within 50 mV of vcmref; else the
 * run's length
 let ierr = abs(i(vdd) - idd)/abs(idd)
 meas tran tlast when ierr=0.02 cross=LAST
 let t_settle_us = tlast*1e6
-if (abs(ibias_ua - 7.5) > 0.3*7.5) | (abs(vcb_off_mv) > 50)
+if (abs(ibias_ua - 9) > 0.3*9) | (abs(vcb_off_mv) > 50)
   let t_settle_us = 60
 end
-print gmb_us gmb_r ibias_ua iref_pa leftover_pct vcb_off_mv t_settle_us vbp_v
+print gmb_us gmb_rep_us track_pct gmb_r ibias_ua iref_pa leftover_pct vcb_off_mv t_settle_us vbp_v
 * ---- the same power-up with the fixture's 1 pF on vcmref (reported; limited by vcmref)
 alter cref = 1p
 tran 20n 60u uic
@@ -155,7 +165,7 @@ let ibias_nostart_ua = -idd_ns*1e6
 let ierr_ns = abs(i(vdd) - idd_ns)/(abs(idd_ns) + 1e-12)
 meas tran tlast_ns when ierr_ns=0.02 cross=LAST
 let t_settle_nostart_us = tlast_ns*1e6
-if (abs(ibias_nostart_ua - 7.5) > 0.3*7.5) | (abs(vcb_ns - vcm_ns) > 50m)
+if (abs(ibias_nostart_ua - 9) > 0.3*9) | (abs(vcb_ns - vcm_ns) > 50m)
   let t_settle_nostart_us = 60
 end
 print ibias_nostart_ua t_settle_nostart_us

@@ -22,42 +22,34 @@ rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
 xdut vcmref t2 t1 t0 vbp vdd 0 bias
-* the filter's 18 input devices as vbp's load: wells and drains at a copy of vcmref
+* the filter's 20 input devices as vbp's load: wells and drains at a copy of vcmref
 ecm vc 0 vcmref 0 1
-xl1 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl2 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl3 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl4 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl5 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl6 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl7 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl8 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl9 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl10 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl11 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl12 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl13 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl14 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl15 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-xl16 vc vbp vl vc sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
-* a copy of the string between the code-4 taps (same rppd, w=1u), fed 1 uA: Rt4 = v(rr)/1uA
-irr 0 rr 1u
-xrr1 rr r1 0 rppd w=1u l=261.66u
-xrr2 r1 r2 0 rppd w=1u l=18.05u
-xrr3 r2 r3 0 rppd w=1u l=19.34u
-xrr4 r3 r4 0 rppd w=1u l=20.71u
-xrr5 r4 r5 0 rppd w=1u l=261.66u
-xrr6 r5 r6 0 rppd w=1u l=18.05u
-xrr7 r6 r7 0 rppd w=1u l=19.34u
-xrr8 r7 0 0 rppd w=1u l=20.71u
-* two probes (the 17th and 18th device): wells 1 mV above and below vcmref, drains at vcmref;
+xl1 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl2 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl3 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl4 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl5 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl6 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl7 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl8 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl9 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl10 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl11 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl12 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl13 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl14 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+* two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
 * the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
 * a mismatch sample shows the bias cell's share alone
 ewp wp vc vb 0 {1m/vdd}
 ewn wn vc vb 0 {-1m/vdd}
-xp1 dp vbp vl wp sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xp1 dp vbp vl wp sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 vip dp vc 0
-xp2 dn vbp vl wn sg13_lv_pmos w=16u l=2u ng=4 mm_ok=0
+xp2 dn vbp vl wn sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 vin dn vc 0
 .save v(vbp) v(vcmref) i(vdd) i(vip) i(vin) v(xdut.vcb)
 .control

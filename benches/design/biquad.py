@@ -34,10 +34,10 @@ def bench(env):
 vsig sig 0 dc 0 ac 1
 .control
 set num_threads=1
-ac dec 40 20k 20Meg
+%sac dec 40 20k 20Meg
 write bq.raw v(outp) v(outn) v(inp) v(inn) v(xdut.m1p) v(xdut.m1n)
 .endc
-"""
+""" % lb.OPTRAN_LINE
     deck = env.dir / "bq.sp"
     deck.write_text(lb.deck_text("biquads in situ", env.header, env.netlist, body))
     lb.run_ngspice(deck)

@@ -19,8 +19,8 @@ vbp vbp 0 0.25
 ewa wa 0 vcmref 0 1
 vwa wa2 wa 0.005
 vwb wa wb 0.005
-xra da vbp vdd wa2 sg13_lv_pmos w=16u l=2u ng=4
-xrb db vbp vdd wb sg13_lv_pmos w=16u l=2u ng=4
+xra da vbp vdd wa2 sg13_lv_pmos w=20u l=5u ng=4
+xrb db vbp vdd wb sg13_lv_pmos w=20u l=5u ng=4
 vda da 0 {vdd/2}
 vdb db 0 {vdd/2}
 * the master

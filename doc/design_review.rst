@@ -1,0 +1,261 @@
+=================================
+lpf design review table
+=================================
+
+1 Scope
+=======
+
+The table in section 2 holds every finding of the plan's reviews (DR1-DR23), the five
+cases of the plan's second review, and the findings of this cut's own runs (N1-N4). Each
+row gives the failing case, its severity, the fix or the reason for none, the row or run
+that covers it with its figure, and whether that figure is from the schematic (sch) or
+the extracted layout of biquad1 (ext). Corners are written tt / slow / fast. The runs are
+named in section 3.
+
+2 Findings
+==========
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 30 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Row or run, figure
+     - Status
+   * - DR1
+     - Loads with gates at the output CM spread 15 times over the corners; the biquads'
+       CM ring latches or offsets grow
+     - high
+     - The master's correction moves the loads' current both ways (M3b on M5); every
+       cell's loads carry the whole side current
+     - design_gm: G_cm/gmb 1.42 / 3.33 / 1.88, ring gain 0.165 / 0.030 / 0.094 (sch);
+       tran node CM errors at most 4.2 / 6.8 / 2.2 mV (ext)
+     - open at tt (ring gain over 1/9): dr1_cm_ring
+   * - DR2
+     - A weak-inversion pair misses the THD row
+     - high
+     - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
+     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.23 / 1.28 / 0.86% (ext)
+     - open at slow: thd, thd_fast_low_supply
+   * - DR3
+     - Trim switches without gate drive; steps that are not geometric
+     - high
+     - Geometric taps, one string source and one sink a code, no switch in a current
+       path (sources switched at their gates, sinks at their sources)
+     - design_bias steps 7.2-7.5% at every corner (sch); row trim_step 12.4 / 10.8 / 13.9% (ext);
+       row bias_pm 62.4 / 56.6 / 68.4 deg (ext)
+     - open: the cutoff steps over 8% (trim_step); the bias's own steps met
+   * - DR4
+     - Node losses move the cutoff by more than the trim follows
+     - high
+     - Cancelling pair M7/M8 and W/L 128 for M3b; the capacitors set for the nominal
+       loss in situ
+     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.79 / -1.16 dB (ext) and
+       cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext)
+     - open at slow: dr11_loss
+   * - DR5
+     - The output load was not in the capacitor table
+     - medium
+     - 0.25 pF a side in benches/fixture.inc, counted in biquad2's C2
+     - row cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext); the cutoff against load for the datasheet is not run
+     - answered on the benches; the curve waits for the datasheet
+   * - DR6
+     - vcmref carrying the bias's or the wells' current
+     - medium
+     - vcmref feeds gates only: the bias buffers its own copy, and the master's two
+       input wells now sit on a buffered copy inside cmfb_master
+     - startup prints the vcmref pin current: 0.012 / 0.003 / 0.077 nA
+     - answered (the row's 1 nA budget met at every corner)
+   * - DR7
+     - Figures blind to a sign
+     - high
+     - Signed gain, pm_deg = -180 for positive feedback, the planted fault
+       cmfb_swapped_inputs
+     - tests/test_ac.py; check faults of the whole run: cmfb_swapped_inputs caught by cmfb_pm
+     - answered
+   * - DR8
+     - Trim search on the wrong circuit
+     - high
+     - One search a run on the header without mismatch at 0.6 V, 27 C; its code at the
+       point and the sample
+     - cutoff prints one code over the nine points of each corner: 4 / 6 / 3 (ext)
+     - answered
+   * - DR9
+     - A dead bias passes "settled"
+     - medium
+     - The settled rule of startup; a latching detector and keepers hold the
+       zero-current state, so the cell with its start-up branch cut stays off
+     - design_bias with the branch cut: 0.019 / 0.004 / 0.25 uA, no start (sch)
+     - answered at every corner
+   * - DR10
+     - No bench saw the filter's own CM loops
+     - high
+     - Every AC and noise run checks node CMs against a 200 us power-up; tran prints
+       node CM errors
+     - tran at most 4.2 / 6.8 / 2.2 mV (ext); the biquads' CM step response is not a design bench yet
+     - open: dr10_cm_step
+   * - DR11
+     - The loads' output resistance collapses at slow (go/gmb 0.19)
+     - high
+     - M3b at W/L 128 leaves about 50 mV across M5 at ss 0 C 0.57 V; five changes tried
+       (doc/blocks/gm.md, section 4), none kept
+     - design_gm net loss 0.104 gmb at slow, 0.062 at slow 0.6 V (sch)
+     - open: dr11_loss
+   * - DR12
+     - The correction runs out of range at slow
+     - medium
+     - The wider M3b leaves vcmc mid-range at slow
+     - design_gm vcmc 217 / 292 / 119 mV, 141 mV at fast 0.57 V (sch): at least
+       0.28 V from vdd, 19 mV over 0.1 V from vss at fast
+     - answered
+   * - DR13
+     - A CM overshoot at power-up and its slow tail (start-up 41 us)
+     - high
+     - The cells' power-up hold (16u gates, which conduct at ss 0 C 0.57 V), the
+       master's capacitor split, the bias's current-limited start-up
+     - row startup 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - open at slow and fast 0.57 V: startup, startup_fast_low_supply
+   * - DR14
+     - The error amplifier's current collapses at slow and cold
+     - medium
+     - A tail from the bias was built and not kept (phase margin 33-54 deg at tt); the
+       capacitor split removes the long slew
+     - cmfb ugf 489 / 89.9 / 438 (ext) kHz
+     - open: dr14_ea_crossover
+   * - DR15
+     - THD misses at tt and fast
+     - high
+     - As DR2
+     - row thd 0.23 / 1.28 / 0.86% (ext); row thd_fast_low_supply 1.66% (ext)
+     - open at slow: thd, thd_fast_low_supply
+   * - DR16
+     - The bias's matching
+     - high
+     - Half-size replicas (50 um2 each) at the cells' current density, 324 um2 mirror
+       units, a 1.2 uA buffer tail
+     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 33 of 40 with 7 void at 0 C, 39 of 40 at 70 C (ext)
+     - open: bias_mismatch, lv_yield
+   * - DR17
+     - The trim measured on gmb, not on the cutoff
+     - medium
+     - The project's row trim_step on the cutoff search
+     - row trim_step 12.4 / 10.8 / 13.9% (ext)
+     - open: trim_step
+   * - DR18
+     - DC gain 0.12 dB inside its limit at tt
+     - medium
+     - Smaller losses; a 1.15 gmb input cell for biquad2 (THD 0.96% at tt) and a
+       cancelling pair on biquad2's node B (THD 2.31% at tt) were tried and removed
+       (doc/failures.md)
+     - row dc_gain -0.71 / -2.79 / -1.16 dB (ext)
+     - open at slow: dc_gain (five attempts, doc/blocks/gm.md)
+   * - DR19
+     - The loss rule could not be met by long loads alone
+     - high
+     - As DR11
+     - as DR11
+     - open: dr11_loss
+   * - DR20
+     - THD, replicas and power could not all hold
+     - high
+     - Half-size replicas; the bias at 9.8 uA
+     - row power 64.9 uW at tt (ext); row thd 0.23 / 1.28 / 0.86% (ext)
+     - power met; THD open
+   * - DR21
+     - The cutoff budget did not close
+     - high
+     - The search runs on the extracted biquad1 at 0.6 V, 27 C
+     - row cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext) (ext)
+     - open: cutoff at fast 70 C and slow 0 C 0.66 V; pole at slow
+   * - DR22
+     - The mismatch budget missed the yield row
+     - high
+     - As DR16
+     - rows lv_yield 33 of 40 with 7 void at 0 C, 39 of 40 at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
+     - open: bias_mismatch, lv_yield
+   * - DR23
+     - The sense could not meet both its loss and a 15 us tail
+     - high
+     - The power-up hold of each cell's sense node, released after the bias has started
+     - row startup 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - open at slow and fast 0.57 V: startup, startup_fast_low_supply
+   * - Case 1
+     - The binding cutoff row never ran with the extracted first biquad
+     - high
+     - signoff/lpf.toml gives biquad1 its layout with capacitance extraction; every lpf
+       row simulates it
+     - rows cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext) (ext), pole of signoff/biquad1.toml 1.028 / 1.139 / 0.938 MHz (ext)
+     - open: cutoff at fast 70 C and slow 0 C 0.66 V; pole at slow
+   * - Case 2
+     - The bias loop had no mismatch budget
+     - high
+     - The project's row bias_mismatch at 1.5%
+     - row bias_mismatch 0.0166 against 0.015 (sch)
+     - open: bias_mismatch, lv_yield
+   * - Case 3
+     - The master regulating the load gates, not the output CM
+     - medium
+     - vcmc gates only M5/M6; the error amplifier senses the master's outputs
+     - cmfb prints the slaves' CM against vcmref: 0.32 / -0.04 / 2.26 mV
+     - answered
+   * - Case 4
+     - The trim reaching only +21%
+     - high
+     - Taps at 7.5%, one source and sink a code
+     - cutoff's search at 0.6 V, 27 C: codes 0 and 7 at -34.5% and +30.7% of code 4 at tt (0.649 and 1.295 MHz), -31.4% and +26.2% at slow, -37.2% and +33.0% at fast (ext)
+     - open: trim_step
+   * - Case 5
+     - Fast process, 70 C and 0.57 V held by no corner
+     - medium
+     - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
+     - thd_fast_low_supply 1.66%, startup_fast_low_supply 23.9 us, cmfb_pm_fast_low_supply 55.4 deg, bias_pm_fast_low_supply 64.9 deg (ext)
+     - rows built; THD and start-up open there
+   * - N1
+     - biquad1's node A cannot hold its cells: with two damping cells the extracted
+       section read fo1 0.696 MHz and q1 0.652 at code 4, and the trim could not reach
+       0.90 MHz at tt
+     - high
+     - One damping cell and an rppd resistor across node A (Q moves about 12% over the
+       codes, since the resistor does not follow the trim)
+     - design_biquad with the extracted biquad1 at tt: fo1 1.030 MHz, q1 0.555, fc 0.991 MHz at code 4 (ext)
+     - answered for the pole at tt and fast; Q follows the code (trim_step open)
+   * - N2
+     - The bias's start-up detector made the whole filter's operating point fail at
+       slow (gmin and source stepping failed; ngspice's fallback gave vdd = 0)
+     - high
+     - The cause was the benches, not the detector: ngspice's transient op took the supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac, optran ramps them, and each power-up sets the ramp first (doc/failures.md)
+     - ac and the trim search at slow give values at every slow point but one (cutoff slow 0.971-1.105 MHz, dc_gain -2.79 dB; ext)
+     - answered; 7 yield samples and one cutoff point still stop on time steps (lv_yield, cutoff)
+   * - N3
+     - The filter's CM rings at fast after power-up (up to 200 mV, decaying over some
+       40 us) when the sense node is not held
+     - medium
+     - The power-up hold
+     - startup at fast 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - answered: CM error at the end of startup 1.5 mV at fast (ext)
+   * - N4
+     - A 1.15 gmb input cell lifts slow's DC gain but runs the output into its headroom
+     - medium
+     - Not kept (DR18)
+     - thd at tt 0.96% with it, 0.17% without (sch)
+     - answered by removal
+
+3 Runs
+======
+
+whole run
+   ``signoff run signoff/lpf.toml`` of this cut; its table is doc/results/lpf.table.md
+   and its values doc/results/lpf.values.csv.
+biquad1 run
+   ``signoff run signoff/biquad1.toml`` of this cut.
+design benches
+   ``signoff sim signoff/lpf.toml design_gm --corner C`` (design_bias, design_biquad,
+   cmfb, bias, startup alike), run on the final cells; design_gm and design_bias ran
+   before rshunt=1e12 joined the simulator options (a 1 TOhm shunt on every node).
+crossings
+   ``make crossings`` of this cut (doc/crossings.md).

@@ -7,9 +7,9 @@ pseudo-differential pairs whose bulk transconductance is held to 1/R of an on-ch
 string by a constant-gmb loop, so the cutoff follows 1/(R C) of two kit passives, and a
 3-bit trim on static pins centres it per process corner.
 
-This is a first cut: the whole filter is transistors and does its job at the typical
-corner; corners, mismatch, the layout of the first biquad and the model come next. What
-is not met yet stands in `signoff/pending`, with its reason.
+This is the second cut: the whole filter is transistors, and its first biquad is drawn in
+Magic and simulated from its extracted layout inside the filter; the model and the
+datasheet come next. What is not met yet stands in `signoff/pending`, with its reason.
 
 ```
  vcmref (from outside) ----------------+----------------------+
@@ -27,61 +27,72 @@ is not met yet stands in `signoff/pending`, with its reason.
 Top cell `lpf` (cells/lpf.spice): `inp inn outp outn vcmref t2 t1 t0 vdd vss`. Leaf
 cells, one file each in `cells/`: `gm` (unit bulk-driven transconductor), `cmfb` (master
 transconductor and error amplifier), `bias` (constant-gmb loop, trim, start-up),
-`biquad1`, `biquad2` (four gm cells and their MIM capacitors each). Trim code 4
-(t2 t1 t0 = 1 0 0) is nominal; each code step moves the cutoff by 5.6-7.8% at tt (schematic, the whole signoff run
-of the results below; docs/review.md, DR3).
+`biquad1`, `biquad2` (four gm cells and their MIM capacitors each; biquad1 with an rppd
+damping resistor). Trim code 4 (t2 t1 t0 = 1 0 0) is nominal; the search on the nominal
+circuit picks the code that centres the process corner (cutoff bench, codes 4 / 6 / 3 at tt / slow / fast in the whole run above, extracted
+biquad1; the cutoff steps 10.8-13.9% between codes there, doc/design_review.rst, DR17).
 
 ## Results
 
-These figures come from the whole `signoff run signoff/lpf.toml` of this cut (`make`),
-on the schematic. No layout is drawn yet, so no figure here is from an extracted netlist.
-None is from the model either, because the model is not built yet. `make results`
-generates the table into docs/results/lpf.table.md and writes every value to
-docs/results/lpf.values.csv. That run's verdict is SIGNOFF OPEN: every failure is on the
-pending list, signoff/pending, which gives the reason for each.
+These figures come from the whole runs `signoff run signoff/lpf.toml` and `signoff run
+signoff/biquad1.toml` of this cut (`make`). In every lpf row biquad1 is simulated from
+its extracted layout (devices and wiring capacitance); gm, cmfb, bias and biquad2 are on
+their schematics. signoff's status reads "on the schematic" for a run in which any cell
+is a schematic, so each lpf figure below is from the extracted biquad1 inside the
+schematic filter; the biquad1 rows are from the extracted block alone (bias, cmfb and
+biquad2 of its bench on their schematics). None is from the model, which is not built
+yet. `make results` generates the tables into doc/results/ with every value. Both runs'
+verdicts are SIGNOFF OPEN: every failure is on the pending list, signoff/pending, which
+gives the reason for each.
+
+The rows of signoff/lpf.toml are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 |  | MHz |  |  |  | not measured |
-| DC gain | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
-| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 1.2462 | % | tt | 0.25591 | 1.2462 | missed on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 733.11 | uV | tt | 733.11 | 733.11 | met on the schematic |
+| DC gain | at least -1.5, at most 1.5 | -2.7874 | dB | slow | -2.7874 | -0.70752 | missed on the schematic |
+| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 1.2784 | % | slow | 0.22687 | 1.2784 | missed on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.23 | uV | tt | 892.23 | 892.23 | met on the schematic |
 | Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 |  |  |  |  |  | not measured |
-| Phase margin of the master common-mode feedback loop | at least 50 | 79.574 | deg | fast | 79.574 | 99.331 | met on the schematic |
-| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 41.43 | us | slow | 16.13 | 41.43 | missed on the schematic |
-| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 43.293 | uW | tt | 43.293 | 43.293 | met on the schematic |
+| Phase margin of the master common-mode feedback loop | at least 50 | 56.055 | deg | fast | 56.055 | 85.185 | met on the schematic |
+| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 27.166 | us | slow | 18.835 | 27.166 | missed on the schematic |
+| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.935 | uW | tt | 64.935 | 64.935 | met on the schematic |
 | The model's cutoff against the transistors' cutoff at the same corner | at most 3 |  | % |  |  |  | not measured |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 55.487 | dB | tt | 55.487 | 55.487 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 0 | dB | slow | 0 | 55.487 | missed on the schematic |
-| Phase margin of the constant-gm bias loop | at least 50 | 82.478 | deg | slow | 82.478 | 91.563 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.377 | dB | tt | 53.377 | 53.377 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.962 | dB | fast | 50.962 | 55.252 | met on the schematic |
+| Phase margin of the constant-gm bias loop | at least 50 | 56.633 | deg | slow | 56.633 | 68.376 | met on the schematic |
 | Dynamic range at 1% THD, on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
 | Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 |  | MHz |  |  |  | not measured (stretch) |
 | Cutoff at the mid trim code (code 4), reported | no limit |  | MHz |  |  |  | not measured (stretch) |
-| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.0234 | % | fast vdd=0.57 | 1.0234 | 1.0234 | missed on the schematic |
-| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 19.644 | us | fast vdd=0.57 | 19.644 | 19.644 | met on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 80.856 | deg | fast vdd=0.57 | 80.856 | 80.856 | met on the schematic |
-| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 92.322 | deg | fast vdd=0.57 | 92.322 | 92.322 | met on the schematic |
-| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.02 | 0.036585 |  | slow, sigma/mean of 40 samples | 0.036585 | 0.036585 | missed on the schematic |
+| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.6597 | % | fast vdd=0.57 | 1.6597 | 1.6597 | missed on the schematic |
+| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 23.93 | us | fast vdd=0.57 | 23.93 | 23.93 | missed on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 55.415 | deg | fast vdd=0.57 | 55.415 | 55.415 | met on the schematic |
+| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 64.923 | deg | fast vdd=0.57 | 64.923 | 64.923 | met on the schematic |
+| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.016563 |  | slow, sigma/mean of 40 samples | 0.016563 | 0.016563 | missed on the schematic |
+| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 13.95 | % | fast | 10.805 | 13.95 | missed on the schematic |
 
-In the rows marked "not measured", some runs were void, and a void run fails its row.
-The runs that did give values, from the same whole run:
+In the rows marked "not measured" some runs were void, and a void run fails its row:
+the cutoff reads 0.886-1.105 MHz at the 26 points that gave values, with one slow point
+void (its power-up transient stopped on a time step); lv_yield passes 33 of 40 samples at
+slow 0 C, with 7 void, and 39 of 40 at 70 C. The last six rows are the project's own:
+four hold the crossing of fast process and 70 C with the 0.57 V supply, one the bias
+cell's share of the cutoff's mismatch, and one the cutoff's largest trim step.
 
-- Cutoff after trim: 0.946-0.994 MHz at tt (code 4) and 0.969-1.017 MHz at fast (code 2)
-  over the nine supply and temperature points. Slow uses code 7, the last code, and reads
-  0.760-1.032 MHz at seven points. At 0 C with 0.57 and 0.6 V it gives no value, because
-  the operating point does not agree with the 200 us power-up.
-- DC gain: -1.38 dB at tt and -1.37 dB at fast. Slow gives no value, for the same reason.
-- lv_yield: at slow, 70 C all 40 samples pass. At slow, 0 C no sample gives a value.
+The row of signoff/biquad1.toml is given in the following table; its DRC, LVS and
+extraction pass, and its planted layout fault is caught by LVS.
 
-The last five rows are the project's own. Four hold the crossing of fast process and 70 C
-with the 0.57 V supply. One holds the bias cell's share of the cutoff's mismatch.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1393 | MHz | slow | 0.93783 | 1.1393 | missed |
+
+More crossings of the ranges are run by `make crossings` (doc/crossings.md).
 
 ## Commands
 
 Two commands do all set-up:
 
     make          the main job: `signoff run` on every configuration in signoff/, then
-                  the results table (docs/results/)
+                  the results table (doc/results/)
     make test     the tests: the measurement code's tests (pytest), `signoff run` whole on
                   every configuration in signoff/, then the pending list
 
@@ -92,27 +103,45 @@ Python packages are pinned in `requirements.txt`; `.ci/run` installs them in a v
 
 ## Tools the project needs
 
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of
-`requirements.txt`, and `signoff`, the sign-off command installed on the machine. The
-project's sign-off is `signoff run signoff/lpf.toml`: it runs the benches at the typical,
-slow and fast corners, with a fixed-seed mismatch run where the specification asks for
-one, and holds each figure to the locked limits (signoff/lpf.limits.toml, an exact copy
-of the specification's lock). Its last line is the verdict; only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (the layout script), KLayout's
+Python module for `$PYTHON_EXE` (the rppd marker layer and the layout plot), Python 3 with
+the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
+machine. The project's sign-off is `signoff run` on each configuration in signoff/:
+signoff/lpf.toml runs the benches at the typical, slow and fast corners, with a
+fixed-seed mismatch run where the specification asks for one, and holds each figure to
+the locked limits (signoff/lpf.limits.toml, an exact copy of the specification's lock);
+signoff/biquad1.toml checks the drawn biquad1 (DRC, LVS, extraction, its pole row and
+its planted layout fault). The last line of each run is its verdict; only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Exceptions:
+
+- The specification asks for the latch-up rule LU.b (N+ outside a well within 20 um of a
+  substrate tie) and the wide-metal spacing rules to be measured by a script of the
+  project's own. No such script is written: both rules are in the kit's KLayout decks
+  that `signoff` runs on every drawn block (its drc check runs the main and the maximal
+  deck, LU.b included), and the project writes no check that `signoff` makes. The
+  layout script is drawn to meet them (every NMOS in its own substrate ring).
 
 ## Layout of the repository
 
 - `cells/`: the circuits, hand-written SPICE, one block a file, each size's reason beside
   its device.
+- `layout/`: biquad1's Magic script (`biquad1.tcl`, `make layout`), the rppd marker
+  step (`extblock.py`), the plot (`plot.py`, `make plots`) and a reader of the wiring
+  capacitance (`wiring.py`); GDS and extraction stay in build/.
 - `benches/`: plain ngspice decks (ac, tran, startup, cmfb, bias) and command benches
-  (cutoff, thd, noise, yield: these run the trim search, DR8), with the shared fixture
-  `benches/fixture.inc` and driver `benches/lpfbench.py`; `benches/design/`: design
-  benches that no row names.
+  (cutoff, thd, noise, yield, bq1: these run the trim search, DR8), with the shared
+  fixture `benches/fixture.inc` and driver `benches/lpfbench.py`; `benches/design/`:
+  design benches that no row names; `benches/crossings.toml`: the crossings of
+  `make crossings` (not CI).
 - `meas/`: measurement code (raw files, cutoff, signed gain, THD, tones), product code
-  with its tests in `tests/` (cases in `tests/cases/`); see docs/meas.md.
-- `signoff/`: the configuration (`lpf.toml`), the locked limits and the pending list.
-- `docs/`: the review table (docs/review.md), design failures (docs/failures.md), block
-  notes (docs/blocks/).
+  with its tests in `tests/` (cases in `tests/cases/`); see doc/meas.md.
+- `signoff/`: the configurations (`lpf.toml`, `biquad1.toml`), their locked limits and
+  the pending list.
+- `doc/`: the design review table (doc/design_review.rst), design failures
+  (doc/failures.md), block notes (doc/blocks/), the crossings (doc/crossings.md), the
+  results of the whole run (doc/results/) and the layout plot (doc/plots/).
 
 ## Reference
 

@@ -1,9 +1,10 @@
 # Design failures
 
 Each failure met while designing, with its cause and fix and the run that showed
-it. Every run named here is on the schematic (no layout is drawn yet) in ngspice
-with the kit's models, through `signoff sim signoff/lpf.toml BENCH --corner C`
-unless it says "scratch" (a copy run by hand and not kept).
+it. Every run named here is in ngspice with the kit's models, through
+`signoff sim signoff/lpf.toml BENCH --corner C`, on the schematic unless it says
+extracted, and "scratch" marks a copy run by hand and not kept. The first cut's
+failures come first, then the second cut's.
 
 ## The whole filter (lpf, biquad1, biquad2, benches)
 
@@ -37,6 +38,33 @@ unless it says "scratch" (a copy run by hand and not kept).
   the run unless ngspice reports, within the next lines, that its stepping
   completed; errors, aborts and "timestep too small" still fail every run.
   Run: the whole signoff run (yield at slow).
+- An operating point at vdd = 0 V. Cause: at slow, 1-5 of the eight codes of
+  the trim search failed gmin and source stepping, and ngspice's last resort, a
+  transient op, took the supplies' pwl ramp at its time-0 value, 0 V; the op
+  "finished successfully" with every node at 0 V and the search stopped on its
+  vdd check at every slow point. Not the extracted netlist, nodesets, the
+  stepping options, a shunt resistance or the KLU solver; an always-on start-up
+  device converged but moved vbp by 31 mV and was not kept. Fix: the supplies
+  are held at vdd (a constant pwl) for op and ac, optran ramps them over 20 us
+  inside its 300 us transient op, and each power-up transient first sets the
+  pwl to the 10 us ramp from 0 V (alter). Code 3 at slow, 27 C, 0.6 V then reads
+  vbp 0.1216 V between codes 2 (0.1315) and 4 (0.1110), vdd 0.6 V. Run: cutoff
+  at slow.
+- Power-up transients that stopped on a time step. Cause: 3 of the 80 lv_yield samples
+  (slow 0 C sample 28, 70 C samples 19 and 34) stopped at 8.6-13.3 us of the power-up
+  with "timestep too small" at vcmref_div, the 1 MOhm, 1 pF node of the fixture's
+  divider. Fix, partial: rshunt=1e12 in the simulator options of both configurations;
+  sample 28 then ran through by hand, but in the next whole run 7 of the 40 samples at
+  slow 0 C stopped in their transient op instead, and one cutoff point (slow 27 C
+  0.66 V) in its power-up. Open (signoff/pending, lv_yield and cutoff). Run: the
+  whole signoff run, then sample 28 by hand.
+- A loop bench whose operating point came from a transient op. Cause: at slow the cmfb
+  bench's op failed gmin and source stepping, and in ngspice's transient op the loop's
+  1 GH break passes no current, so the 1 F injection capacitor held the master's gates
+  at 0 V and the op gave the master's outputs 200 mV over vcmref (pm_deg -180). Fix:
+  the supplies held at vdd, optran's ramp, and the injection source's DC set to vcmc
+  from the power-up; pm 85.2 deg at slow in the whole run. A 1 ms transient op let the inductor's current
+  grow and broke the loop's DC gain. Run: cmfb at slow.
 - A dead filter that read as selective. Cause: at slow the filter passed almost
   nothing at 100 kHz either (G(100 kHz) -7.3 dB), and the ratio of two small
   tones still gave a figure. Fix: tran's post prints selectivity_db = 0 where
@@ -113,7 +141,7 @@ unless it says "scratch" (a copy run by hand and not kept).
   t_settle_us 16.1 / 41.4 / 16.9 (first cut 51.3 / 35.7 / 32.6; slow is not
   settled in either). Runs: cmfb and startup at tt, slow, fast; cmfb at four
   crossings. Row startup is still missed at slow: the master gm's sense node,
-  docs/blocks/gm.md.
+  doc/blocks/gm.md.
 - A filter CM ring hidden by a slow master. Cause: with the gm cell's 100 fF
   feed-forward capacitors the filter's output CM swung 0.07-0.54 V (period
   15-20 us at tt and fast) once vcmc sat at its final value, also with vcmc held
@@ -154,7 +182,7 @@ unless it says "scratch" (a copy run by hand and not kept).
   devices' |Vgs| through supply steps) makes vbp follow the ramp; without its
   start-up branch the cell now stays near zero current at slow (t_settle 60 us)
   and starts late at tt (59 us). At fast, leakage still starts it in 19 us: the
-  zero-current state is not held there (open, docs/blocks/bias.md).
+  zero-current state is not held there (open, doc/blocks/bias.md).
 - The buffer's offset was the string's current difference. Cause: the copy of
   vcmref (vcb) absorbs the difference between the string's top current (xms_top,
   drain at vcb + 0.1 V) and its bottom sink (mirrored from xms_ref, whose drain sat
@@ -173,6 +201,105 @@ unless it says "scratch" (a copy run by hand and not kept).
   read as gmb from -23 to 49 uS. Fix: the probes and the load devices carry
   mm_ok=0 (they stand for nominal input devices), so a sample shows the bias
   cell's share alone. Run: design_bias_mc at slow, 0.57 V, 40 samples.
+
+## Second cut: the transconductor, the master and the biquads
+
+- Node A of biquad1 could not hold its cells. Cause: the 20u/5u input device's
+  gate-bulk capacitance is 250 fF (85 fF for 16u/2u, scratch AC run), and with
+  two damping cells node A carried about 2.0 pF on the schematic against the
+  2.17 pF that Q 0.541 allows; extracted it read about 1.7 times that (fo1
+  0.696 MHz, q1 0.652 at code 4, design_biquad at tt with the drawn block).
+  Fix: one damping cell and an rppd damping resistor, so that node A carries
+  three outputs and two inputs and C1 can be larger for the same Q.
+- A scaled input cell that ran the output into its headroom. Cause: biquad2's
+  Gm1 at 1.15 gmb (a generated copy of gm with every width scaled) lifted the
+  DC gain by 1.2 dB, which fixed slow's DC gain, but the output then swung 15%
+  more and THD at tt went from 0.17% to 0.96% (thd at tt, with and without the
+  scaled cell, and with the copy at 1.0, which read 0.17%). Fix: none kept; the
+  scaled cell was removed and slow's DC gain stays open.
+- A bias that overshot released the hold early. Cause: the hold's delay comes
+  from a PMOS at vbp, and while the first second-cut bias took vbp to 0 V after
+  its start-up kick, xdp carried tens of times its current and released sn 2-3 us
+  after the start, with the outputs' CM still 100-200 mV high (startup at slow,
+  traced by hand). Fix: the bias's current-limited start-up (below) and xdp at
+  0.3u/10u, so that the release comes about 5 us after vbp settles.
+- A hold of NMOS switches alone. Cause: at power-up the outputs' CM reaches
+  the rail, and an NMOS switch with its gate at vdd passes nothing there. Fix:
+  transmission gates, the PMOS halves gated by the delay node.
+- A master buffer with an offset. Cause: the copy of vcmref for the master's
+  wells was a W/L 4 mirror-loaded pair whose diode sat 60 mV from the output,
+  and the copy came out 2.0 mV low (scratch op of the cmfb bench at tt); the
+  slaves' CM followed it by about 1.5 mV a mV. Fix: W/L 16 loads, 0.23 mV at tt;
+  the slaves' CM within 0.66 mV at every corner (cmfb).
+- A loop that slewed at slow. Cause: the error amplifier's capacitor to vdd held
+  e near vdd through the ramp; after the bias started, e had to fall by 0.3 V at
+  the first stage's few nA at ss 0 C (2 mV/us), and vcmc came back over 30 us.
+  Fix: the capacitor split half to vdd and half to vss (startup at slow with the
+  first second-cut bias: within 2% from 22.7 us, where the capacitor all to vdd
+  left the output CM 10-45 mV off through the whole 60 us run).
+- Smaller feed-forward capacitors. Cause: 100 fF in place of 150 fF, to save
+  node capacitance, let the filter's output CM wander by 9.5 mV at tt and 19 mV
+  at fast (tran). Fix: kept at 150 fF.
+- A wire load that LVS read as an ideal element. Cause: the cparasitic wire loads
+  in gm.spice and biquad1.spice made biquad1's LVS fail ("the schematic holds
+  ideal elements"). Fix: the cells carry no wire loads; biquad2 and the master
+  carry their cells' output wire loads, and biquad1 is simulated extracted.
+
+- A hold that did not hold at slow. Cause: the hold's 2u/0.13u gates see about
+  0.27 V of gate drive at ss 0 C 0.57 V (h at vdd, sn near 0.28 V), so through the hold
+  the outputs' CM stood 90 mV high, and after it came back on the strings with a time
+  constant of some 30-40 us; the input wells then moved the whole filter's current by 7%
+  over 150 us, and start-up read 37.8 us. Fix: 16u gates (one finger: the script's
+  Metal2 drops do not fit between the fingers of a 0.13u device, 64-128 M2.b errors with
+  two or four); start-up at slow 27.0 us, CM error at the end of the run 2.9 mV against
+  38 mV. Run: startup at slow, traced in a copy with the sense and hold nodes saved.
+- Longer loads that made the filter's CM oscillate. Cause: M3b at 256u/2u halved the
+  loss at slow (0.104 to 0.044 gmb) but put four times the gate area on sn, so the
+  feed-forward capacitors' 150 fF moved sn by a quarter of what they had; at tt the
+  biquads' CM loop oscillated after power-up (+/-170 mV, period some 40 us). Fix: none
+  kept; 300 fF feed-forward capacitors stopped it, but biquad1's node A has no MIM
+  left to pay for them (doc/blocks/gm.md, section 4, attempt 4). Run: ac at tt.
+- A DC gain fix that broke THD. Cause: a cancelling pair on biquad2's node B centred
+  the DC gain (+0.79 / -1.14 / +0.38 dB), but it lifts tt's gain as much as slow's and
+  its DC current lifted the outputs' CM; THD at tt 2.31%, and 0.61% with the current
+  sunk again. Fix: none kept (attempt 5). Run: ac and thd at tt.
+
+## Second cut: the bias
+
+- A single string source lost current at the upper codes. Cause: the string
+  source at the top end reached vcb + 0.83 dV at code 7, and Is fell 11% from code
+  4 to code 7, so the steps at codes 5-7 read 8.2-11% on the cutoff. Fix: one
+  source and one sink a code on the code's own taps (steps 7.2-7.5% at every
+  corner, design_bias).
+- Gate-switched NMOS sinks leaked 10% of Is at fast. Fix: sinks switched at
+  their sources.
+- W/L 20 mirror diodes were not saturated at fast (77 mV). Fix: W/L 1 units.
+- The start-up and the keeper balanced at low current in the DC solution (cmfb
+  at slow: vbp 0.185 V, 1.7 uA). Fix: one signal switches both.
+- A weaker detector pull-up let the cell with its start-up branch cut start
+  alone at fast. Fix: a latching pull-up and a smaller pull-down.
+- A 0.3 uA buffer tail gave 1.5 mV sigma on vcb. Fix: 1.2 uA.
+- A hard start-up kick. Cause: g1 and vbp were pulled to 0 V before the late
+  release, giving a 2.4-2.9 times overshoot of the filter's supply current.
+  Fix: current-limited pulls; the peak is 1.0-1.1 times the final current.
+- Latch at full current after a hard start, an output stage without headroom
+  near vbp = 0, a follower whose sink rose as vbp fell, and a bias_pm of 24 deg
+  at slow: fixed in turn by the reference copy's drain, no PMOS degeneration,
+  a separate bounded sink and a larger g1 capacitor (doc/blocks/bias.md).
+
+## Second cut: the layout of biquad1
+
+- Guard ring against the gate (pSD.i, pSD.j), narrow sense devices (M1.d,
+  M1.b), vias refused in user units, off-grid label points (M1.b, M2.a),
+  isolated Via4 pads (M4.d), a rotated rppd ring via (M1.d), gate contacts
+  assumed at both ends (M1.d, M2.b, V1.b) and an upward gate wire against a
+  down-going one (M2.b): each fixed in layout/biquad1.tcl, which now stops on the
+  last kind (doc/blocks/biquad1_layout.md).
+- First routing loaded node A. Cause: one track per net across the whole block
+  put 327 fF on ap and moved fo at code 4 from 1.008 to 0.693 MHz (extracted).
+  Fix, partial: spines in each tile, a separate bus channel and the ports' rows
+  nearest the bus.
+- Unit ratio: C2/C1 had no even split within 0.5%. Fix: a fitted unit size.
 
 ## Measurement code (meas/)
 

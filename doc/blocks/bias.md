@@ -1,0 +1,206 @@
+# bias: the constant-gmb bias
+
+Third cut. Every figure on this page is from the **schematic** (cells/bias.spice)
+in ngspice with the kit's models, run through `signoff sim`. None is from a
+layout or from the model. Section 6 says which figures come from the filter
+benches and on which cut.
+
+`.subckt bias vcmref t2 t1 t0 vbp vdd vss`
+
+The ports are listed in the following table.
+
+| port | use |
+|---|---|
+| vcmref | common-mode reference, one gate of the buffer only |
+| t2 t1 t0 | static trim pins, code = 4 t2 + 2 t1 + t0, code 4 nominal |
+| vbp | gate of every input device, 20 gates of 100 um2 |
+| vdd vss | supply |
+
+## 1 Operation
+
+Two replicas, xma and xmb, are half the gm cell's input device (10u/5u, W/L
+ratio 1/2). They share the gate vbp and have their wells at the ends a0 and b0
+of an rppd string centred on vcb, the cell's buffered copy of vcmref. The
+string carries Is between the code's taps a_k and b_k, so the wells sit at
+vcb + dV/2 and vcb - dV/2 with dV = Is Rt(k). The NMOS side sinks 2 Is out of IB
+and compares the rest with IA:
+
+    IB - IA = gmb_rep dV = 2 Is   ->   gmb_rep = 2/Rt,  gmb = 4/Rt
+
+The relation holds at any inversion level. dV is about 0.2 V at every code.
+
+Each code has its own string source (xst0..xst7) on its upper tap and its own
+string sink (xsk0..xsk7) on its lower tap. The string beyond the selected taps
+carries no current, so a0 and b0 sit at the taps and the wells need no switch.
+Every code keeps vdd - vcb - dV/2 across its source. The source's gate is
+routed from vbp through a transmission-gate tree, and unselected gates are
+pulled to vdd. The sinks are switched at their sources, with the same switch,
+always on, in the diode and the comparison sinks.
+
+The comparison is made at g1, a high-impedance node with a 4.1 pF MIM to vdd
+(the dominant pole). An NMOS follower (xf) carries g1 down to vbp.
+
+- The buffer is a gate-driven NMOS pair (32u/8u) with a PMOS mirror, in unity
+  gain, driving the string's centre. It absorbs the difference between the
+  string's source and sink currents. Its tail is 1.2 uA at tt so that this
+  difference moves vcb by under 1 mV.
+- The NMOS mirror units are 18u/18u (W/L 1). At W/L 20 the Is diode sat at
+  77 mV at fast and the string sinks, at 0.2 V, carried 8% more than it.
+- Trim (DR3): Rt(k) = Rt4 1.075^(4-k), Rt4 = 316 kOhm at tt.
+- Off state and start-up (DR9): a detector (xdp, xdq, xdn) holds su high while
+  na carries no current, and sd is its buffered copy. While sd is high the
+  keepers hold g1 and vbp at vdd and the follower's sink is off, so the
+  zero-current state is a defined state. The start-up branch (the devices named
+  xsu*) then pulls g1 and vbp down. Both of its devices are current-limited
+  (0.5u/2u on vbp, 0.15u/14u on g1), so that g1 comes down at about 0.1 V/us
+  at tt and vbp follows it and reaches its value from above. The detector sees
+  IA only through na, a node of some 10 pF, and releases late. With the
+  earlier hard pulls (2u/0.5u and 1u/1u) g1 and vbp reached 0 V before the
+  release. Once na carries current, sd falls, xdq turns off, and only the weak
+  xdp stays on.
+
+The reasons for each size are beside the devices in cells/bias.spice.
+
+## 2 Figures at code 4
+
+Commands: `signoff sim signoff/lpf.toml design_bias --corner tt` (slow, fast)
+and `signoff sim signoff/lpf.toml bias --corner tt` (slow, fast), schematic.
+Slow is ss, 0.57 V, 0 C with wcs resistors, fast is ff, 0.66 V, 70 C with bcs
+resistors. The figures are given in the following table.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| gmb of an input device at vcmref (uS) | 12.56 | 11.77 | 13.60 | 12.6 at tt |
+| replicas' prediction, 2 (IB - IA)/dV (uS) | 12.78 | 11.91 | 13.87 | |
+| tracking, gmb against the prediction (%) | -1.72 | -1.24 | -1.93 | |
+| gmb Rt4 / 4 | 0.991 | 1.017 | 0.974 | |
+| vbp (V) | 0.152 | 0.069 | 0.283 | |
+| bias current, start-up included (uA) | 9.84 | 7.95 | 12.9 | 12 at tt |
+| current into vcmref (pA) | 4.3 | 0.5 | 32 | 1000 |
+| start-up leftover (% of the bias current) | 0.14 | 0.07 | 0.24 | 1 |
+| vcb - vcmref (mV) | -1.04 | -1.40 | 0.74 | |
+| t_settle_us, 10 us ramp, vcmref 0.2 pF | 22.1 | 28.0 | 60 (see 7) | 15 |
+| t_settle_us, vcmref 1 pF | 29.8 | 30.6 | 30.8 | |
+| t_settle_us, start-up branch cut | 60 | 60 | 60 | must fail |
+| bias current, start-up branch cut (uA) | 0.019 | 0.004 | 0.25 | |
+| bias_pm: pm_deg | 62.4 | 56.6 | 67.4 | 50 |
+| bias_pm: ugf (kHz) | 59 | 46 | 66 | |
+| bias_pm: dc_gain_db | 22.3 | 22.0 | 21.8 | |
+
+At fast process, 70 C, 0.57 V (`signoff sim signoff/lpf.toml bias --corner fast`,
+the row bias_pm_fast_low_supply) pm_deg is 64.2 (ugf 57 kHz).
+
+## 3 The eight codes
+
+design_bias measures gmb of an input device (uS), each code from its own
+power-up. The codes are given in the following table.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | steps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.46 | 10.15 | 10.90 | 11.70 | 12.56 | 13.49 | 14.49 | 15.58 | 7.34-7.52% |
+| slow | 8.87 | 9.51 | 10.20 | 10.94 | 11.74 | 12.60 | 13.54 | 14.55 | 7.24-7.48% |
+| fast | 10.22 | 10.98 | 11.79 | 12.66 | 13.60 | 14.61 | 15.70 | 16.88 | 7.41-7.48% |
+
+Codes 0 and 7 sit at -24.7% and +24.1% of code 4 at tt. In the second cut one
+source fed the string's top end at every code, and its drain reached
+vcb + 0.83 dV at code 7: the string current fell 11% from code 4 to code 7 and
+the upper steps reached 8.5-14%.
+
+## 4 Mismatch
+
+`signoff sim signoff/lpf.toml design_bias_mc --corner slow --samples 40 --at vdd=0.57`
+(schematic, probes and loads without mismatch). The results are given in the
+following table.
+
+| figure | value | target |
+|---|---|---|
+| gmb at code 4, sigma/mean | **1.62%** | 1.5% |
+| vcb - vcmref, sigma | 0.56 mV | |
+| bias current, sigma | 0.18 uA | |
+
+The target is missed (section 8). Half-size replicas double the variance of
+their threshold difference. Two steps were tried, each with the same 40-sample
+run:
+1. Buffer tail 0.3 to 1.2 uA and string sources 98 to 200 um2: 1.71% to 1.62%,
+   vcb sigma 1.54 to 0.56 mV.
+2. dV 0.2 to 0.24 V (source W/L 0.6 of the replica's): 1.53%, but the steps at
+   codes 6 to 7 rose to 8.27% at tt and 8.16% at slow. Not taken.
+
+## 5 Benches
+
+- benches/bias.sp (row bias_pm): powers the cell up from a 10 us ramp (uic),
+  then benches/bias_copy.py makes a copy of the run's own cells.spice in which
+  every device with vbp on its drain, source or bulk moves to a new port vbpd,
+  and benches/bias_pm.cir adds the Tian / Middlebrook double injection between
+  vbpd and vbp, with the 20 input devices (20u/5u) on vbp. The gate tree of the
+  string sources has vbp on its second terminal, so it stays on the gate side.
+- benches/design/bias.sp (design_bias): the figures of section 2, the eight
+  codes, then the same power-up on a copy without the xsu* devices
+  (benches/design/bias_nostart.cir). Settled needs the final current within 30%
+  of 9 uA and vcb within 50 mV of vcmref.
+- benches/design/bias_mc.sp (design_bias_mc): gmb, vcb offset and current of
+  one sample, 40 us after the start of the ramp.
+- gmb*R uses a bench copy of the string's code-4 span (same rppd segments) fed
+  1 uA; it must be kept equal to xrsa7..xrsa4 and xrsb7..xrsb4.
+
+## 6 In the filter
+
+`signoff sim signoff/lpf.toml cmfb --corner slow` on this cut finds the powered
+operating point (vbp 0.069 V, cmfb cell 11.1 uA, vcmc within 0.001 mV of the
+power-up transient, cmfb_pm 85.4 deg). On the second cut the same run's
+operating point held vbp at 0.185 V with 1.7 uA in the cmfb cell: the start-up
+and the vbp keeper balanced there while the follower's sink was off. The keepers
+and the start-up now switch together from sd.
+
+On the filter the figures below came from the cut with a 98 um2 string source
+and a 0.3 uA buffer tail, which section 3's steps and the loop share.
+
+- `signoff sim signoff/lpf.toml startup --corner tt`: idle current 118.9 uA,
+  power_uw 71.3 (row power, at most 80). benches/startup_post.py holds 119 uA as
+  the typical current. t_settle_us is 28.9 against the row's 20.
+- `signoff sim signoff/lpf.toml cutoff --corner tt`: step_max_pct 7.83 (row
+  trim_step, at most 8). The point at 0 C, 0.57 V stopped with "timestep too
+  small" at 7.3 us of the power-up (node vcmref_div).
+- `signoff sim signoff/lpf.toml cutoff --corner slow`: 6 of 9 points stopped
+  because the operating point's vcmc (0.311 V) differed from the power-up's
+  (0.319 V).
+
+## 7 Start-up of the filter
+
+`signoff sim signoff/lpf.toml startup --corner tt` (slow, fast; each run also
+holds the 0.57 V point), schematic, on the work tree's filter cells of this
+cut. The older start-up (2u/0.5u and 1u/1u) was run on the same filter cells
+from a scratch copy of the run's netlist for comparison. The results are given
+in the following table.
+
+| figure | tt | tt 0.57 V | slow | fast | fast 0.57 V |
+|---|---|---|---|---|---|
+| t_settle_us, this cut | 15.3 | 19.7 | 36.6 | 20.8 | 23.0 |
+| t_settle_us, older start-up | 25.4 | | | 19.9 | 18.9 |
+| peak over final supply current, this cut | 1.01 | | 1.03 | 1.10 | 1.00 |
+| peak over final supply current, older start-up | 2.45 | | | 2.85 | 2.10 |
+| power_uw, this cut | 72.5 | 69.8 | 60.7 | 85.4 | 77.3 |
+
+At tt vbp comes down to 0.152 V without undershoot and is within 5 mV of it
+from 14.3 us. At slow it undershoots by 8 mV (0.061 V against 0.069 V) and is
+within 5 mV from 25.8 us; the rest of the 36.6 us is the filter's output CM,
+18 mV from vcmref at the end of the run. At fast the current now approaches
+from below, and the loop's own tail (a time constant of about 3 us) sets the
+settling.
+
+`signoff sim signoff/lpf.toml bias` gives pm_deg 62.4 (tt), 56.6 (slow), 68.4
+(fast) and 64.9 at fast 0.57 V on this cut. design_bias at tt gives a start-up
+leftover of 0.14%, 0.019 uA with the start-up branch cut (t_settle_nostart_us
+60, as it must) and the codes of section 3 unchanged.
+
+## 8 Open
+
+- Mismatch 1.62% against 1.5% (section 4).
+- Start-up on the filter (section 7) misses the row's 20 us at slow (27.2 us in the
+  whole run of this cut, with the cells' hold gates at 16u; 36.6 us in section 7's run)
+  and fast 0.57 V (23.9 us); fast reads 19.4 us. The detector engages only from
+  about 0.5 V of supply at slow, and the loop's crossover (46-66 kHz) sets a
+  tail of about 3 us once the start-up is released.
+- At fast the bias current (12.9 uA) is outside design_bias's 30% window, so
+  t_settle_us prints the run's length there although the cell does settle.
+- The cutoff bench's failures of section 6.

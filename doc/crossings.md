@@ -1,0 +1,54 @@
+# Crossings
+
+## 1. Scope
+
+The specification's ranges allow crossings that signoff's three corners do not hold.
+`make crossings` runs each block's shortest bench at four of them, outside CI, from
+benches/crossings.toml (signoff/lpf.toml with four more corners). Fast process at 70 C
+and 0.57 V is held by the project's own rows of signoff/lpf.toml and is not repeated
+here. Every figure below is from the run of this cut (`make crossings`, outputs in
+build/crossings/), with biquad1 extracted and the other cells on their schematics;
+design_gm and design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
+
+## 2. Corners
+
+The four crossings are given in the following table.
+
+| Corner | MOS | rppd, MIM | Temperature | Supply |
+|---|---|---|---|---|
+| ss_bcs | ss | bcs | 0 C | 0.57 V |
+| ff_wcs | ff | wcs | 70 C | 0.66 V |
+| ff_cold | ff | bcs | 0 C | 0.66 V |
+| ss_hot | ss | wcs | 70 C | 0.57 V |
+
+## 3. Results
+
+The figures at each crossing are given in the following table; a row limit, where a
+figure has one, is in the last column.
+
+| Figure | ss_bcs | ff_wcs | ff_cold | ss_hot | Limit |
+|---|---:|---:|---:|---:|---|
+| design_gm net loss go/gmb | 0.104 | 0.039 | 0.026 | 0.055 | plan: 0.06 |
+| design_gm CM ring gain | 0.030 | 0.094 | 0.079 | 0.148 | plan: 1/9 |
+| design_gm HD3 (%) | 0.216 | 0.329 | 0.322 | 0.213 | plan: 0.3 |
+| cmfb pm_deg | 85.2 | 64.0 | 54.2 | 72.4 | at least 50 |
+| cmfb pm_deg at 0.57 V | 85.2 | 63.3 | 51.8 | 72.4 | at least 50 |
+| cmfb ugf (kHz) | 75.6 | 231 | 673 | 240 | - |
+| bias pm_deg | 56.0 | 75.0 | 64.1 | 63.7 | at least 50 |
+| design_biquad fc at code 4 (MHz) | 1.036 | 0.752 | 1.130 | 0.827 | trim's reach |
+| design_biquad q1 / q2 | 0.535 / 0.912 | 0.545 / 1.274 | 0.545 / 1.244 | 0.558 / 1.316 | 0.541 / 1.307 |
+| design_biquad k1 + k2 (dB) | -4.79 | -1.37 | -0.79 | -1.27 | - |
+| startup t_settle_us | 34.0 | 21.3 | 17.4 | 29.5 | at most 20 |
+| startup t_settle_us at 0.57 V | 34.0 | 29.3 | 17.5 | 29.5 | at most 20 |
+| startup power_uw | 76.7 | 56.5 | 77.7 | 56.3 | - |
+
+## 4. Failures
+
+- Start-up misses at ss_bcs, ff_wcs and ss_hot, as at the slow corner and at fast
+  0.57 V (rows startup and startup_fast_low_supply, signoff/pending).
+- At ss_bcs biquad2's Q falls to 0.91 and the two sections' DC gains sum to -4.8 dB at
+  code 4: the cells' loss at ss 0 C (0.104 gmb) against fast passives. The trim search
+  does not run in design_biquad, so the cutoff after trim is not known here.
+- The CM ring gain at ss_hot is 0.148, over the 1/9 aim, as at tt (finding DR1).
+
+The list in signoff/pending holds these as crossings_startup, dc_gain and dr1_cm_ring.
