@@ -114,23 +114,25 @@ xsw7 sk7 en7 sk vss sg13_lv_nmos w=4u l=0.13u ng=1
 xrnk sk vss vss rppd w=1u l=214u
 
 * ==== tapped rppd string ====
-* Taps a_k, b_k at Rt(k)/2 above and below vcb, Rt(k) = Rt4 1.075^(4-k) (DR3)
-xrsa7 vcb a7 vss rppd w=1u l=493.59u
-xrsa6 a7 a6 vss rppd w=1u l=37.02u
-xrsa5 a6 a5 vss rppd w=1u l=39.8u
-xrsa4 a5 a4 vss rppd w=1u l=42.78u
-xrsa3 a4 a3 vss rppd w=1u l=45.99u
-xrsa2 a3 a2 vss rppd w=1u l=49.43u
-xrsa1 a2 a1 vss rppd w=1u l=53.14u
-xrsa0 a1 a0 vss rppd w=1u l=57.13u
-xrsb7 vcb b7 vss rppd w=1u l=493.59u
-xrsb6 b7 b6 vss rppd w=1u l=37.02u
-xrsb5 b6 b5 vss rppd w=1u l=39.8u
-xrsb4 b5 b4 vss rppd w=1u l=42.78u
-xrsb3 b4 b3 vss rppd w=1u l=45.99u
-xrsb2 b3 b2 vss rppd w=1u l=49.43u
-xrsb1 b2 b1 vss rppd w=1u l=53.14u
-xrsb0 b1 b0 vss rppd w=1u l=57.13u
+* Taps a_k, b_k at Rt(k)/2 above and below vcb (DR3). Not geometric: the cutoff goes as about
+* gmb^1.2 (slow) to gmb^1.6 (fast), biquad1's rppd damping not following the code, so the
+* gmb ratios 0.826 0.863 0.905 0.950 1 1.055 1.115 1.181 give cutoff steps under 7.7% at fast
+xrsa7 vcb a7 vss rppd w=1u l=519.21u
+xrsa6 a7 a6 vss rppd w=1u l=30.64u
+xrsa5 a6 a5 vss rppd w=1u l=31.32u
+xrsa4 a5 a4 vss rppd w=1u l=32.02u
+xrsa3 a4 a3 vss rppd w=1u l=32.03u
+xrsa2 a3 a2 vss rppd w=1u l=32.38u
+xrsa1 a2 a1 vss rppd w=1u l=32.82u
+xrsa0 a1 a0 vss rppd w=1u l=32.12u
+xrsb7 vcb b7 vss rppd w=1u l=519.21u
+xrsb6 b7 b6 vss rppd w=1u l=30.64u
+xrsb5 b6 b5 vss rppd w=1u l=31.32u
+xrsb4 b5 b4 vss rppd w=1u l=32.02u
+xrsb3 b4 b3 vss rppd w=1u l=32.03u
+xrsb2 b3 b2 vss rppd w=1u l=32.38u
+xrsb1 b2 b1 vss rppd w=1u l=32.82u
+xrsb0 b1 b0 vss rppd w=1u l=32.12u
 
 * ==== trim decoder ====
 * inverters
@@ -230,6 +232,9 @@ xdp su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
 xdq su kb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 * W/L 1, a quarter of IA: leaks 2 nA at fast with na at 0 V (10u/1u leaked 20 nA)
 xdn su na vss vss sg13_lv_nmos w=2u l=2u ng=1
+* 37 fF on kb: without it the latch flipped in picoseconds during the ramp and the
+* power-up transients at slow 0 C stopped on a time step too small
+xckb kb vss cap_cmim w=5u l=5u
 xkn kb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xkp kb su vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xen sd kb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1

@@ -40,29 +40,30 @@ The findings are listed in the following table.
      - A weak-inversion pair misses the THD row
      - high
      - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
-     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.23 / 1.28 / 0.86% (ext)
-     - open at slow: thd, thd_fast_low_supply
+     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.23 / 0.94 / 0.91% (ext)
+     - open at fast, 70 C, 0.57 V: thd_fast_low_supply
    * - DR3
      - Trim switches without gate drive; steps that are not geometric
      - high
-     - Geometric taps, one string source and one sink a code, no switch in a current
-       path (sources switched at their gates, sinks at their sources)
-     - design_bias steps 7.2-7.5% at every corner (sch); row trim_step 12.4 / 10.8 / 13.9% (ext);
-       row bias_pm 62.4 / 56.6 / 68.4 deg (ext)
-     - open: the cutoff steps over 8% (trim_step); the bias's own steps met
+     - Taps placed from the searched cutoffs (not geometric in gmb: biquad1's rppd
+       damping does not follow the code), one string source and one sink a code, no
+       switch in a current path (sources switched at their gates, sinks at their sources)
+     - design_bias steps 4.4-6.0% in gmb (sch); row trim_step 7.21 / 6.33 / 7.69% (ext);
+       row bias_pm 62.6 / 56.6 / 68.4 deg (ext)
+     - answered
    * - DR4
      - Node losses move the cutoff by more than the trim follows
      - high
      - Cancelling pair M7/M8 and W/L 128 for M3b; the capacitors set for the nominal
        loss in situ
-     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.79 / -1.16 dB (ext) and
-       cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext)
+     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.77 / -1.16 dB (ext) and
+       cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext)
      - open at slow: dr11_loss
    * - DR5
      - The output load was not in the capacitor table
      - medium
      - 0.25 pF a side in benches/fixture.inc, counted in biquad2's C2
-     - row cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext); the cutoff against load for the datasheet is not run
+     - row cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext); the cutoff against load for the datasheet is not run
      - answered on the benches; the curve waits for the datasheet
    * - DR6
      - vcmref carrying the bias's or the wells' current
@@ -118,41 +119,41 @@ The findings are listed in the following table.
      - high
      - The cells' power-up hold (16u gates, which conduct at ss 0 C 0.57 V), the
        master's capacitor split, the bias's current-limited start-up
-     - row startup 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - row startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
      - open at slow and fast 0.57 V: startup, startup_fast_low_supply
    * - DR14
      - The error amplifier's current collapses at slow and cold
      - medium
      - A tail from the bias was built and not kept (phase margin 33-54 deg at tt); the
        capacitor split removes the long slew
-     - cmfb ugf 489 / 89.9 / 438 (ext) kHz
+     - cmfb ugf 489 / 86.4 / 438 (ext) kHz
      - open: dr14_ea_crossover
    * - DR15
      - THD misses at tt and fast
      - high
      - As DR2
-     - row thd 0.23 / 1.28 / 0.86% (ext); row thd_fast_low_supply 1.66% (ext)
-     - open at slow: thd, thd_fast_low_supply
+     - row thd 0.23 / 0.94 / 0.91% (ext); row thd_fast_low_supply 1.76% (ext)
+     - open at fast, 70 C, 0.57 V: thd_fast_low_supply
    * - DR16
      - The bias's matching
      - high
      - Half-size replicas (50 um2 each) at the cells' current density, 324 um2 mirror
        units, a 1.2 uA buffer tail
-     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 33 of 40 with 7 void at 0 C, 39 of 40 at 70 C (ext)
+     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 37 of 40 with 2 void at 0 C, 38 of 40 with 2 void at 70 C (ext)
      - open: bias_mismatch, lv_yield
    * - DR17
      - The trim measured on gmb, not on the cutoff
      - medium
-     - The project's row trim_step on the cutoff search
-     - row trim_step 12.4 / 10.8 / 13.9% (ext)
-     - open: trim_step
+     - The project's row trim_step on the cutoff search; taps placed from it
+     - row trim_step 7.21 / 6.33 / 7.69% (ext)
+     - answered
    * - DR18
      - DC gain 0.12 dB inside its limit at tt
      - medium
      - Smaller losses; a 1.15 gmb input cell for biquad2 (THD 0.96% at tt) and a
        cancelling pair on biquad2's node B (THD 2.31% at tt) were tried and removed
        (doc/failures.md)
-     - row dc_gain -0.71 / -2.79 / -1.16 dB (ext)
+     - row dc_gain -0.71 / -2.77 / -1.16 dB (ext)
      - open at slow: dc_gain (five attempts, doc/blocks/gm.md)
    * - DR19
      - The loss rule could not be met by long loads alone
@@ -164,33 +165,33 @@ The findings are listed in the following table.
      - THD, replicas and power could not all hold
      - high
      - Half-size replicas; the bias at 9.8 uA
-     - row power 64.9 uW at tt (ext); row thd 0.23 / 1.28 / 0.86% (ext)
-     - power met; THD open
+     - row power 64.9 uW at tt (ext); row thd 0.23 / 0.94 / 0.91% (ext)
+     - power met; THD met at the corners, open at fast 70 C 0.57 V
    * - DR21
      - The cutoff budget did not close
      - high
      - The search runs on the extracted biquad1 at 0.6 V, 27 C
-     - row cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext) (ext)
-     - open: cutoff at fast 70 C and slow 0 C 0.66 V; pole at slow
+     - row cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext)
+     - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
    * - DR22
      - The mismatch budget missed the yield row
      - high
      - As DR16
-     - rows lv_yield 33 of 40 with 7 void at 0 C, 39 of 40 at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
+     - rows lv_yield 37 of 40 with 2 void at 0 C, 38 of 40 with 2 void at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
      - open: bias_mismatch, lv_yield
    * - DR23
      - The sense could not meet both its loss and a 15 us tail
      - high
      - The power-up hold of each cell's sense node, released after the bias has started
-     - row startup 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - row startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
      - open at slow and fast 0.57 V: startup, startup_fast_low_supply
    * - Case 1
      - The binding cutoff row never ran with the extracted first biquad
      - high
      - signoff/lpf.toml gives biquad1 its layout with capacitance extraction; every lpf
        row simulates it
-     - rows cutoff 0.918-1.029 / 0.971-1.105 / 0.886-1.032 MHz, one slow point void (ext) (ext), pole of signoff/biquad1.toml 1.028 / 1.139 / 0.938 MHz (ext)
-     - open: cutoff at fast 70 C and slow 0 C 0.66 V; pole at slow
+     - rows cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext), pole of signoff/biquad1.toml 0.977 / 1.114 / 0.935 MHz (ext)
+     - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
    * - Case 2
      - The bias loop had no mismatch budget
      - high
@@ -213,7 +214,7 @@ The findings are listed in the following table.
      - Fast process, 70 C and 0.57 V held by no corner
      - medium
      - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
-     - thd_fast_low_supply 1.66%, startup_fast_low_supply 23.9 us, cmfb_pm_fast_low_supply 55.4 deg, bias_pm_fast_low_supply 64.9 deg (ext)
+     - thd_fast_low_supply 1.76%, startup_fast_low_supply 23.9 us, cmfb_pm_fast_low_supply 55.4 deg, bias_pm_fast_low_supply 64.9 deg (ext)
      - rows built; THD and start-up open there
    * - N1
      - biquad1's node A cannot hold its cells: with two damping cells the extracted
@@ -223,20 +224,20 @@ The findings are listed in the following table.
      - One damping cell and an rppd resistor across node A (Q moves about 12% over the
        codes, since the resistor does not follow the trim)
      - design_biquad with the extracted biquad1 at tt: fo1 1.030 MHz, q1 0.555, fc 0.991 MHz at code 4 (ext)
-     - answered for the pole at tt and fast; Q follows the code (trim_step open)
+     - answered; Q1 still follows the code, so the taps are placed from the searched cutoffs (row trim_step 7.69% at most, ext)
    * - N2
      - The bias's start-up detector made the whole filter's operating point fail at
        slow (gmin and source stepping failed; ngspice's fallback gave vdd = 0)
      - high
      - The cause was the benches, not the detector: ngspice's transient op took the supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac, optran ramps them, and each power-up sets the ramp first (doc/failures.md)
-     - ac and the trim search at slow give values at every slow point but one (cutoff slow 0.971-1.105 MHz, dc_gain -2.79 dB; ext)
-     - answered; 7 yield samples and one cutoff point still stop on time steps (lv_yield, cutoff)
+     - ac and the trim search give values at every slow point (cutoff slow 0.938-1.062 MHz, dc_gain -2.77 dB; ext)
+     - answered; 4 yield samples still stop on time steps (lv_yield, doc/failures.md)
    * - N3
      - The filter's CM rings at fast after power-up (up to 200 mV, decaying over some
        40 us) when the sense node is not held
      - medium
      - The power-up hold
-     - startup at fast 18.8 / 27.2 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
      - answered: CM error at the end of startup 1.5 mV at fast (ext)
    * - N4
      - A 1.15 gmb input cell lifts slow's DC gain but runs the output into its headroom
@@ -255,7 +256,8 @@ biquad1 run
    ``signoff run signoff/biquad1.toml`` of this cut.
 design benches
    ``signoff sim signoff/lpf.toml design_gm --corner C`` (design_bias, design_biquad,
-   cmfb, bias, startup alike), run on the final cells; design_gm and design_bias ran
-   before rshunt=1e12 joined the simulator options (a 1 TOhm shunt on every node).
+   cmfb, bias, startup alike), run on the final cells; design_gm ran before the bias's
+   trim taps were retuned and its detector latch was given kb's capacitor, design_bias
+   after.
 crossings
    ``make crossings`` of this cut (doc/crossings.md).

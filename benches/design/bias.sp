@@ -46,14 +46,14 @@ xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 * a copy of the string between the code-4 taps (same rppd, w=1u), fed 1 uA: Rt4 = v(rr)/1uA
 irr 0 rr 1u
-xrr1 rr r1 0 rppd w=1u l=493.59u
-xrr2 r1 r2 0 rppd w=1u l=37.02u
-xrr3 r2 r3 0 rppd w=1u l=39.8u
-xrr4 r3 r4 0 rppd w=1u l=42.78u
-xrr5 r4 r5 0 rppd w=1u l=493.59u
-xrr6 r5 r6 0 rppd w=1u l=37.02u
-xrr7 r6 r7 0 rppd w=1u l=39.8u
-xrr8 r7 0 0 rppd w=1u l=42.78u
+xrr1 rr r1 0 rppd w=1u l=519.21u
+xrr2 r1 r2 0 rppd w=1u l=30.64u
+xrr3 r2 r3 0 rppd w=1u l=31.32u
+xrr4 r3 r4 0 rppd w=1u l=32.02u
+xrr5 r4 r5 0 rppd w=1u l=519.21u
+xrr6 r5 r6 0 rppd w=1u l=30.64u
+xrr7 r6 r7 0 rppd w=1u l=31.32u
+xrr8 r7 0 0 rppd w=1u l=32.02u
 * two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
 * the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
 * a mismatch sample shows the bias cell's share alone

@@ -29,8 +29,9 @@ cells, one file each in `cells/`: `gm` (unit bulk-driven transconductor), `cmfb`
 transconductor and error amplifier), `bias` (constant-gmb loop, trim, start-up),
 `biquad1`, `biquad2` (four gm cells and their MIM capacitors each; biquad1 with an rppd
 damping resistor). Trim code 4 (t2 t1 t0 = 1 0 0) is nominal; the search on the nominal
-circuit picks the code that centres the process corner (cutoff bench, codes 4 / 6 / 3 at tt / slow / fast in the whole run above, extracted
-biquad1; the cutoff steps 10.8-13.9% between codes there, doc/design_review.rst, DR17).
+circuit picks the code that centres the process corner (cutoff bench, codes 4 / 6 / 3 at
+tt / slow / fast in the whole run below, extracted biquad1; the cutoff steps at most
+6.3 / 7.2 / 7.7% between codes there, doc/blocks/bias.md, section 3).
 
 ## Results
 
@@ -49,41 +50,41 @@ The rows of signoff/lpf.toml are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 |  | MHz |  |  |  | not measured |
-| DC gain | at least -1.5, at most 1.5 | -2.7874 | dB | slow | -2.7874 | -0.70752 | missed on the schematic |
-| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 1.2784 | % | slow | 0.22687 | 1.2784 | missed on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.23 | uV | tt | 892.23 | 892.23 | met on the schematic |
+| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91616 | MHz | fast temp=70 vdd=0.57 | 0.91616 | 1.0631 | met on the schematic |
+| DC gain | at least -1.5, at most 1.5 | -2.7656 | dB | slow | -2.7656 | -0.70768 | missed on the schematic |
+| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.93654 | % | slow | 0.22995 | 0.93654 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.13 | uV | tt | 892.13 | 892.13 | met on the schematic |
 | Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 |  |  |  |  |  | not measured |
-| Phase margin of the master common-mode feedback loop | at least 50 | 56.055 | deg | fast | 56.055 | 85.185 | met on the schematic |
-| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 27.166 | us | slow | 18.835 | 27.166 | missed on the schematic |
-| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.935 | uW | tt | 64.935 | 64.935 | met on the schematic |
+| Phase margin of the master common-mode feedback loop | at least 50 | 56.057 | deg | fast | 56.057 | 83.676 | met on the schematic |
+| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 26.401 | us | slow | 18.94 | 26.401 | missed on the schematic |
+| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.94 | uW | tt | 64.94 | 64.94 | met on the schematic |
 | The model's cutoff against the transistors' cutoff at the same corner | at most 3 |  | % |  |  |  | not measured |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.377 | dB | tt | 53.377 | 53.377 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.962 | dB | fast | 50.962 | 55.252 | met on the schematic |
-| Phase margin of the constant-gm bias loop | at least 50 | 56.633 | deg | slow | 56.633 | 68.376 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.364 | dB | tt | 53.364 | 53.364 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.962 | dB | fast | 50.962 | 55.105 | met on the schematic |
+| Phase margin of the constant-gm bias loop | at least 50 | 56.644 | deg | slow | 56.644 | 68.439 | met on the schematic |
 | Dynamic range at 1% THD, on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
-| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 |  | MHz |  |  |  | not measured (stretch) |
-| Cutoff at the mid trim code (code 4), reported | no limit |  | MHz |  |  |  | not measured (stretch) |
-| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.6597 | % | fast vdd=0.57 | 1.6597 | 1.6597 | missed on the schematic |
+| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91616 | MHz | fast temp=70 vdd=0.57 | 0.91616 | 1.0631 | missed on the schematic (stretch) |
+| Cutoff at the mid trim code (code 4), reported | no limit | 1.0176 | MHz | tt temp=0 vdd=0.57 | 0.82751 | 1.1402 | measured on the schematic (stretch) |
+| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.7605 | % | fast vdd=0.57 | 1.7605 | 1.7605 | missed on the schematic |
 | Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 23.93 | us | fast vdd=0.57 | 23.93 | 23.93 | missed on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 55.415 | deg | fast vdd=0.57 | 55.415 | 55.415 | met on the schematic |
-| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 64.923 | deg | fast vdd=0.57 | 64.923 | 64.923 | met on the schematic |
-| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.016563 |  | slow, sigma/mean of 40 samples | 0.016563 | 0.016563 | missed on the schematic |
-| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 13.95 | % | fast | 10.805 | 13.95 | missed on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 55.419 | deg | fast vdd=0.57 | 55.419 | 55.419 | met on the schematic |
+| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 65.017 | deg | fast vdd=0.57 | 65.017 | 65.017 | met on the schematic |
+| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.016552 |  | slow, sigma/mean of 40 samples | 0.016552 | 0.016552 | missed on the schematic |
+| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.6926 | % | fast | 6.3345 | 7.6926 | met on the schematic |
 
-In the rows marked "not measured" some runs were void, and a void run fails its row:
-the cutoff reads 0.886-1.105 MHz at the 26 points that gave values, with one slow point
-void (its power-up transient stopped on a time step); lv_yield passes 33 of 40 samples at
-slow 0 C, with 7 void, and 39 of 40 at 70 C. The last six rows are the project's own:
-four hold the crossing of fast process and 70 C with the 0.57 V supply, one the bias
-cell's share of the cutoff's mismatch, and one the cutoff's largest trim step.
+The row marked "not measured" had void runs, and a void run fails its row: lv_yield
+passes 37 of 40 samples at slow 0 C (sample 38 reads -5.06%, two samples void: their
+transient op stopped on a time step) and 38 of 40 at 70 C (two void in their power-up).
+The last six rows are the project's own: four hold the crossing of fast process and
+70 C with the 0.57 V supply, one the bias cell's share of the cutoff's mismatch, and one
+the cutoff's largest trim step.
 
 The row of signoff/biquad1.toml is given in the following table; its DRC, LVS and
 extraction pass, and its planted layout fault is caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1393 | MHz | slow | 0.93783 | 1.1393 | missed |
+| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1138 | MHz | slow | 0.93528 | 1.1138 | missed |
 
 More crossings of the ranges are run by `make crossings` (doc/crossings.md).
 

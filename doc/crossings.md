@@ -6,8 +6,10 @@ The specification's ranges allow crossings that signoff's three corners do not h
 `make crossings` runs each block's shortest bench at four of them, outside CI, from
 benches/crossings.toml (signoff/lpf.toml with four more corners). Fast process at 70 C
 and 0.57 V is held by the project's own rows of signoff/lpf.toml and is not repeated
-here. Every figure below is from the run of this cut (`make crossings`, outputs in
-build/crossings/), with biquad1 extracted and the other cells on their schematics;
+here. Every figure below is from the run of this cut before the bias's trim taps were
+retuned and its detector latch was given its two capacitors (`make crossings`, outputs
+in build/crossings/); it has not been run again since. biquad1 is extracted and the
+other cells are on their schematics;
 design_gm and design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
 
 ## 2. Corners

@@ -50,14 +50,28 @@ failures come first, then the second cut's.
   pwl to the 10 us ramp from 0 V (alter). Code 3 at slow, 27 C, 0.6 V then reads
   vbp 0.1216 V between codes 2 (0.1315) and 4 (0.1110), vdd 0.6 V. Run: cutoff
   at slow.
-- Power-up transients that stopped on a time step. Cause: 3 of the 80 lv_yield samples
-  (slow 0 C sample 28, 70 C samples 19 and 34) stopped at 8.6-13.3 us of the power-up
-  with "timestep too small" at vcmref_div, the 1 MOhm, 1 pF node of the fixture's
-  divider. Fix, partial: rshunt=1e12 in the simulator options of both configurations;
-  sample 28 then ran through by hand, but in the next whole run 7 of the 40 samples at
-  slow 0 C stopped in their transient op instead, and one cutoff point (slow 27 C
-  0.66 V) in its power-up. Open (signoff/pending, lv_yield and cutoff). Run: the
-  whole signoff run, then sample 28 by hand.
+- Power-up transients that stopped on a time step. Cause: the bias's start-up
+  detector latch (su, kb) flipped in picoseconds during the supply ramp, and at
+  slow 0 C the transient stopped there (about 8.6 us into the ramp, or in the
+  transient op) with "timestep too small" reported at vcmref_div, the fixture's
+  divider node. rshunt=1e12 in the simulator options only moved the stops: 7 of 40
+  yield samples at slow 0 C and one cutoff point stopped with it, and with the
+  retuned trim taps the slow search's code 0 stopped in its transient op. Without
+  rshunt the retuned circuit lost samples 9, 10, 12, 14 and 24 of the first 29 at
+  slow 0 C. A 2 x 200 kOhm divider mended sample 9 but not sample 10, and a 1 ns
+  step limit showed kb moving fastest just before the stop. Fix, partial: 37 fF on kb
+  (cells/bias.spice) and no rshunt; samples 9, 10, 12, 14 and 24 then ran
+  through, by hand, from the run's own decks (scratch). Run: yield at slow, then
+  those samples by hand. The next whole run (this cut) still lost samples 2 and
+  16 at 0 C in their transient op (the op before the power-up) and samples 7 and 36
+  at 70 C in the power-up; before sample 7's stop su, the latch's other node, moved
+  fastest. 37 fF from su to vdd mended samples 2, 16 and 7 by hand, but the whole
+  run with it lost five samples at 0 C (1, 6, 7, 13, 21) in their transient op, and
+  it was taken out again. By hand, the transient op with 1 us steps and a 10 us
+  source ramp (`optran 1 1 1 1u 300u 10u`, in place of 0.5 us and 20 us) found the
+  op of samples 1, 6 and 7 of that run. Open (signoff/pending, lv_yield): the
+  benches' transient op is not changed yet, as only a whole run shows whether a
+  change stops other samples.
 - A loop bench whose operating point came from a transient op. Cause: at slow the cmfb
   bench's op failed gmin and source stepping, and in ngspice's transient op the loop's
   1 GH break passes no current, so the 1 F injection capacitor held the master's gates
@@ -286,6 +300,16 @@ failures come first, then the second cut's.
   near vbp = 0, a follower whose sink rose as vbp fell, and a bias_pm of 24 deg
   at slow: fixed in turn by the reference copy's drain, no PMOS degeneration,
   a separate bounded sink and a larger g1 capacitor (doc/blocks/bias.md).
+- Geometric taps gave cutoff steps over 8%. Cause: the taps stepped gmb by
+  7.2-7.5%, but the cutoff moved by 10.8-13.9% a step (row trim_step, whole run):
+  biquad1's rppd damping (2/Rd about 1.6 gmb at code 4) does not follow the code,
+  so Q1 falls at the low codes and rises at the high ones, and the cutoff goes as
+  about gmb^1.2 at slow and gmb^1.6 at fast. A lossless model of the two sections
+  with that damping gives 11.7-9.4% a step at tt against 12.4-8.9% read. Fix: taps
+  placed from the three corners' searched cutoffs so that the steepest corner
+  steps 7.7% (cells/bias.spice); trim_step 7.69 / 7.21% at fast / tt (cutoff,
+  extracted biquad1). The cure in the circuit, damping that follows gmb, needs
+  about two more cells' worth of gm on node A and is not built.
 
 ## Second cut: the layout of biquad1
 

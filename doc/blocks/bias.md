@@ -46,7 +46,8 @@ The comparison is made at g1, a high-impedance node with a 4.1 pF MIM to vdd
   difference moves vcb by under 1 mV.
 - The NMOS mirror units are 18u/18u (W/L 1). At W/L 20 the Is diode sat at
   77 mV at fast and the string sinks, at 0.2 V, carried 8% more than it.
-- Trim (DR3): Rt(k) = Rt4 1.075^(4-k), Rt4 = 316 kOhm at tt.
+- Trim (DR3): Rt(k) = Rt4 / r(k), Rt4 = 316 kOhm at tt, with r = 0.826 0.863
+  0.905 0.950 1 1.055 1.115 1.181 for codes 0-7 (section 3).
 - Off state and start-up (DR9): a detector (xdp, xdq, xdn) holds su high while
   na carries no current, and sd is its buffered copy. While sd is high the
   keepers hold g1 and vbp at vdd and the follower's sink is off, so the
@@ -64,25 +65,26 @@ The reasons for each size are beside the devices in cells/bias.spice.
 ## 2 Figures at code 4
 
 Commands: `signoff sim signoff/lpf.toml design_bias --corner tt` (slow, fast)
-and `signoff sim signoff/lpf.toml bias --corner tt` (slow, fast), schematic.
-Slow is ss, 0.57 V, 0 C with wcs resistors, fast is ff, 0.66 V, 70 C with bcs
+and `signoff sim signoff/lpf.toml bias --corner tt` (slow, fast), schematic;
+the design_bias figures are from the cut with the retuned taps and kb's capacitor,
+the bias_pm figures from the cut before. Slow is ss, 0.57 V, 0 C with wcs resistors, fast is ff, 0.66 V, 70 C with bcs
 resistors. The figures are given in the following table.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| gmb of an input device at vcmref (uS) | 12.56 | 11.77 | 13.60 | 12.6 at tt |
-| replicas' prediction, 2 (IB - IA)/dV (uS) | 12.78 | 11.91 | 13.87 | |
-| tracking, gmb against the prediction (%) | -1.72 | -1.24 | -1.93 | |
-| gmb Rt4 / 4 | 0.991 | 1.017 | 0.974 | |
-| vbp (V) | 0.152 | 0.069 | 0.283 | |
-| bias current, start-up included (uA) | 9.84 | 7.95 | 12.9 | 12 at tt |
-| current into vcmref (pA) | 4.3 | 0.5 | 32 | 1000 |
+| gmb of an input device at vcmref (uS) | 12.56 | 11.77 | 13.45 | 12.6 at tt |
+| replicas' prediction, 2 (IB - IA)/dV (uS) | 12.77 | 11.91 | 13.71 | |
+| tracking, gmb against the prediction (%) | -1.72 | -1.24 | -1.91 | |
+| gmb Rt4 / 4 | 0.991 | 1.017 | 0.963 | |
+| vbp (V) | 0.152 | 0.069 | 0.285 | |
+| bias current, start-up included (uA) | 9.83 | 7.94 | 12.7 | 12 at tt |
+| current into vcmref (pA) | 4.2 | 0.6 | 32 | 1000 |
 | start-up leftover (% of the bias current) | 0.14 | 0.07 | 0.24 | 1 |
-| vcb - vcmref (mV) | -1.04 | -1.40 | 0.74 | |
-| t_settle_us, 10 us ramp, vcmref 0.2 pF | 22.1 | 28.0 | 60 (see 7) | 15 |
-| t_settle_us, vcmref 1 pF | 29.8 | 30.6 | 30.8 | |
+| vcb - vcmref (mV) | -1.04 | -1.40 | 0.72 | |
+| t_settle_us, 10 us ramp, vcmref 0.2 pF | 22.0 | 24.9 | 60 (see 7) | 15 |
+| t_settle_us, vcmref 1 pF | 30.5 | 33.0 | 31.2 | |
 | t_settle_us, start-up branch cut | 60 | 60 | 60 | must fail |
-| bias current, start-up branch cut (uA) | 0.019 | 0.004 | 0.25 | |
+| bias current, start-up branch cut (uA) | 0.019 | 0.003 | 0.25 | |
 | bias_pm: pm_deg | 62.4 | 56.6 | 67.4 | 50 |
 | bias_pm: ugf (kHz) | 59 | 46 | 66 | |
 | bias_pm: dc_gain_db | 22.3 | 22.0 | 21.8 | |
@@ -93,18 +95,28 @@ the row bias_pm_fast_low_supply) pm_deg is 64.2 (ugf 57 kHz).
 ## 3 The eight codes
 
 design_bias measures gmb of an input device (uS), each code from its own
-power-up. The codes are given in the following table.
+power-up (`signoff sim signoff/lpf.toml design_bias --corner C`, schematic, the
+cut with the retuned taps). The codes are given in the following table.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | steps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.46 | 10.15 | 10.90 | 11.70 | 12.56 | 13.49 | 14.49 | 15.58 | 7.34-7.52% |
-| slow | 8.87 | 9.51 | 10.20 | 10.94 | 11.74 | 12.60 | 13.54 | 14.55 | 7.24-7.48% |
-| fast | 10.22 | 10.98 | 11.79 | 12.66 | 13.60 | 14.61 | 15.70 | 16.88 | 7.41-7.48% |
+| tt | 10.40 | 10.86 | 11.38 | 11.94 | 12.56 | 13.24 | 13.99 | 14.81 | 4.44-5.88% |
+| slow | 9.79 | 10.21 | 10.69 | 11.21 | 11.78 | 12.41 | 13.08 | 13.80 | 4.37-5.54% |
+| fast | 11.08 | 11.59 | 12.16 | 12.78 | 13.45 | 14.20 | 15.02 | 15.91 | 4.61-5.97% |
 
-Codes 0 and 7 sit at -24.7% and +24.1% of code 4 at tt. In the second cut one
-source fed the string's top end at every code, and its drain reached
-vcb + 0.83 dV at code 7: the string current fell 11% from code 4 to code 7 and
-the upper steps reached 8.5-14%.
+The taps are not geometric in gmb. The filter's cutoff goes as about gmb^1.2 at
+slow and gmb^1.6 at fast, because biquad1's rppd damping (about 1.6 gmb at code
+4) does not follow the code and Q1 moves with it. Geometric taps of 7.5% in gmb
+stepped the cutoff by up to 10.8% (slow), 12.4% (tt) and 13.9% (fast). The taps
+are now placed from the three corners' searched cutoffs so that the steepest
+corner, fast, steps 7.7%. The cutoff bench (extracted biquad1) reads steps of
+at most 7.69% at fast, 7.21% at tt and 6.37% at slow, and codes 0 and 7 at
+-25.3% and +24.9% of code 4 at fast and -23.6% and +23.2% at tt. gmb spans
+-17.2% to +17.9% at tt.
+
+In the first cut of the codes one source fed the string's top end at every
+code, and its drain reached vcb + 0.83 dV at code 7: the string current fell 11%
+from code 4 to code 7.
 
 ## 4 Mismatch
 
@@ -196,11 +208,16 @@ leftover of 0.14%, 0.019 uA with the start-up branch cut (t_settle_nostart_us
 ## 8 Open
 
 - Mismatch 1.62% against 1.5% (section 4).
-- Start-up on the filter (section 7) misses the row's 20 us at slow (27.2 us in the
-  whole run of this cut, with the cells' hold gates at 16u; 36.6 us in section 7's run)
-  and fast 0.57 V (23.9 us); fast reads 19.4 us. The detector engages only from
-  about 0.5 V of supply at slow, and the loop's crossover (46-66 kHz) sets a
-  tail of about 3 us once the start-up is released.
-- At fast the bias current (12.9 uA) is outside design_bias's 30% window, so
+- Start-up on the filter (section 7) misses the row's 20 us at slow (26.4 us in the
+  whole run of this cut, with the retuned taps, kb's capacitor and the cells' hold
+  gates at 16u; 36.6 us in section 7's run) and fast 0.57 V (23.9 us); fast reads
+  19.4 us. The detector engages only from about 0.5 V of supply at slow, and the
+  loop's crossover (46-66 kHz) sets a tail once the start-up is released: at slow
+  the supply current is within 2% at about 19 us, overshoots by 6.5% at 22 us and
+  settles at 26.4 us.
+- The detector latch (su, kb) carries 37 fF on kb: power-up transients at slow
+  stopped on a time step as it flipped. Four of the 80 yield runs still stop
+  (doc/failures.md).
+- At fast the bias current (12.7 uA) is outside design_bias's 30% window, so
   t_settle_us prints the run's length there although the cell does settle.
 - The cutoff bench's failures of section 6.

@@ -104,23 +104,26 @@ so that node A may carry the wiring (doc/design_review.rst, finding N1).
 
 The pole frequency of the extracted biquad1 (bench bq1: trim search on the nominal
 circuit at 0.6 V, 27 C of the corner's process, then the pole at the corner) is given in
-the table below, from the run of section 5.
+the table below, from `signoff run signoff/biquad1.toml` with the bias's retuned trim
+taps (doc/blocks/bias.md, section 3).
 
 | Corner | Code | fo (MHz) | fo at code 4 (MHz) | Limit (MHz) |
 |---|---:|---:|---:|---|
-| tt | 4 | 1.028 | 1.028 | 0.90-1.10, met |
-| slow (0 C, 0.57 V) | 5 | 1.139 | 1.044 | 0.90-1.10, missed |
-| fast (70 C, 0.66 V) | 2 | 0.938 | 1.082 | 0.90-1.10, met |
+| tt | 3 | 0.977 | 1.029 | 0.90-1.10, met |
+| slow (0 C, 0.57 V) | 5 | 1.114 | 1.044 | 0.90-1.10, missed |
+| fast (70 C, 0.66 V) | 1 | 0.935 | 1.082 | 0.90-1.10, met |
 
-At slow the search at 27 C, 0.6 V reads 0.951 MHz with code 4 and 1.029 MHz with code 5
-and takes code 5; at 0 C, 0.57 V the pole then stands 10.7% higher. In the run before
-the hold's gates were widened to 16 um (their junctions on the outputs), code 4 read
+The taps are placed for the filter's cutoff, so the section's own pole steps 4.4-6.0%
+with gmb. At slow the search at 27 C, 0.6 V reads 0.951 MHz with code 4 and 1.008 MHz
+with code 5 and takes code 5; at 0 C, 0.57 V the pole then stands 10.5% higher. With
+the geometric taps slow took code 5 too and read 1.139 MHz; in the run before the
+hold's gates were widened to 16 um (their junctions on the outputs), code 4 read
 0.977 MHz at the search point, the search took code 4, and slow read 1.073 MHz (the
 same bench at slow, extracted). The row stays open (signoff/pending).
 
 ## 8. Open
 
-- Row pole at slow, 1.139 MHz (section 7).
+- Row pole at slow, 1.114 MHz (section 7).
 - The floorplan is not compacted: the tiles in two rows about a central bus, the input
   pair as a cross-quad in two rows (halving the widest row) and a shorter node-A spine
   would take wiring off node A.
