@@ -232,8 +232,8 @@ xdp su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
 xdq su kb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 * W/L 1, a quarter of IA: leaks 2 nA at fast with na at 0 V (10u/1u leaked 20 nA)
 xdn su na vss vss sg13_lv_nmos w=2u l=2u ng=1
-* 37 fF on kb: without it the latch flipped in picoseconds during the ramp and the
-* power-up transients at slow 0 C stopped on a time step too small
+* 37 fF on kb: without it power-up transients at slow 0 C stopped on a time step too
+* small, with kb the fastest node just before the stop
 xckb kb vss cap_cmim w=5u l=5u
 xkn kb su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xkp kb su vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1

@@ -50,11 +50,10 @@ failures come first, then the second cut's.
   pwl to the 10 us ramp from 0 V (alter). Code 3 at slow, 27 C, 0.6 V then reads
   vbp 0.1216 V between codes 2 (0.1315) and 4 (0.1110), vdd 0.6 V. Run: cutoff
   at slow.
-- Power-up transients that stopped on a time step. Cause: the bias's start-up
-  detector latch (su, kb) flipped in picoseconds during the supply ramp, and at
-  slow 0 C the transient stopped there (about 8.6 us into the ramp, or in the
-  transient op) with "timestep too small" reported at vcmref_div, the fixture's
-  divider node. rshunt=1e12 in the simulator options only moved the stops: 7 of 40
+- Power-up transients that stopped on a time step. Cause, as far as traced: the
+  bias's start-up detector latch (su, kb) switching during the supply ramp; at slow
+  0 C the transient stopped about 8.6 us into the ramp, or in the transient op,
+  with "timestep too small" reported at vcmref_div, the fixture's divider node. rshunt=1e12 in the simulator options only moved the stops: 7 of 40
   yield samples at slow 0 C and one cutoff point stopped with it, and with the
   retuned trim taps the slow search's code 0 stopped in its transient op. Without
   rshunt the retuned circuit lost samples 9, 10, 12, 14 and 24 of the first 29 at

@@ -215,8 +215,8 @@ leftover of 0.14%, 0.019 uA with the start-up branch cut (t_settle_nostart_us
   loop's crossover (46-66 kHz) sets a tail once the start-up is released: at slow
   the supply current is within 2% at about 19 us, overshoots by 6.5% at 22 us and
   settles at 26.4 us.
-- The detector latch (su, kb) carries 37 fF on kb: power-up transients at slow
-  stopped on a time step as it flipped. Four of the 80 yield runs still stop
+- The detector latch (su, kb) carries 37 fF on kb: without it power-up transients
+  at slow stopped on a time step, with kb the fastest node just before the stop. Four of the 80 yield runs still stop
   (doc/failures.md).
 - At fast the bias current (12.7 uA) is outside design_bias's 30% window, so
   t_settle_us prints the run's length there although the cell does settle.
