@@ -68,9 +68,11 @@ failures come first, then the second cut's.
   run with it lost five samples at 0 C (1, 6, 7, 13, 21) in their transient op, and
   it was taken out again. By hand, the transient op with 1 us steps and a 10 us
   source ramp (`optran 1 1 1 1u 300u 10u`, in place of 0.5 us and 20 us) found the
-  op of samples 1, 6 and 7 of that run. Open (signoff/pending, lv_yield): the
-  benches' transient op is not changed yet, as only a whole run shows whether a
-  change stops other samples.
+  op of samples 1, 6 and 7 of that run. Put into every bench, the same line made
+  the slow trim search itself fail: codes 4 and 6 of the nominal circuit at 0.6 V,
+  27 C took their op from the transient op and it was a dead filter (|H| = 0 at
+  20 kHz), so all 80 yield runs at slow stopped (yield at slow, 0.57 V, 0 and 70 C,
+  40 samples, build/y1). It was taken out again. Open (signoff/pending, lv_yield).
 - A loop bench whose operating point came from a transient op. Cause: at slow the cmfb
   bench's op failed gmin and source stepping, and in ngspice's transient op the loop's
   1 GH break passes no current, so the 1 F injection capacitor held the master's gates
@@ -309,6 +311,15 @@ failures come first, then the second cut's.
   steps 7.7% (cells/bias.spice); trim_step 7.69 / 7.21% at fast / tt (cutoff,
   extracted biquad1). The cure in the circuit, damping that follows gmb, needs
   about two more cells' worth of gm on node A and is not built.
+
+- Larger replicas that slowed the start-up. Cause: full-size replicas with the
+  core doubled, or replicas at 20u/10u alone, cut the bias's gmb mismatch to
+  1.39% and 1.41%. At slow, though, the filter's supply current then overshot by
+  18% after the start-up and settled at 35.8 us and 34.0 us against 26.4 us, and
+  bias_pm fell by 3-4 deg. A larger g1 capacitor restored the margin but not the
+  settling. The cause was not traced (doc/blocks/bias.md, section 4). Fix: none
+  kept, and row bias_mismatch stays open. Runs: design_bias_mc, startup and bias
+  at slow.
 
 ## Second cut: the layout of biquad1
 

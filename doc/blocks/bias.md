@@ -137,6 +137,38 @@ run:
    vcb sigma 1.54 to 0.56 mV.
 2. dV 0.2 to 0.24 V (source W/L 0.6 of the replica's): 1.53%, but the steps at
    codes 6 to 7 rose to 8.27% at tt and 8.16% at slow. Not taken.
+3. Larger replicas. The run was first repeated with mismatch left on one group of
+   devices at a time (mm_ok=0 on the others, scratch copies of the cell). The
+   groups give the following sigma/mean of gmb.
+
+   | group | sigma/mean |
+   |---|---|
+   | replicas xma, xmb | 0.81% |
+   | NMOS mirrors and sinks | 0.69% |
+   | PMOS mirror xpd1, xpd2 | 0.57% |
+   | mirror and sink switches xsw* | 0.35% |
+   | rppd string and degeneration | 0.15% |
+   | buffer | 0.08% |
+   | string sources | 0.07% |
+   | follower | 0.03% |
+   | the rest | 0.01% |
+
+   Their root sum of squares is 1.27% against 1.66% with every device drawn, so
+   the groups do not add exactly. Two cells were then run. The first had full-size
+   replicas (20u/5u) with the string current, the sources, the NMOS mirrors and
+   the string's width doubled and the copies into g1 kept. The second had only the
+   replicas at 20u/10u (the same W/L and current, four times the area). Both
+   met the target, with 1.39% and 1.41%. gmb at the codes moved by less than 0.7%.
+   Both made the filter's start-up at slow slower, 35.8 us and 34.0 us against
+   26.4 us, with the supply current overshooting by 18% against 6.5%. bias_pm at
+   slow fell to 52.9 and 53.4 deg against 56.6 deg. With the first cell, a
+   larger g1 capacitor (60u and 68u square against 52u) brought bias_pm back to
+   60.0 and 65.9 deg, but start-up stayed at 33.3 and 33.2 us. The replicas'
+   gate-to-well capacitance joins vbp to the string's ends inside the loop, and
+   it may cause the overshoot. That was not traced. Not taken, because a binding
+   row (startup) would become worse for the project's own row. Runs:
+   design_bias_mc at slow, 0.57 V, 40 samples; startup and bias at slow
+   (extracted biquad1); design_bias at tt, slow and fast.
 
 ## 5 Benches
 

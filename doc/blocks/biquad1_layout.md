@@ -121,6 +121,13 @@ hold's gates were widened to 16 um (their junctions on the outputs), code 4 read
 0.977 MHz at the search point, the search took code 4, and slow read 1.073 MHz (the
 same bench at slow, extracted). The row stays open (signoff/pending).
 
+Most of the drift comes from the cells' loss. design_gm at slow gives a net loss of
+0.045 gmb at 27 C, 0.6 V and 0.104 gmb at 0 C, 0.57 V. Node A carries about 2.7 gmb
+(the damping cell, 2/Rd and three losses), and w0^2 = (gmb^2 + gA go)/(C1 C2)
+then rises by 16%, which moves the pole by about +7.7%. This is a hand estimate
+from the printed losses and was not simulated on its own. A smaller loss at slow is
+the cure of row dc_gain too (doc/blocks/gm.md, section 4).
+
 ## 8. Open
 
 - Row pole at slow, 1.114 MHz (section 7).
