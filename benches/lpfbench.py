@@ -13,7 +13,8 @@ Operating points (DR10): every analysis that rests on an operating point (ac, no
 together with a power-up transient from 0 V, and the common modes of the filter's nodes in
 the operating point must agree with the end of the transient within OP_TOL_V, or the run
 fails: ngspice silently turns a failed operating point into a transient one, and the CM
-ring of a biquad has an unstable balanced point.
+ring of a biquad has an unstable balanced point. A run at a trim code that stops on a time
+step is repeated once with finer steps (run_at_code).
 
 Any simulation error, a missing raw file or a failed measure raises BenchError: the bench
 exits non-zero with its message and prints no figure.
@@ -151,6 +152,12 @@ vbsup vb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vddip vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 """
 OPTRAN_LINE = "optran 1 1 1 0.5u 300u 20u\n"
+# A run that stops on a time step is repeated once with smaller steps (at_code_body's
+# fine). Mismatch samples at slow 0 C stopped in the transient op and passed with 0.2 us
+# steps; 1 us steps with a 10 us ramp for every run gave a dead op in the slow trim search.
+OPTRAN_FINE_LINE = "optran 1 1 1 0.2u 300u 20u\n"
+POWERUP_MAX_STEP_S = 0.5e-6
+POWERUP_FINE_MAX_STEP_S = 0.1e-6
 RAMP_LINES = """\
 let vdd_dc = @vddip[dc]
 alter @vddip[pwl] = [ 0 0 %(ramp)g $&vdd_dc ]
@@ -219,11 +226,11 @@ def save_line():
     return " ".join(f"v({n})" for n in nodes)
 
 
-def powerup_lines(tag: str) -> str:
+def powerup_lines(tag: str, max_step=POWERUP_MAX_STEP_S) -> str:
     """Control lines: a power-up transient from 0 V whose last point is compared with the
     operating point (see check_op)."""
     return RAMP_LINES + f"""\
-tran 20n {POWERUP_S:g} 0 0.5u uic
+tran 20n {POWERUP_S:g} 0 {max_step:g} uic
 set fname = {tag}_pu.raw
 write $fname {save_line()} v(vdd)
 """
@@ -237,19 +244,38 @@ write $fname {save_line()} v(vdd)
 """
 
 
-def at_code_body(code: int, tag: str, analysis: str) -> str:
+def at_code_body(code: int, tag: str, analysis: str, fine=False) -> str:
     """Deck body for one trim code at the run's point: the supplies, a zero source with an AC
     magnitude of 1, the code, the operating point (written for check_op), the analysis
     lines, then the power-up transient that check_op compares with."""
+    optran = OPTRAN_FINE_LINE if fine else OPTRAN_LINE
+    max_step = POWERUP_FINE_MAX_STEP_S if fine else POWERUP_MAX_STEP_S
     return SUPPLIES + f"""\
 vsig sig 0 dc 0 ac 1
 .control
 set num_threads=1
 alterparam code={code:d}
 reset
-{OPTRAN_LINE}{op_lines(tag)}{analysis.rstrip()}
-{powerup_lines(tag)}.endc
+{optran}{op_lines(tag)}{analysis.rstrip()}
+{powerup_lines(tag, max_step)}.endc
 """
+
+
+def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, title: str):
+    """Writes and runs <tag>.sp (at_code_body); a run that stopped on a time step is run
+    again with fine steps, and a second stop raises."""
+    deck = env.dir / f"{tag}.sp"
+    deck.write_text(deck_text(title, header, env.netlist, at_code_body(code, tag, analysis)))
+    try:
+        return run_ngspice(deck)
+    except BenchError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"note: {deck.name} stopped on a time step and is run again with fine steps",
+              file=sys.stderr)
+    deck.write_text(deck_text(title + ", fine steps", header, env.netlist,
+                              at_code_body(code, tag, analysis, fine=True)))
+    return run_ngspice(deck)
 
 
 def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "outn"),
@@ -258,11 +284,9 @@ def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "out
     header; the operating point is checked against the power-up (check_op). Returns
     (fc_hz, the power-up's last point). out and measure as for search_code."""
     measure = measure or fc_of
-    body = at_code_body(code, tag, "ac dec 40 20k 20Meg\n"
-                                   f"write {tag}_ac.raw v({out[0]}) v({out[1]}) v(inp) v(inn)")
-    deck = env.dir / f"{tag}.sp"
-    deck.write_text(deck_text(f"{tag} at the run's point", header, env.netlist, body))
-    run_ngspice(deck)
+    run_at_code(env, header, code, tag, "ac dec 40 20k 20Meg\n"
+                f"write {tag}_ac.raw v({out[0]}) v({out[1]}) v(inp) v(inn)",
+                f"{tag} at the run's point")
     end = check_op(env.dir, tag)
     r = read_raw(env.dir / f"{tag}_ac.raw")
     f, h = mac.response(r, *out, "inp", "inn")

@@ -6,7 +6,7 @@ lpf design review table
 =======
 
 The table in section 2 holds every finding of the plan's reviews (DR1-DR23), the five
-cases of the plan's second review, and the findings of this cut's own runs (N1-N4). Each
+cases of the plan's second review, and the findings of this cut's own runs (N1-N5). Each
 row gives the failing case, its severity, the fix or the reason for none, the row or run
 that covers it with its figure, and whether that figure is from the schematic (sch) or
 the extracted layout of biquad1 (ext). Corners are written tt / slow / fast. The runs are
@@ -139,8 +139,8 @@ The findings are listed in the following table.
      - high
      - Half-size replicas (50 um2 each) at the cells' current density, 324 um2 mirror
        units, a 1.2 uA buffer tail
-     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 37 of 40 with 2 void at 0 C, 38 of 40 with 2 void at 70 C (ext)
-     - open: bias_mismatch, lv_yield
+     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 39 of 40 at 0 C, 40 of 40 at 70 C (ext)
+     - open: bias_mismatch
    * - DR17
      - The trim measured on gmb, not on the cutoff
      - medium
@@ -177,8 +177,8 @@ The findings are listed in the following table.
      - The mismatch budget missed the yield row
      - high
      - As DR16
-     - rows lv_yield 37 of 40 with 2 void at 0 C, 38 of 40 with 2 void at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
-     - open: bias_mismatch, lv_yield
+     - rows lv_yield 39 of 40 at 0 C, 40 of 40 at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
+     - open: bias_mismatch
    * - DR23
      - The sense could not meet both its loss and a 15 us tail
      - high
@@ -197,7 +197,7 @@ The findings are listed in the following table.
      - high
      - The project's row bias_mismatch at 1.5%
      - row bias_mismatch 0.0166 against 0.015 (sch)
-     - open: bias_mismatch, lv_yield
+     - open: bias_mismatch
    * - Case 3
      - The master regulating the load gates, not the output CM
      - medium
@@ -231,7 +231,7 @@ The findings are listed in the following table.
      - high
      - The cause was the benches, not the detector: ngspice's transient op took the supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac, optran ramps them, and each power-up sets the ramp first (doc/failures.md)
      - ac and the trim search give values at every slow point (cutoff slow 0.938-1.062 MHz, dc_gain -2.77 dB; ext)
-     - answered; 4 yield samples still stop on time steps (lv_yield, doc/failures.md)
+     - answered; four yield samples that stop on a time step run through when repeated with finer steps (row lv_yield met, doc/failures.md)
    * - N3
      - The filter's CM rings at fast after power-up (up to 200 mV, decaying over some
        40 us) when the sense node is not held
@@ -245,6 +245,16 @@ The findings are listed in the following table.
      - Not kept (DR18)
      - thd at tt 0.96% with it, 0.17% without (sch)
      - answered by removal
+   * - N5
+     - The trim search takes each code's operating point from ngspice without a power-up
+       to compare with; a transient op with 1 us steps and a 10 us ramp gave a dead filter
+       at codes 4 and 6 of the slow search
+     - medium
+     - None yet; the benches keep 0.5 us steps and a 20 us ramp, and a run at the point
+       that stops on a time step is repeated with finer steps, still checked against its
+       power-up
+     - yield at slow, 0.57 V, 0 and 70 C with the faster transient op: all 80 runs void (ext)
+     - open: search_op_check
 
 3 Runs
 ======

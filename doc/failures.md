@@ -72,7 +72,12 @@ failures come first, then the second cut's.
   the slow trim search itself fail: codes 4 and 6 of the nominal circuit at 0.6 V,
   27 C took their op from the transient op and it was a dead filter (|H| = 0 at
   20 kHz), so all 80 yield runs at slow stopped (yield at slow, 0.57 V, 0 and 70 C,
-  40 samples, build/y1). It was taken out again. Open (signoff/pending, lv_yield).
+  40 samples, build/y1). It was taken out again. Fix: a run at the point that stops
+  on a time step is run once more with 0.2 us transient-op steps and 0.1 us power-up
+  steps (run_at_code in benches/lpfbench.py); its op is still checked against its
+  power-up. In the whole run samples 2 and 16 at 0 C and 7 and 36 at 70 C were
+  repeated and passed, and row lv_yield reads 39 of 40 at 0 C (sample 38 at -5.06%)
+  and 40 of 40 at 70 C.
 - A loop bench whose operating point came from a transient op. Cause: at slow the cmfb
   bench's op failed gmin and source stepping, and in ngspice's transient op the loop's
   1 GH break passes no current, so the 1 F injection capacitor held the master's gates

@@ -246,10 +246,12 @@ leftover of 0.14%, 0.019 uA with the start-up branch cut (t_settle_nostart_us
   19.4 us. The detector engages only from about 0.5 V of supply at slow, and the
   loop's crossover (46-66 kHz) sets a tail once the start-up is released: at slow
   the supply current is within 2% at about 19 us, overshoots by 6.5% at 22 us and
-  settles at 26.4 us.
+  settles at 26.4 us. g1's capacitor at 46u and 60u square, against 52u, gave 30.2 and
+  27.6 us at slow (startup at slow, extracted biquad1, scratch copies of the cell), so
+  52u is kept.
 - The detector latch (su, kb) carries 37 fF on kb: without it power-up transients
-  at slow stopped on a time step, with kb the fastest node just before the stop. Four of the 80 yield runs still stop
-  (doc/failures.md).
+  at slow stopped on a time step, with kb the fastest node just before the stop. Four of the 80 yield runs
+  still stop there and run through when repeated with finer steps (doc/failures.md).
 - At fast the bias current (12.7 uA) is outside design_bias's 30% window, so
   t_settle_us prints the run's length there although the cell does settle.
 - The cutoff bench's failures of section 6.

@@ -138,7 +138,31 @@ damping cells on the schematic, where Q 0.541 allowed 2.17 pF, and extracted it 
 100 fF the output CM of the filter wandered by 9.5 mV at tt and 19 mV at fast in the tran
 bench, against 3 mV with 150 fF.
 
-## 6 Open
+## 6 Output swing at the low supply
+
+The filter's THD at fast process, 70 C and 0.57 V is 1.76% (row thd_fast_low_supply),
+while one cell's HD3 with its outputs held at vcmref is 0.28% there. The difference
+comes from the outputs' swing. A copy of design_gm at that point swung the held
+outputs by +/-77 mV a side at 330 kHz, which is the swing at biquad1's output in the
+thd run, and applied no input. The third harmonic of each device pair's
+differential current was then read against the 0.2 V input's signal current, as
+the following table gives.
+
+| devices | 0.57 V | 0.66 V |
+|---|---|---|
+| the whole cell | 0.53% | 0.24% |
+| input devices xm1, xm2 (drains) | 0.29% | |
+| corrected loads xm3b, xm4b | 0.20% | |
+| fixed loads xm3a, xm4a | 0.01% | |
+| cancelling pair xm7, xm8 | 0.02% | |
+
+At the peak, 0.2 V is left across the input devices at 0.57 V. This output term
+is larger than the input's own HD3, and it is what the lower supply adds. The
+filter reads 1.38% at 0.60 V and 0.39% at half the amplitude (copies of the thd
+run), so the term behaves as a cubic and is not clipping. No circuit change has
+been tried against it yet.
+
+## 7 Open
 
 - The loss rule at slow (section 4) and the CM ring gain at tt (0.165 against 1/9).
 - The master loop's crossover at slow is about a sixth of tt's, over the factor of 5 that
@@ -146,7 +170,7 @@ bench, against 3 mV with 150 fF.
 - The hold's release time follows the bias's start-up; a bias that overshoots releases it
   early.
 
-## 7 Runs
+## 8 Runs
 
 Whole run: `signoff run signoff/lpf.toml` of this cut, table in doc/results/lpf.table.md.
 Design benches: `signoff sim signoff/lpf.toml design_gm --corner tt` (and slow, fast,

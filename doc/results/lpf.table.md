@@ -5,7 +5,7 @@
 | DC gain | at least -1.5, at most 1.5 | -2.7656 | dB | slow | -2.7656 | -0.70768 | missed on the schematic |
 | THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.93654 | % | slow | 0.22995 | 0.93654 | met on the schematic |
 | Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.13 | uV | tt | 892.13 | 892.13 | met on the schematic |
-| Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 |  |  |  |  |  | not measured |
+| Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 | 0.975 |  | slow temp=0 vdd=0.57, mean of 40 samples | 0.975 | 1 | met on the schematic |
 | Phase margin of the master common-mode feedback loop | at least 50 | 56.057 | deg | fast | 56.057 | 83.676 | met on the schematic |
 | Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 26.401 | us | slow | 18.94 | 26.401 | missed on the schematic |
 | Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.94 | uW | tt | 64.94 | 64.94 | met on the schematic |
