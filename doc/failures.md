@@ -319,9 +319,9 @@ failures come first, then the second cut's.
 
 - Larger replicas that slowed the start-up. Cause: full-size replicas with the
   core doubled, or replicas at 20u/10u alone, cut the bias's gmb mismatch to
-  1.39% and 1.41%. At slow, though, the filter's supply current then overshot by
-  18% after the start-up and settled at 35.8 us and 34.0 us against 26.4 us, and
-  bias_pm fell by 3-4 deg. A larger g1 capacitor restored the margin but not the
+  1.39% and 1.41%. At slow, though, the filter's supply current then settled at
+  35.8 us and 34.0 us against 26.4 us (with the first it overshot by 18% against
+  6.5%), and bias_pm fell by 3-4 deg. A larger g1 capacitor restored the margin but not the
   settling. The cause was not traced (doc/blocks/bias.md, section 4). Fix: none
   kept, and row bias_mismatch stays open. Runs: design_bias_mc, startup and bias
   at slow.

@@ -160,7 +160,7 @@ run:
    replicas at 20u/10u (the same W/L and current, four times the area). Both
    met the target, with 1.39% and 1.41%. gmb at the codes moved by less than 0.7%.
    Both made the filter's start-up at slow slower, 35.8 us and 34.0 us against
-   26.4 us, with the supply current overshooting by 18% against 6.5%. bias_pm at
+   26.4 us. With the first, the supply current overshot by 18% against 6.5%. bias_pm at
    slow fell to 52.9 and 53.4 deg against 56.6 deg. With the first cell, a
    larger g1 capacitor (60u and 68u square against 52u) brought bias_pm back to
    60.0 and 65.9 deg, but start-up stayed at 33.3 and 33.2 us. The replicas'
