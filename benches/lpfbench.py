@@ -8,6 +8,8 @@ the level above them (cells/lpf.spice), and the bench fixture (benches/fixture.i
 Trim (DR8): one search on the nominal circuit -- the run's header with the mismatch libraries
 replaced by the plain ones, at 0.6 V and 27 C of the run's process -- picks the code whose
 cutoff is nearest 1 MHz; that code is then applied at the run's point and to its sample.
+The cutoff bench runs all eight codes; the others bisect (trim_code), since the cutoff
+rises with the code.
 
 Operating points (DR10): every analysis that rests on an operating point (ac, noise) is run
 together with a power-up transient from 0 V, and the common modes of the filter's nodes in
@@ -42,11 +44,15 @@ TRIM_TEMP = 27.0
 CODES = range(8)
 FC_TARGET_HZ = 1.0e6
 
-# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles (the CM loops have a
-# tail of tens of us at the slow corner)
+# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles. biquad2's CM ring
+# decays with about 65 us at fast 0.57 V, and at 200 us it still swung +/-9 mV there.
 RAMP_S = 10e-6
-POWERUP_S = 200e-6
+POWERUP_S = 400e-6
 OP_TOL_V = 5e-3
+# the trim search's operating points (check_live)
+LIVE_VBP_V = 0.1
+LIVE_CM_MV = 50.0
+LIVE_GAIN_DB = 6.0
 
 # nodes whose common mode is checked (differential pairs) and single nodes
 CM_PAIRS = {
@@ -165,43 +171,94 @@ alter @vbsup[pwl] = [ 0 0 %(ramp)g $&vdd_dc ]
 """ % {"ramp": RAMP_S}
 
 
-def search_code(env: RunEnv, tag="search", out=("outp", "outn"), measure=None):
-    """DR8: trim search on the nominal circuit; returns (code, {code: fc_hz}). out names the
-    output pair and measure(f, H) the frequency held to 1 MHz (default: the -3 dB cutoff)."""
+def search_fcs(env: RunEnv, codes, tag="search", out=("outp", "outn"), measure=None):
+    """The cutoff (or measure(f, H)) of the nominal circuit at the given trim codes, from one
+    deck <tag>_<first code>.sp: {code: fc_hz}."""
     measure = measure or fc_of
+    codes = list(codes)
     body = SUPPLIES + """\
 vsig sig 0 dc 0 ac 1
 .control
 set num_threads=1
-foreach c 0 1 2 3 4 5 6 7
+foreach c %(codes)s
   alterparam code=$c
   reset
   %(optran)s  op
   set fname = %(tag)s_{$c}_op.raw
-  write $fname v(vdd)
+  write $fname %(save)s v(vdd)
   ac dec 40 20k 20Meg
   set fname = %(tag)s_{$c}.raw
   write $fname v(%(outp)s) v(%(outn)s) v(inp) v(inn)
 end
 .endc
-""" % {"tag": tag, "outp": out[0], "outn": out[1], "optran": OPTRAN_LINE}
-    deck = env.dir / f"{tag}.sp"
+""" % {"tag": tag, "codes": " ".join(str(c) for c in codes), "outp": out[0],
+       "outn": out[1], "optran": OPTRAN_LINE, "save": save_line()}
+    deck = env.dir / f"{tag}_{codes[0]}.sp"
     deck.write_text(deck_text("trim search on the nominal circuit", nominal_header(env.header),
                               env.netlist, body))
     log = run_ngspice(deck)
     temps = temps_of(log)
-    if len(temps) != 2 * len(CODES) or any(abs(t - TRIM_TEMP) > 1e-6 for t in temps):
+    if len(temps) != 2 * len(codes) or any(abs(t - TRIM_TEMP) > 1e-6 for t in temps):
         raise BenchError(f"trim search did not run at {TRIM_TEMP} C: {temps}")
     fcs = {}
-    for c in CODES:
-        vdd = float(read_raw(env.dir / f"{tag}_{c}_op.raw").v("vdd")[0].real)
+    for c in codes:
+        op = read_raw(env.dir / f"{tag}_{c}_op.raw")
+        vdd = float(op.v("vdd")[0].real)
         if abs(vdd - TRIM_VDD) > 1e-9:
             raise BenchError(f"trim search ran at vdd = {vdd}, not {TRIM_VDD}")
         r = read_raw(env.dir / f"{tag}_{c}.raw")
         f, h = mac.response(r, *out, "inp", "inn")
+        check_live(node_cm(op, 0), vdd, 20.0 * math.log10(abs(h[0]) or 1e-300),
+                   f"code {c} of the trim search")
         fcs[c] = measure(f, h)
-    code = min(CODES, key=lambda c: (abs(math.log(fcs[c] / FC_TARGET_HZ)), c))
-    return code, fcs
+    return fcs
+
+
+def nearest_code(fcs) -> int:
+    return min(fcs, key=lambda c: (abs(math.log(fcs[c] / FC_TARGET_HZ)), c))
+
+
+def search_code(env: RunEnv, tag="search", out=("outp", "outn"), measure=None):
+    """DR8: trim search over all eight codes of the nominal circuit; returns (code,
+    {code: fc_hz}). out names the output pair and measure(f, H) the frequency held to 1 MHz
+    (default: the -3 dB cutoff)."""
+    fcs = search_fcs(env, CODES, tag, out, measure)
+    return nearest_code(fcs), fcs
+
+
+def bisect_codes(evaluate):
+    """The code nearest FC_TARGET_HZ from a bisection, evaluate(code) giving its cutoff.
+    Returns (code, {code: fc_hz} of the codes run)."""
+    fcs = {}
+
+    def fc(c):
+        if c not in fcs:
+            fcs[c] = evaluate(c)
+        return fcs[c]
+
+    lo, hi = CODES[0], CODES[-1]
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if fc(mid) >= FC_TARGET_HZ:
+            hi = mid
+        else:
+            lo = mid + 1
+    for c in (lo - 1, lo):
+        if c in CODES:
+            fc(c)
+    run = sorted(fcs)
+    if any(fcs[b] <= fcs[a] for a, b in zip(run, run[1:])):
+        raise BenchError("the cutoff does not rise with the trim code: "
+                         + ", ".join(f"{c}: {fcs[c]:.4g}" for c in run))
+    return nearest_code({c: fcs[c] for c in (lo - 1, lo) if c in CODES}), fcs
+
+
+def trim_code(env: RunEnv, tag="search", out=("outp", "outn"), measure=None):
+    """DR8: the search's code from three or four codes of the nominal circuit, for the
+    benches that need the code alone. The cutoff rises with the code (the cutoff bench's
+    eight codes at every corner), so a bisection finds the code that the full search
+    finds. Returns (code, {code: fc_hz} of the codes run)."""
+    return bisect_codes(lambda c: search_fcs(env, [c], tag, out, measure)[c])
 
 
 def read_raw(path: Path):
@@ -265,17 +322,16 @@ def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, ti
     """Writes and runs <tag>.sp (at_code_body); a run that stopped on a time step is run
     again with fine steps, and a second stop raises."""
     deck = env.dir / f"{tag}.sp"
-    deck.write_text(deck_text(title, header, env.netlist, at_code_body(code, tag, analysis)))
-    try:
-        return run_ngspice(deck)
-    except BenchError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
+    for fine in (False, True):
+        deck.write_text(deck_text(title + (", fine steps" if fine else ""), header,
+                                  env.netlist, at_code_body(code, tag, analysis, fine)))
+        try:
+            return run_ngspice(deck)
+        except BenchError as err:
+            if fine or "timestep too small" not in str(err).lower():
+                raise
         print(f"note: {deck.name} stopped on a time step and is run again with fine steps",
               file=sys.stderr)
-    deck.write_text(deck_text(title + ", fine steps", header, env.netlist,
-                              at_code_body(code, tag, analysis, fine=True)))
-    return run_ngspice(deck)
 
 
 def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "outn"),
@@ -313,6 +369,20 @@ def check_op(folder: Path, tag: str):
         detail = ", ".join(f"{k}: op {a:.4f} V, power-up {b:.4f} V" for k, (a, b) in bad.items())
         raise BenchError("operating point differs from the power-up transient: " + detail)
     return pu
+
+
+def check_live(values, vdd, gain_db, what):
+    """An operating point without a power-up to compare with (the trim search) and the AC
+    response on it: the bias must run (vbp at least LIVE_VBP_V under vdd), every node
+    pair's CM lie within LIVE_CM_MV of vcmref, and the gain at the lowest frequency within
+    LIVE_GAIN_DB of 0 dB. A transient op once wrote a running operating point while the AC
+    after it had no differential gain (doc/failures.md), so the gain is checked too."""
+    cms = cm_errors_mv(values)
+    far = {k: v for k, v in cms.items() if abs(v) > LIVE_CM_MV}
+    if vdd - values["xdut.vbp"] < LIVE_VBP_V or far or abs(gain_db) > LIVE_GAIN_DB:
+        detail = ", ".join(f"{k} {v:+.1f} mV" for k, v in cms.items())
+        raise BenchError(f"{what}: not a running filter: gain {gain_db:.1f} dB, "
+                         f"vbp {values['xdut.vbp']:.4f} V, CM against vcmref {detail}")
 
 
 def cm_errors_mv(values):

@@ -11,12 +11,9 @@ import lpfbench as lb
 
 
 def bench(env):
-    code, _ = lb.search_code(env)
-    body = lb.at_code_body(code, "nz", "noise v(outp,outn) vsig dec 20 1k 1Meg\n"
-                                       "print inoise_total onoise_total")
-    deck = env.dir / "noise.sp"
-    deck.write_text(lb.deck_text("input-referred noise", env.header, env.netlist, body))
-    log = lb.run_ngspice(deck)
+    code, _ = lb.trim_code(env)
+    analysis = "noise v(outp,outn) vsig dec 20 1k 1Meg\nprint inoise_total onoise_total"
+    log = lb.run_at_code(env, env.header, code, "nz", analysis, "input-referred noise")
     lb.check_op(env.dir, "nz")
     m = re.findall(r"^inoise_total\s*=\s*([-+\d.eE]+)", log, re.M)
     if len(m) != 1:

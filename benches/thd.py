@@ -15,7 +15,7 @@ PERIODS = 10
 
 
 def bench(env):
-    code, _ = lb.search_code(env)
+    code, _ = lb.trim_code(env)
     t_stop = T_MEAS + PERIODS / F0 + 1e-6
     body = lb.SUPPLIES + """\
 vsig sig 0 dc 0 sin(0 %(amp)g %(f0)g %(ton)g)

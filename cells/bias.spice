@@ -4,11 +4,12 @@
 .subckt bias vcmref t2 t1 t0 vbp vdd vss
 
 * ==== replicas ====
-* Half the gm cell's input device (W/L ratio 1/2), wells at the string's ends a0 (upper, IA)
-* and b0 (lower, IB). The loop holds IB - IA = 2 Is with dV = Is Rt, so gmb = 4/Rt for the
-* input device.
-xma na vbp vdd a0 sg13_lv_pmos w=10u l=5u ng=2
-xmb nb vbp vdd b0 sg13_lv_pmos w=10u l=5u ng=2
+* Wells at the string's ends a0 (upper, IA) and b0 (lower, IB). The loop holds IB - IA = 2 Is
+* with dV = Is Rt, so gmb = 4/Rt for the input device.
+* W/L half the input device's, at l=10u: four times the area of 10u/5u, whose threshold
+* difference was the largest share (0.81%) of gmb's 1.66% mismatch
+xma na vbp vdd a0 sg13_lv_pmos w=20u l=10u ng=4
+xmb nb vbp vdd b0 sg13_lv_pmos w=20u l=10u ng=4
 
 * ==== string current Is ====
 * One source a code, its drain on the code's tap: the string above the tap carries no current,
@@ -67,9 +68,15 @@ xpd1 pd pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
 xpd2 g1 pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
 
 * ==== g1 and the vbp follower ====
-* g1 rises when gmb is above its target. Its MIM to vdd sets the dominant pole and holds
-* the input devices' |Vgs| through supply steps.
-xcg vdd g1 cap_cmim w=52u l=52u
+* g1 rises when gmb is above its target. Its MIM to vdd, through xrz, sets the dominant
+* pole and holds the input devices' |Vgs| through supply steps.
+* 2.4 pF: at 4.1 pF the loop crossed over at 46-66 kHz, and its tail held start-up at fast
+* 0.57 V to 23.9 us; 2.4 pF without xrz overshot by 38% at slow
+xcg vdd gz cap_cmim w=40u l=40u
+* loop zero, about 470 kOhm at tt: 105 kHz (slow) to 210 kHz (fast), by the 77-116 kHz
+* crossover. At 0.5u/200u start-up at fast 0.57 V took 23.4 us, and at 0.5u/300u the
+* detector never engaged there: xnao's leakage through xrz held g1 under vdd on the ramp.
+xrz gz g1 vss rhigh w=0.5u l=160u
 * vbp sits near 0 V at slow with the upper codes, where no sink on vbp keeps its output
 * resistance: the gain is taken at g1 and an NMOS follower sets vbp.
 xf vdd g1 vbp vss sg13_lv_nmos w=20u l=2u ng=2

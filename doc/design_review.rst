@@ -6,7 +6,7 @@ lpf design review table
 =======
 
 The table in section 2 holds every finding of the plan's reviews (DR1-DR23), the five
-cases of the plan's second review, and the findings of this cut's own runs (N1-N5). Each
+cases of the plan's second review, and the findings of this cut's own runs (N1-N7). Each
 row gives the failing case, its severity, the fix or the reason for none, the row or run
 that covers it with its figure, and whether that figure is from the schematic (sch) or
 the extracted layout of biquad1 (ext). Corners are written tt / slow / fast. The runs are
@@ -34,13 +34,14 @@ The findings are listed in the following table.
      - The master's correction moves the loads' current both ways (M3b on M5); every
        cell's loads carry the whole side current
      - design_gm: G_cm/gmb 1.42 / 3.33 / 1.88, ring gain 0.165 / 0.030 / 0.094 (sch);
-       tran node CM errors at most 4.2 / 6.8 / 2.2 mV (ext)
-     - open at tt (ring gain over 1/9): dr1_cm_ring
+       tran node CM errors at most 4.2 / 6.8 / 2.2 mV (ext); at fast 0.57 V the CM ring
+       after power-up decays with about 65 us (cutoff at fast, ext)
+     - open at tt (ring gain over 1/9) and at fast 0.57 V (slow decay): dr1_cm_ring
    * - DR2
      - A weak-inversion pair misses the THD row
      - high
      - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
-     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.23 / 0.94 / 0.91% (ext)
+     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.33 / 0.63 / 0.91% (ext)
      - open at fast, 70 C, 0.57 V: thd_fast_low_supply
    * - DR3
      - Trim switches without gate drive; steps that are not geometric
@@ -48,22 +49,22 @@ The findings are listed in the following table.
      - Taps placed from the searched cutoffs (not geometric in gmb: biquad1's rppd
        damping does not follow the code), one string source and one sink a code, no
        switch in a current path (sources switched at their gates, sinks at their sources)
-     - design_bias steps 4.4-6.0% in gmb (sch); row trim_step 7.21 / 6.33 / 7.69% (ext);
-       row bias_pm 62.6 / 56.6 / 68.4 deg (ext)
+     - design_bias steps 4.4-6.0% in gmb (sch); row trim_step 7.19 / 6.33 / 7.69% (ext);
+       row bias_pm 68.7 / 69.1 / 67.1 deg (ext)
      - answered
    * - DR4
      - Node losses move the cutoff by more than the trim follows
      - high
      - Cancelling pair M7/M8 and W/L 128 for M3b; the capacitors set for the nominal
        loss in situ
-     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.77 / -1.16 dB (ext) and
-       cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext)
+     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.75 / -1.16 dB (ext) and
+       cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
      - open at slow: dr11_loss
    * - DR5
      - The output load was not in the capacitor table
      - medium
      - 0.25 pF a side in benches/fixture.inc, counted in biquad2's C2
-     - row cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext); the cutoff against load for the datasheet is not run
+     - row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext); the cutoff against load for the datasheet is not run
      - answered on the benches; the curve waits for the datasheet
    * - DR6
      - vcmref carrying the bias's or the wells' current
@@ -91,12 +92,12 @@ The findings are listed in the following table.
      - medium
      - The settled rule of startup; a latching detector and keepers hold the
        zero-current state, so the cell with its start-up branch cut stays off
-     - design_bias with the branch cut: 0.019 / 0.004 / 0.25 uA, no start (sch)
+     - design_bias with the branch cut: 0.020 / 0.003 / 0.25 uA, no start (sch)
      - answered at every corner
    * - DR10
      - No bench saw the filter's own CM loops
      - high
-     - Every AC and noise run checks node CMs against a 200 us power-up; tran prints
+     - Every AC and noise run checks node CMs against a 400 us power-up; tran prints
        node CM errors
      - tran at most 4.2 / 6.8 / 2.2 mV (ext); the biquads' CM step response is not a design bench yet
      - open: dr10_cm_step
@@ -118,9 +119,10 @@ The findings are listed in the following table.
      - A CM overshoot at power-up and its slow tail (start-up 41 us)
      - high
      - The cells' power-up hold (16u gates, which conduct at ss 0 C 0.57 V), the
-       master's capacitor split, the bias's current-limited start-up
-     - row startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
-     - open at slow and fast 0.57 V: startup, startup_fast_low_supply
+       master's capacitor split, the bias's current-limited start-up, and a zero in the
+       bias loop (2.4 pF with 470 kOhm on g1) that takes the tail from its crossover
+     - row startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext); at slow 0 C, 15 us after the ramp, vcmc 2.2 mV and the outputs' CM 2.3 mV from final (startup at slow, ext)
+     - start-up met; the CM tail rule open at slow by 0.2 mV: dr13_cm_tail
    * - DR14
      - The error amplifier's current collapses at slow and cold
      - medium
@@ -132,20 +134,20 @@ The findings are listed in the following table.
      - THD misses at tt and fast
      - high
      - As DR2
-     - row thd 0.23 / 0.94 / 0.91% (ext); row thd_fast_low_supply 1.76% (ext)
+     - row thd 0.33 / 0.63 / 0.91% (ext); row thd_fast_low_supply 1.73% (ext)
      - open at fast, 70 C, 0.57 V: thd_fast_low_supply
    * - DR16
      - The bias's matching
      - high
-     - Half-size replicas (50 um2 each) at the cells' current density, 324 um2 mirror
+     - Replicas of 200 um2 each (20u/10u) at the cells' current density, 324 um2 mirror
        units, a 1.2 uA buffer tail
-     - row bias_mismatch 0.0166 against 0.015 (sch); row lv_yield 39 of 40 at 0 C, 40 of 40 at 70 C (ext)
-     - open: bias_mismatch
+     - row bias_mismatch 0.0145 against 0.015 (sch); row lv_yield 40 of 40 at 0 C, 39 of 40 at 70 C (ext)
+     - answered
    * - DR17
      - The trim measured on gmb, not on the cutoff
      - medium
      - The project's row trim_step on the cutoff search; taps placed from it
-     - row trim_step 7.21 / 6.33 / 7.69% (ext)
+     - row trim_step 7.19 / 6.33 / 7.69% (ext)
      - answered
    * - DR18
      - DC gain 0.12 dB inside its limit at tt
@@ -153,7 +155,7 @@ The findings are listed in the following table.
      - Smaller losses; a 1.15 gmb input cell for biquad2 (THD 0.96% at tt) and a
        cancelling pair on biquad2's node B (THD 2.31% at tt) were tried and removed
        (doc/failures.md)
-     - row dc_gain -0.71 / -2.77 / -1.16 dB (ext)
+     - row dc_gain -0.71 / -2.75 / -1.16 dB (ext)
      - open at slow: dc_gain (five attempts, doc/blocks/gm.md)
    * - DR19
      - The loss rule could not be met by long loads alone
@@ -164,40 +166,40 @@ The findings are listed in the following table.
    * - DR20
      - THD, replicas and power could not all hold
      - high
-     - Half-size replicas; the bias at 9.8 uA
-     - row power 64.9 uW at tt (ext); row thd 0.23 / 0.94 / 0.91% (ext)
+     - 20u/10u replicas; the bias at 9.8 uA
+     - row power 64.8 uW at tt (ext); row thd 0.33 / 0.63 / 0.91% (ext)
      - power met; THD met at the corners, open at fast 70 C 0.57 V
    * - DR21
      - The cutoff budget did not close
      - high
      - The search runs on the extracted biquad1 at 0.6 V, 27 C
-     - row cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext)
+     - row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
      - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
    * - DR22
      - The mismatch budget missed the yield row
      - high
      - As DR16
-     - rows lv_yield 39 of 40 at 0 C, 40 of 40 at 70 C (ext), bias_mismatch 0.0166 against 0.015 (sch)
-     - open: bias_mismatch
+     - rows lv_yield 40 of 40 at 0 C, 39 of 40 at 70 C (ext), bias_mismatch 0.0145 against 0.015 (sch)
+     - answered
    * - DR23
      - The sense could not meet both its loss and a 15 us tail
      - high
      - The power-up hold of each cell's sense node, released after the bias has started
-     - row startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
-     - open at slow and fast 0.57 V: startup, startup_fast_low_supply
+     - row startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext); at slow 0 C, 15 us after the ramp, vcmc 2.2 mV and the outputs' CM 2.3 mV from final (startup at slow, ext)
+     - start-up met; the CM tail rule open at slow by 0.2 mV: dr13_cm_tail
    * - Case 1
      - The binding cutoff row never ran with the extracted first biquad
      - high
      - signoff/lpf.toml gives biquad1 its layout with capacitance extraction; every lpf
        row simulates it
-     - rows cutoff 0.918-1.029 / 0.938-1.062 / 0.916-1.063 MHz (ext), pole of signoff/biquad1.toml 0.977 / 1.114 / 0.935 MHz (ext)
+     - rows cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext), pole of signoff/biquad1.toml 0.976 / 1.110 / 0.938 MHz (ext)
      - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
    * - Case 2
      - The bias loop had no mismatch budget
      - high
      - The project's row bias_mismatch at 1.5%
-     - row bias_mismatch 0.0166 against 0.015 (sch)
-     - open: bias_mismatch
+     - row bias_mismatch 0.0145 against 0.015 (sch)
+     - answered
    * - Case 3
      - The master regulating the load gates, not the output CM
      - medium
@@ -208,14 +210,14 @@ The findings are listed in the following table.
      - The trim reaching only +21%
      - high
      - Taps at 7.5%, one source and sink a code
-     - cutoff's search at 0.6 V, 27 C: codes 0 and 7 at -34.5% and +30.7% of code 4 at tt (0.649 and 1.295 MHz), -31.4% and +26.2% at slow, -37.2% and +33.0% at fast (ext)
-     - open: trim_step
+     - cutoff's search at 0.6 V, 27 C: codes 0 and 7 at -23.6% and +23.2% of code 4 at tt (0.756 and 1.219 MHz), -21.3% and +20.0% at slow, -25.3% and +24.9% at fast; row trim_step 7.19 / 6.33 / 7.69% (ext)
+     - answered: slow reaches its centre at code 6 of 7
    * - Case 5
      - Fast process, 70 C and 0.57 V held by no corner
      - medium
      - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
-     - thd_fast_low_supply 1.76%, startup_fast_low_supply 23.9 us, cmfb_pm_fast_low_supply 55.4 deg, bias_pm_fast_low_supply 64.9 deg (ext)
-     - rows built; THD and start-up open there
+     - thd_fast_low_supply 1.73%, startup_fast_low_supply 16.9 us, cmfb_pm_fast_low_supply 56.0 deg, bias_pm_fast_low_supply 64.1 deg (ext)
+     - rows built; THD open there
    * - N1
      - biquad1's node A cannot hold its cells: with two damping cells the extracted
        section read fo1 0.696 MHz and q1 0.652 at code 4, and the trim could not reach
@@ -230,14 +232,14 @@ The findings are listed in the following table.
        slow (gmin and source stepping failed; ngspice's fallback gave vdd = 0)
      - high
      - The cause was the benches, not the detector: ngspice's transient op took the supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac, optran ramps them, and each power-up sets the ramp first (doc/failures.md)
-     - ac and the trim search give values at every slow point (cutoff slow 0.938-1.062 MHz, dc_gain -2.77 dB; ext)
+     - ac and the trim search give values at every slow point (cutoff slow 0.938-1.060 MHz, dc_gain -2.75 dB; ext)
      - answered; four yield samples that stop on a time step run through when repeated with finer steps (row lv_yield met, doc/failures.md)
    * - N3
      - The filter's CM rings at fast after power-up (up to 200 mV, decaying over some
        40 us) when the sense node is not held
      - medium
      - The power-up hold
-     - startup 18.9 / 26.4 / 19.4 us, 23.9 us at fast 0.57 V (ext)
+     - startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext)
      - answered: CM error at the end of startup 1.5 mV at fast (ext)
    * - N4
      - A 1.15 gmb input cell lifts slow's DC gain but runs the output into its headroom
@@ -250,11 +252,36 @@ The findings are listed in the following table.
        to compare with; a transient op with 1 us steps and a 10 us ramp gave a dead filter
        at codes 4 and 6 of the slow search
      - medium
-     - None yet; the benches keep 0.5 us steps and a 20 us ramp, and a run at the point
+     - In part: the benches keep 0.5 us steps and a 20 us ramp, a run at the point
        that stops on a time step is repeated with finer steps, still checked against its
-       power-up
-     - yield at slow, 0.57 V, 0 and 70 C with the faster transient op: all 80 runs void (ext)
+       power-up, and each code of the search must run (check_live: vbp at least 0.1 V
+       under vdd, every node pair's CM within 50 mV of vcmref, gain at 20 kHz within 6 dB
+       of 0 dB). It is still not compared with a power-up, and the AC solves its own
+       operating point, which can differ from the op command's.
+     - yield at slow, 0.57 V, 0 and 70 C with the faster transient op: all 80 runs void
+       (ext); a copy of slow's search deck with that transient op at codes 4 and 6 gave an
+       op that passes the CM and vbp checks and an AC without gain, which the gain check
+       fails (scratch, ext)
      - open: search_op_check
+   * - N6
+     - The extraction gives one dummy PMOS (d = g = s = vdd) the whole vdd node's
+       p-diffusion as its source junction (as 250 um2, ps 2.65 mm) on a signal well, about
+       0.5 pF biased forward on one side of one node; which node follows the placement
+     - medium
+     - None yet: it lands on the filter's input pin in this layout. The real junctions
+       are spread over the wells, so the fix belongs in the dummies' drawing
+     - signoff's extracted biquad1: the dummy's bulk is inp (ext); in one trial layout of
+       the THD attempts it sat on biquad1's outp and gave 1.27% of second harmonic (ext)
+     - open: ext_vdd_junction
+   * - N7
+     - biquad2's CM ring after power-up decays with a time constant of about 65 us at
+       fast 0.57 V, so the operating-point check at the end of a 200 us power-up passed
+       or failed on the ring's phase
+     - medium
+     - The command benches' and ac's power-up run 400 us; the ring itself is DR1's
+     - cutoff at fast: 9 of 9 points pass with 400 us; with 200 us and the first cut of
+       the bias's loop zero (0.5u/120u) 7 of 9 (ext)
+     - open: dr1_cm_ring
 
 3 Runs
 ======
@@ -266,8 +293,9 @@ biquad1 run
    ``signoff run signoff/biquad1.toml`` of this cut.
 design benches
    ``signoff sim signoff/lpf.toml design_gm --corner C`` (design_bias, design_biquad,
-   cmfb, bias, startup alike), run on the final cells; design_gm ran before the bias's
-   trim taps were retuned and its detector latch was given kb's capacitor, design_bias
-   after.
+   cmfb, bias, startup alike); design_gm ran before the bias's trim taps were retuned
+   and its detector latch was given kb's capacitor, design_bias, bias and startup on the
+   bias with the loop zero and 20u/10u replicas.
 crossings
-   ``make crossings`` of this cut (doc/crossings.md).
+   ``make crossings`` of this cut, and its start-up and bias again on the final bias
+   (doc/crossings.md).

@@ -31,7 +31,7 @@ transconductor and error amplifier), `bias` (constant-gmb loop, trim, start-up),
 damping resistor). Trim code 4 (t2 t1 t0 = 1 0 0) is nominal; the search on the nominal
 circuit picks the code that centres the process corner (cutoff bench, codes 4 / 6 / 3 at
 tt / slow / fast in the whole run below, extracted biquad1; the cutoff steps at most
-6.3 / 7.2 / 7.7% between codes there, doc/blocks/bias.md, section 3).
+7.2 / 6.3 / 7.7% between codes there, doc/blocks/bias.md, section 3).
 
 ## Results
 
@@ -44,36 +44,36 @@ schematic filter; the biquad1 rows are from the extracted block alone (bias, cmf
 biquad2 of its bench on their schematics). None is from the model, which is not built
 yet. `make results` generates the tables into doc/results/ with every value. Both runs'
 verdicts are SIGNOFF OPEN: every failure is on the pending list, signoff/pending, which
-gives the reason for each.
+gives the reason for each and the attempts made.
 
 The rows of signoff/lpf.toml are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91616 | MHz | fast temp=70 vdd=0.57 | 0.91616 | 1.0631 | met on the schematic |
-| DC gain | at least -1.5, at most 1.5 | -2.7656 | dB | slow | -2.7656 | -0.70768 | missed on the schematic |
-| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.93654 | % | slow | 0.22995 | 0.93654 | met on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.13 | uV | tt | 892.13 | 892.13 | met on the schematic |
-| Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 | 0.975 |  | slow temp=0 vdd=0.57, mean of 40 samples | 0.975 | 1 | met on the schematic |
-| Phase margin of the master common-mode feedback loop | at least 50 | 56.057 | deg | fast | 56.057 | 83.676 | met on the schematic |
-| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 26.401 | us | slow | 18.94 | 26.401 | missed on the schematic |
-| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.94 | uW | tt | 64.94 | 64.94 | met on the schematic |
+| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91813 | MHz | fast temp=70 vdd=0.57 | 0.91813 | 1.0608 | met on the schematic |
+| DC gain | at least -1.5, at most 1.5 | -2.7463 | dB | slow | -2.7463 | -0.70716 | missed on the schematic |
+| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.90531 | % | fast | 0.32711 | 0.90531 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 893.21 | uV | tt | 893.21 | 893.21 | met on the schematic |
+| Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 | 0.975 |  | slow temp=70 vdd=0.57, mean of 40 samples | 0.975 | 1 | met on the schematic |
+| Phase margin of the master common-mode feedback loop | at least 50 | 55.275 | deg | fast | 55.275 | 86.577 | met on the schematic |
+| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 17.547 | us | slow | 15.09 | 17.547 | met on the schematic |
+| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.802 | uW | tt | 64.802 | 64.802 | met on the schematic |
 | The model's cutoff against the transistors' cutoff at the same corner | at most 3 |  | % |  |  |  | not measured |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.364 | dB | tt | 53.364 | 53.364 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.962 | dB | fast | 50.962 | 55.105 | met on the schematic |
-| Phase margin of the constant-gm bias loop | at least 50 | 56.644 | deg | slow | 56.644 | 68.439 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.664 | dB | tt | 53.664 | 53.664 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.83 | dB | fast | 50.83 | 54.211 | met on the schematic |
+| Phase margin of the constant-gm bias loop | at least 50 | 67.117 | deg | fast | 67.117 | 69.076 | met on the schematic |
 | Dynamic range at 1% THD, on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
-| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91616 | MHz | fast temp=70 vdd=0.57 | 0.91616 | 1.0631 | missed on the schematic (stretch) |
-| Cutoff at the mid trim code (code 4), reported | no limit | 1.0176 | MHz | tt temp=0 vdd=0.57 | 0.82751 | 1.1402 | measured on the schematic (stretch) |
-| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.7605 | % | fast vdd=0.57 | 1.7605 | 1.7605 | missed on the schematic |
-| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 23.93 | us | fast vdd=0.57 | 23.93 | 23.93 | missed on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 55.419 | deg | fast vdd=0.57 | 55.419 | 55.419 | met on the schematic |
-| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 65.017 | deg | fast vdd=0.57 | 65.017 | 65.017 | met on the schematic |
-| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.016552 |  | slow, sigma/mean of 40 samples | 0.016552 | 0.016552 | missed on the schematic |
-| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.6926 | % | fast | 6.3345 | 7.6926 | met on the schematic |
+| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91813 | MHz | fast temp=70 vdd=0.57 | 0.91813 | 1.0608 | missed on the schematic (stretch) |
+| Cutoff at the mid trim code (code 4), reported | no limit | 1.0147 | MHz | tt temp=0 vdd=0.57 | 0.82775 | 1.1378 | measured on the schematic (stretch) |
+| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.7344 | % | fast vdd=0.57 | 1.7344 | 1.7344 | missed on the schematic |
+| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 16.94 | us | fast vdd=0.57 | 16.94 | 16.94 | met on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 55.981 | deg | fast vdd=0.57 | 55.981 | 55.981 | met on the schematic |
+| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 64.078 | deg | fast vdd=0.57 | 64.078 | 64.078 | met on the schematic |
+| The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.014536 |  | slow, sigma/mean of 40 samples | 0.014536 | 0.014536 | met on the schematic |
+| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.6913 | % | fast | 6.3306 | 7.6913 | met on the schematic |
 
-lv_yield passes 39 of 40 samples at slow 0 C (sample 38 reads -5.06%) and 40 of 40 at
-70 C. Four of its runs stopped on a time step and passed when repeated with finer steps
+lv_yield passes 40 of 40 samples at slow 0 C and 39 of 40 at 70 C, where sample 21
+reads +6.16%. One of its runs stopped on a time step and passed when repeated with finer steps
 (doc/failures.md).
 The last six rows are the project's own: four hold the crossing of fast process and
 70 C with the 0.57 V supply, one the bias cell's share of the cutoff's mismatch, and one
@@ -84,7 +84,7 @@ extraction pass, and its planted layout fault is caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1138 | MHz | slow | 0.93528 | 1.1138 | missed |
+| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1097 | MHz | slow | 0.93836 | 1.1097 | missed |
 
 More crossings of the ranges are run by `make crossings` (doc/crossings.md).
 

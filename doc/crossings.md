@@ -6,9 +6,11 @@ The specification's ranges allow crossings that signoff's three corners do not h
 `make crossings` runs each block's shortest bench at four of them, outside CI, from
 benches/crossings.toml (signoff/lpf.toml with four more corners). Fast process at 70 C
 and 0.57 V is held by the project's own rows of signoff/lpf.toml and is not repeated
-here. Every figure below is from the run of this cut before the bias's trim taps were
+here. The bias and start-up rows are from the bias with the loop zero and the
+20u/10u replicas (`signoff sim benches/crossings.toml startup --corner C`, and bias).
+Every other figure is from the run of this cut before the bias's trim taps were
 retuned and its detector latch was given its two capacitors (`make crossings`, outputs
-in build/crossings/); it has not been run again since. biquad1 is extracted and the
+in build/crossings/), and it has not been run again since. biquad1 is extracted and the
 other cells are on their schematics;
 design_gm and design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
 
@@ -36,18 +38,19 @@ figure has one, is in the last column.
 | cmfb pm_deg | 85.2 | 64.0 | 54.2 | 72.4 | at least 50 |
 | cmfb pm_deg at 0.57 V | 85.2 | 63.3 | 51.8 | 72.4 | at least 50 |
 | cmfb ugf (kHz) | 75.6 | 231 | 673 | 240 | - |
-| bias pm_deg | 56.0 | 75.0 | 64.1 | 63.7 | at least 50 |
+| bias pm_deg | 58.4 | 81.6 | 59.3 | 70.9 | at least 50 |
 | design_biquad fc at code 4 (MHz) | 1.036 | 0.752 | 1.130 | 0.827 | trim's reach |
 | design_biquad q1 / q2 | 0.535 / 0.912 | 0.545 / 1.274 | 0.545 / 1.244 | 0.558 / 1.316 | 0.541 / 1.307 |
 | design_biquad k1 + k2 (dB) | -4.79 | -1.37 | -0.79 | -1.27 | - |
-| startup t_settle_us | 34.0 | 21.3 | 17.4 | 29.5 | at most 20 |
-| startup t_settle_us at 0.57 V | 34.0 | 29.3 | 17.5 | 29.5 | at most 20 |
-| startup power_uw | 76.7 | 56.5 | 77.7 | 56.3 | - |
+| startup t_settle_us | 22.4 | 20.0 | 17.6 | 21.6 | at most 20 |
+| startup t_settle_us at 0.57 V | 22.4 | 22.2 | 15.2 | 21.6 | at most 20 |
+| startup power_uw | 76.6 | 56.8 | 77.7 | 56.5 | - |
 
 ## 4. Failures
 
-- Start-up misses at ss_bcs, ff_wcs and ss_hot, as at the slow corner and at fast
-  0.57 V (rows startup and startup_fast_low_supply, signoff/pending).
+- Start-up misses at ss_bcs (22.4 us), ff_wcs (20.0 us, 22.2 us at 0.57 V) and
+  ss_hot (21.6 us), while the slow and fast corners and fast 0.57 V meet the row
+  with the loop zero. Before it these read 34.0, 21.3 (29.3) and 29.5 us.
 - At ss_bcs biquad2's Q falls to 0.91 and the two sections' DC gains sum to -4.8 dB at
   code 4: the cells' loss at ss 0 C (0.104 gmb) against fast passives. The trim search
   does not run in design_biquad, so the cutoff after trim is not known here.

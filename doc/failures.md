@@ -29,7 +29,7 @@ failures come first, then the second cut's.
 - A power-up too short for the operating-point check. Cause: the command benches
   compare the filter nodes' CM in the operating point with the end of a power-up
   transient (DR10); at 60 us the CM loops had not settled, and cutoff and noise
-  stopped on the check. Fix: 200 us power-up. Run: cutoff and noise at tt.
+  stopped on the check. Fix: 200 us power-up (400 us since, below). Run: cutoff and noise at tt.
 - A recovered operating point read as a failed run. Cause: the command benches'
   log check failed any line with "singular matrix"; in the trim search at slow,
   ngspice printed that warning for an internal node of the cmfb cell's rppd
@@ -78,6 +78,32 @@ failures come first, then the second cut's.
   power-up. In the whole run samples 2 and 16 at 0 C and 7 and 36 at 70 C were
   repeated and passed, and row lv_yield reads 39 of 40 at 0 C (sample 38 at -5.06%)
   and 40 of 40 at 70 C.
+- An operating-point check that passed on the phase of a ring. Cause: at fast
+  0.57 V, 0 and 27 C, biquad2's CM rings after power-up with a time constant of
+  about 65 us at code 4 (19 mV peak to peak at 180-200 us), so the 200 us
+  power-up's end differed from the operating point by 3.5-4.6 mV against the
+  5 mV check, and by 5.6-11.0 mV once the faster bias start-up excited the ring
+  harder. Fix: a 400 us power-up in the command benches and in ac (cutoff at fast
+  then within the check at every point). The ring itself is finding DR1
+  (signoff/pending, dr1_cm_ring). Run: cutoff at fast.
+- A mismatch sample whose cutoff could not be measured voided row lv_yield.
+  Cause: in the whole run with biquad1's MIMs centred (not kept), sample 29 at slow
+  70 C had a passband that dipped from -1.97 dB at 20 kHz to -2.50 dB at 40 kHz and
+  came back to -2.26 dB at 160 kHz, and the cutoff measure refuses a response whose
+  gain moves by 0.5 dB or more below twice its lowest frequency; the bench exited
+  non-zero and the row had no value. Fix: benches/yield.py counts such a sample as
+  failed (ok = 0) and prints why; any other measurement error still voids the run.
+  Run: the whole signoff run (yield at slow 70 C).
+- A running operating point under an AC with no gain. Cause: each analysis in
+  ngspice solves its own operating point, and under the transient op the solution
+  depends on the state that it starts from. In a copy of the slow trim search at
+  code 4 with `optran 1 1 1 1u 300u 10u`, op then ac gave an op with vbp 0.111 V
+  and every node pair within 0.2 mV of vcmref, and an AC with |H| = 8e-14 at
+  20 kHz, its outputs moving together. With ac first the AC read |H| = 0.88 and
+  the op after it had vbp at 0 V (scratch, noise at slow's search deck). Fix: the
+  search checks each code's AC gain at 20 kHz within 6 dB of 0 dB as well as its
+  op (check_live in benches/lpfbench.py). The runs at the point still compare only
+  the op command's solution with the power-up (signoff/pending, search_op_check).
 - A loop bench whose operating point came from a transient op. Cause: at slow the cmfb
   bench's op failed gmin and source stepping, and in ngspice's transient op the loop's
   1 GH break passes no current, so the 1 F injection capacitor held the master's gates
@@ -283,6 +309,15 @@ failures come first, then the second cut's.
   the DC gain (+0.79 / -1.14 / +0.38 dB), but it lifts tt's gain as much as slow's and
   its DC current lifted the outputs' CM; THD at tt 2.31%, and 0.61% with the current
   sunk again. Fix: none kept (attempt 5). Run: ac and thd at tt.
+- THD at fast 70 C, 0.57 V over its limit (1.76%). Cause: the outputs' swing
+  takes the input devices' drains towards triode and M3b into triode at the
+  negative peaks, a cubic term of 0.50% of the cell's signal current at +/-77 mV.
+  Lower-inversion inputs (24u/4u, 28u/4u) cut the term to 0.28% and 0.19% and the
+  filter to 1.59% and 0.75%, but with 28u/4u the cells' G_cm/gmb fell to 1.34 and
+  the filter's CM oscillated under the tone at tt (row thd 1.90%); half the sense
+  string settled it in biquad2 alone. Fix: none kept yet; the third change needs
+  the trim's reach and the bias's start-up set again (doc/blocks/gm.md, section 6).
+  Runs: thd at fast 0.57 V, tt, fast and slow 0.57 V, and scratch cell runs.
 
 ## Second cut: the bias
 
@@ -323,8 +358,18 @@ failures come first, then the second cut's.
   35.8 us and 34.0 us against 26.4 us (with the first it overshot by 18% against
   6.5%), and bias_pm fell by 3-4 deg. A larger g1 capacitor restored the margin but not the
   settling. The cause was not traced (doc/blocks/bias.md, section 4). Fix: none
-  kept, and row bias_mismatch stays open. Runs: design_bias_mc, startup and bias
-  at slow.
+  kept then. Runs: design_bias_mc, startup and bias at slow.
+- A start-up held by the loop's own tail at fast 0.57 V and by windup at slow.
+  Cause: at fast 0.57 V the detector released with the current at 42% of final
+  and the loop, crossing over at 57 kHz, closed the rest with a 2.5 us time
+  constant (23.9 us); at slow the release came before the PMOS mirror conducted,
+  xnao alone pulled g1 past its value, and vbp undershot by 7 mV (26.4 us). Fix:
+  g1's MIM 4.1 to 2.4 pF in series with a 0.5u/160u rhigh (a zero by the
+  77-116 kHz crossover), which also let the 20u/10u replicas in: start-up 17.1 /
+  17.5 / 15.1 us and 16.9 us at fast 0.57 V, bias_pm 67-69 deg, bias_mismatch
+  1.45%. 2.4 pF alone overshot by 38% at slow, and 0.5u/300u kept the detector
+  from engaging at fast 0.57 V (doc/blocks/bias.md, section 7). Runs: startup,
+  bias, design_bias at tt, slow, fast; design_bias_mc at slow.
 
 ## Second cut: the layout of biquad1
 
@@ -339,6 +384,16 @@ failures come first, then the second cut's.
   Fix, partial: spines in each tile, a separate bus channel and the ports' rows
   nearest the bus.
 - Unit ratio: C2/C1 had no even split within 0.5%. Fix: a fitted unit size.
+
+- biquad1's pole over its limit at slow. Cause: the MIMs were fitted on the
+  schematic, and the extracted section stands at 1.027 MHz at tt, code 4; at slow
+  the search takes code 5 (1.006 MHz at 27 C, 0.6 V) and the cells' loss at 0 C,
+  0.57 V raises the pole by 10.3% to 1.110 MHz. Fix: none kept. MIMs centred on the
+  extracted layout (10.905 and 9.955 um square a side) read 1.007 / 1.086 / 0.965
+  MHz, but the filter's cutoff fell to 0.904 MHz at fast 70 C, 0.57 V and lv_yield
+  at slow 70 C to 37 of 40 in the whole run; one step larger (12.17 and 10.54 um)
+  took that cutoff to 0.897 MHz (doc/blocks/biquad1_layout.md, section 7). Runs:
+  signoff run of both configurations, cutoff at tt, slow and fast.
 
 ## Measurement code (meas/)
 

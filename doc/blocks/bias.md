@@ -18,8 +18,8 @@ The ports are listed in the following table.
 
 ## 1 Operation
 
-Two replicas, xma and xmb, are half the gm cell's input device (10u/5u, W/L
-ratio 1/2). They share the gate vbp and have their wells at the ends a0 and b0
+Two replicas, xma and xmb, have half the W/L of the gm cell's input device
+(20u/10u against 20u/5u). They share the gate vbp and have their wells at the ends a0 and b0
 of an rppd string centred on vcb, the cell's buffered copy of vcmref. The
 string carries Is between the code's taps a_k and b_k, so the wells sit at
 vcb + dV/2 and vcb - dV/2 with dV = Is Rt(k). The NMOS side sinks 2 Is out of IB
@@ -37,8 +37,10 @@ routed from vbp through a transmission-gate tree, and unselected gates are
 pulled to vdd. The sinks are switched at their sources, with the same switch,
 always on, in the diode and the comparison sinks.
 
-The comparison is made at g1, a high-impedance node with a 4.1 pF MIM to vdd
-(the dominant pole). An NMOS follower (xf) carries g1 down to vbp.
+The comparison is made at g1, a high-impedance node with a 2.4 pF MIM to vdd
+(the dominant pole) in series with xrz, a 0.5u/160u rhigh of about 470 kOhm at
+tt. The zero that xrz adds, at about 105 kHz (slow) to 210 kHz (fast), lies by
+the loop's 77-116 kHz crossover. An NMOS follower (xf) carries g1 down to vbp.
 
 - The buffer is a gate-driven NMOS pair (32u/8u) with a PMOS mirror, in unity
   gain, driving the string's centre. It absorbs the difference between the
@@ -66,53 +68,55 @@ The reasons for each size are beside the devices in cells/bias.spice.
 
 Commands: `signoff sim signoff/lpf.toml design_bias --corner tt` (slow, fast)
 and `signoff sim signoff/lpf.toml bias --corner tt` (slow, fast), schematic;
-the design_bias figures are from the cut with the retuned taps and kb's capacitor,
-the bias_pm figures from the cut before. Slow is ss, 0.57 V, 0 C with wcs resistors, fast is ff, 0.66 V, 70 C with bcs
+the figures are from the cut with the larger replicas and the loop zero (xcg 40u
+square, xrz 0.5u/160u). Slow is ss, 0.57 V, 0 C with wcs resistors, fast is ff, 0.66 V, 70 C with bcs
 resistors. The figures are given in the following table.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| gmb of an input device at vcmref (uS) | 12.56 | 11.77 | 13.45 | 12.6 at tt |
-| replicas' prediction, 2 (IB - IA)/dV (uS) | 12.77 | 11.91 | 13.71 | |
-| tracking, gmb against the prediction (%) | -1.72 | -1.24 | -1.91 | |
-| gmb Rt4 / 4 | 0.991 | 1.017 | 0.963 | |
-| vbp (V) | 0.152 | 0.069 | 0.285 | |
-| bias current, start-up included (uA) | 9.83 | 7.94 | 12.7 | 12 at tt |
+| gmb of an input device at vcmref (uS) | 12.54 | 11.73 | 13.50 | 12.6 at tt |
+| replicas' prediction, 2 (IB - IA)/dV (uS) | 12.78 | 11.92 | 13.74 | |
+| tracking, gmb against the prediction (%) | -1.85 | -1.55 | -1.74 | |
+| gmb Rt4 / 4 | 0.990 | 1.014 | 0.967 | |
+| vbp (V) | 0.152 | 0.069 | 0.284 | |
+| bias current, start-up included (uA) | 9.84 | 7.95 | 12.8 | 12 at tt |
 | current into vcmref (pA) | 4.2 | 0.6 | 32 | 1000 |
 | start-up leftover (% of the bias current) | 0.14 | 0.07 | 0.24 | 1 |
-| vcb - vcmref (mV) | -1.04 | -1.40 | 0.72 | |
-| t_settle_us, 10 us ramp, vcmref 0.2 pF | 22.0 | 24.9 | 60 (see 7) | 15 |
-| t_settle_us, vcmref 1 pF | 30.5 | 33.0 | 31.2 | |
+| vcb - vcmref (mV) | -1.04 | -1.40 | 0.79 | |
+| t_settle_us, 10 us ramp, vcmref 0.2 pF | 19.0 | 17.4 | 60 (see 8) | 15 |
+| t_settle_us, vcmref 1 pF | 29.1 | 29.2 | 29.2 | |
 | t_settle_us, start-up branch cut | 60 | 60 | 60 | must fail |
-| bias current, start-up branch cut (uA) | 0.019 | 0.003 | 0.25 | |
-| bias_pm: pm_deg | 62.4 | 56.6 | 67.4 | 50 |
-| bias_pm: ugf (kHz) | 59 | 46 | 66 | |
+| bias current, start-up branch cut (uA) | 0.020 | 0.003 | 0.25 | |
+| bias_pm: pm_deg | 68.7 | 69.1 | 67.1 | 50 |
+| bias_pm: ugf (kHz) | 107 | 77 | 116 | |
 | bias_pm: dc_gain_db | 22.3 | 22.0 | 21.8 | |
 
 At fast process, 70 C, 0.57 V (`signoff sim signoff/lpf.toml bias --corner fast`,
-the row bias_pm_fast_low_supply) pm_deg is 64.2 (ugf 57 kHz).
+the row bias_pm_fast_low_supply) pm_deg is 64.1 (ugf 89 kHz). Before the loop
+zero, with 10u/5u replicas and a 4.1 pF MIM alone on g1, pm_deg read 62.4 / 56.6 /
+67.4 and the crossover 59 / 46 / 66 kHz.
 
 ## 3 The eight codes
 
 design_bias measures gmb of an input device (uS), each code from its own
 power-up (`signoff sim signoff/lpf.toml design_bias --corner C`, schematic, the
-cut with the retuned taps). The codes are given in the following table.
+cut with the larger replicas and the loop zero). The codes are given in the
+following table. They moved by under 0.4% from the cut with 10u/5u replicas.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | steps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.40 | 10.86 | 11.38 | 11.94 | 12.56 | 13.24 | 13.99 | 14.81 | 4.44-5.88% |
-| slow | 9.79 | 10.21 | 10.69 | 11.21 | 11.78 | 12.41 | 13.08 | 13.80 | 4.37-5.54% |
-| fast | 11.08 | 11.59 | 12.16 | 12.78 | 13.45 | 14.20 | 15.02 | 15.91 | 4.61-5.97% |
+| tt | 10.39 | 10.85 | 11.37 | 11.93 | 12.54 | 13.22 | 13.97 | 14.79 | 4.45-5.87% |
+| slow | 9.75 | 10.18 | 10.65 | 11.17 | 11.73 | 12.36 | 13.04 | 13.78 | 4.37-5.69% |
+| fast | 11.11 | 11.63 | 12.20 | 12.82 | 13.50 | 14.25 | 15.07 | 15.98 | 4.62-5.98% |
 
 The taps are not geometric in gmb. The filter's cutoff goes as about gmb^1.2 at
 slow and gmb^1.6 at fast, because biquad1's rppd damping (about 1.6 gmb at code
 4) does not follow the code and Q1 moves with it. Geometric taps of 7.5% in gmb
 stepped the cutoff by up to 10.8% (slow), 12.4% (tt) and 13.9% (fast). The taps
 are now placed from the three corners' searched cutoffs so that the steepest
-corner, fast, steps 7.7%. The cutoff bench (extracted biquad1) reads steps of
-at most 7.69% at fast, 7.21% at tt and 6.37% at slow, and codes 0 and 7 at
--25.3% and +24.9% of code 4 at fast and -23.6% and +23.2% at tt. gmb spans
--17.2% to +17.9% at tt.
+corner, fast, steps 7.7%. The cutoff bench (extracted biquad1, this cut's bias)
+reads steps of at most 7.69% at fast, 7.19% at tt and 6.33% at slow, and codes 0
+and 7 at -25.3% and +24.9% of code 4 at fast and -23.6% and +23.2% at tt. gmb spans -17.2% to +17.9% at tt.
 
 In the first cut of the codes one source fed the string's top end at every
 code, and its drain reached vcb + 0.83 dV at code 7: the string current fell 11%
@@ -126,13 +130,14 @@ following table.
 
 | figure | value | target |
 |---|---|---|
-| gmb at code 4, sigma/mean | **1.62%** | 1.5% |
-| vcb - vcmref, sigma | 0.56 mV | |
-| bias current, sigma | 0.18 uA | |
+| gmb at code 4, sigma/mean | **1.45%** | 1.5% |
+| vcb - vcmref, sigma | 0.50 mV | |
+| bias current, sigma | 0.16 uA | |
 
-The target is missed (section 8). Half-size replicas double the variance of
-their threshold difference. Two steps were tried, each with the same 40-sample
-run:
+The target is met with 20u/10u replicas and the loop zero of section 7 (this
+cut). With 10u/5u replicas it read 1.66% in the whole run of the cut before.
+Replicas of half the input device's area (10u/5u) doubled the variance of their
+threshold difference. The steps tried, each with the same 40-sample run, are the following.
 1. Buffer tail 0.3 to 1.2 uA and string sources 98 to 200 um2: 1.71% to 1.62%,
    vcb sigma 1.54 to 0.56 mV.
 2. dV 0.2 to 0.24 V (source W/L 0.6 of the replica's): 1.53%, but the steps at
@@ -169,6 +174,14 @@ run:
    row (startup) would become worse for the project's own row. Runs:
    design_bias_mc at slow, 0.57 V, 40 samples; startup and bias at slow
    (extracted biquad1); design_bias at tt, slow and fast.
+4. 20u/10u replicas with the loop zero of section 7, which took the start-up's
+   tail from the loop's crossover: 1.45% (this cut's cell), start-up at slow
+   17.5 us, bias_pm at slow 69.1 deg. With 0.5u/120u for xrz start-up at slow
+   read 20.0 us, and 0.5u/160u was taken. The figure depends on the samples
+   drawn: with xrz written as the cell's last device, so that every other device
+   draws what it drew before, the same cell read 1.39%. Runs: design_bias_mc at
+   slow, 0.57 V, 40 samples; startup at tt, slow and fast; bias and design_bias
+   at tt, slow and fast.
 
 ## 5 Benches
 
@@ -211,47 +224,66 @@ and a 0.3 uA buffer tail, which section 3's steps and the loop share.
 
 ## 7 Start-up of the filter
 
-`signoff sim signoff/lpf.toml startup --corner tt` (slow, fast; each run also
-holds the 0.57 V point), schematic, on the work tree's filter cells of this
-cut. The older start-up (2u/0.5u and 1u/1u) was run on the same filter cells
-from a scratch copy of the run's netlist for comparison. The results are given
-in the following table.
+Row startup holds the filter's supply current within 2% of its final value by
+20 us from the start of a 10 us supply ramp (`signoff sim signoff/lpf.toml
+startup --corner C`, schematic bias, extracted biquad1). With a 4.1 pF MIM alone
+on g1 it read 18.9 / 26.4 / 19.4 us at tt / slow / fast and 23.9 us at fast
+0.57 V (row startup_fast_low_supply). Traces of the bench's own decks with the
+bias's nodes saved (scratch copies) showed two causes.
 
-| figure | tt | tt 0.57 V | slow | fast | fast 0.57 V |
+- At fast 0.57 V the detector releases at about 9.8 us with the current at 42%
+  of its final value. From there the loop's own tail sets the time: only
+  15-55 nA flows into g1's capacitor, and the tail's time constant (about
+  2.5 us) matches the 57 kHz crossover. The follower is not slewing (xf
+  0.56-0.79 uA, xfs 0.81 uA).
+- At slow the detector releases at about 13.8 us, before the PMOS mirror
+  conducts (pd, on 1600 um2 of gate, falls at about 0.1 V/us). xnao alone then
+  pulls g1 below its final value, the follower starves, and vbp slews on xfs and
+  ends 7 mV low, which is the 6.5% overshoot.
+
+The loop's crossover is the lever for the first, and damping at slow for the
+second. Three changes of the g1 network were run, with the start-up figures
+given in the following table with 10u/5u replicas, and then the cell's network
+with the 20u/10u replicas of section 4 (t_settle_us; slow figures of attempts 1
+and 2 from hand runs of the bench's deck with the cell edited in the copy).
+
+| g1 network | tt | tt 0.57 V | slow | fast | fast 0.57 V |
 |---|---|---|---|---|---|
-| t_settle_us, this cut | 15.3 | 19.7 | 36.6 | 20.8 | 23.0 |
-| t_settle_us, older start-up | 25.4 | | | 19.9 | 18.9 |
-| peak over final supply current, this cut | 1.01 | | 1.03 | 1.10 | 1.00 |
-| peak over final supply current, older start-up | 2.45 | | | 2.85 | 2.10 |
-| power_uw, this cut | 72.5 | 69.8 | 60.7 | 85.4 | 77.3 |
+| 4.1 pF (52u square) | 18.9 | | 26.4 | 19.4 | 23.9 |
+| 1: 2.4 pF (40u square) | 22.9 | 25.3 | 33.4, peak 1.38 | 18.0 | 16.5 |
+| 2: 2.4 pF and rhigh 0.5u/300u in series | 31.6 | 21.7 | 19.2, peak 1.17 | 59.7, rings 5% | 24.5 |
+| 3: 2.4 pF and rhigh 0.5u/120u in series | 17.3 | 15.4 | 19.5, peak 1.19 | 15.2 | 17.4 |
+| 20u/10u replicas, 2.4 pF and 0.5u/120u | | | 20.0 | 15.4 | 16.6 |
+| 20u/10u replicas, 2.4 pF and 0.5u/160u (this cut) | 17.1 | 15.2 | 17.5 | 15.1 | 16.9 |
+| 20u/10u replicas, 2.4 pF and 0.5u/200u | | | 14.8 | 16.0 | 23.4 |
 
-At tt vbp comes down to 0.152 V without undershoot and is within 5 mV of it
-from 14.3 us. At slow it undershoots by 8 mV (0.061 V against 0.069 V) and is
-within 5 mV from 25.8 us; the rest of the 36.6 us is the filter's output CM,
-18 mV from vcmref at the end of the run. At fast the current now approaches
-from below, and the loop's own tail (a time constant of about 3 us) sets the
-settling.
+The smaller capacitor alone speeds fast 0.57 V but lets slow overshoot by 38%.
+The 890 kOhm zero damps slow, but xnao's leakage through it held g1 15-18 mV
+under vdd on the ramp at fast 0.57 V, so the detector never engaged, and at fast
+0.66 V the current rang. The 355 kOhm zero (attempt 3) met every point with
+10u/5u replicas, and it let the larger replicas of section 4 in: with them the
+zero was raised to 0.5u/160u, about 470 kOhm, which is the cell's g1 network.
+bias_pm rises to 67-69 deg (section 2), power at tt is 64.8 uW, and the start-up
+leftover is unchanged. Other scratch variants, with
+2.4 pF, were a twice larger follower sink (20.5 us at fast 0.57 V, 28.7 us at
+slow with a 56% peak), faster trim gates (33.0 us at slow), and a start-up sink
+on pd (the loop stalled at 40% of its current).
 
-`signoff sim signoff/lpf.toml bias` gives pm_deg 62.4 (tt), 56.6 (slow), 68.4
-(fast) and 64.9 at fast 0.57 V on this cut. design_bias at tt gives a start-up
-leftover of 0.14%, 0.019 uA with the start-up branch cut (t_settle_nostart_us
-60, as it must) and the codes of section 3 unchanged.
+The faster start-up excites biquad2's common-mode ring harder. At fast 0.57 V
+that ring decays with a time constant of about 65 us at code 4 (19 mV peak to
+peak at 180-200 us after the ramp with the 4.1 pF network, 28 mV with attempt
+3, cutoff at fast), so the command benches' power-up, which the operating point is checked
+against, now runs 400 us instead of 200 us (doc/failures.md).
 
 ## 8 Open
 
-- Mismatch 1.62% against 1.5% (section 4).
-- Start-up on the filter (section 7) misses the row's 20 us at slow (26.4 us in the
-  whole run of this cut, with the retuned taps, kb's capacitor and the cells' hold
-  gates at 16u; 36.6 us in section 7's run) and fast 0.57 V (23.9 us); fast reads
-  19.4 us. The detector engages only from about 0.5 V of supply at slow, and the
-  loop's crossover (46-66 kHz) sets a tail once the start-up is released: at slow
-  the supply current is within 2% at about 19 us, overshoots by 6.5% at 22 us and
-  settles at 26.4 us. g1's capacitor at 46u and 60u square, against 52u, gave 30.2 and
-  27.6 us at slow (startup at slow, extracted biquad1, scratch copies of the cell), so
-  52u is kept.
+- Start-up meets the row at every corner with 2.5 us to spare at slow (section 7).
+  The crossings of doc/crossings.md (ss with bcs passives, ff with wcs, ss hot)
+  were run on the cell before the loop zero and were not run again.
 - The detector latch (su, kb) carries 37 fF on kb: without it power-up transients
-  at slow stopped on a time step, with kb the fastest node just before the stop. Four of the 80 yield runs
-  still stop there and run through when repeated with finer steps (doc/failures.md).
+  at slow stopped on a time step, with kb the fastest node just before the stop. One of
+  the 80 yield runs of this cut (sample 10 at 70 C) still stopped and ran through when
+  repeated with finer steps (doc/failures.md).
 - At fast the bias current (12.7 uA) is outside design_bias's 30% window, so
   t_settle_us prints the run's length there although the cell does settle.
 - The cutoff bench's failures of section 6.

@@ -104,18 +104,18 @@ so that node A may carry the wiring (doc/design_review.rst, finding N1).
 
 The pole frequency of the extracted biquad1 (bench bq1: trim search on the nominal
 circuit at 0.6 V, 27 C of the corner's process, then the pole at the corner) is given in
-the table below, from `signoff run signoff/biquad1.toml` with the bias's retuned trim
-taps (doc/blocks/bias.md, section 3).
+the table below, from `signoff run signoff/biquad1.toml` of this cut (the bias with the
+loop zero and 20u/10u replicas).
 
 | Corner | Code | fo (MHz) | fo at code 4 (MHz) | Limit (MHz) |
 |---|---:|---:|---:|---|
-| tt | 3 | 0.977 | 1.029 | 0.90-1.10, met |
-| slow (0 C, 0.57 V) | 5 | 1.114 | 1.044 | 0.90-1.10, missed |
-| fast (70 C, 0.66 V) | 1 | 0.935 | 1.082 | 0.90-1.10, met |
+| tt | 3 | 0.976 | 1.027 | 0.90-1.10, met |
+| slow (0 C, 0.57 V) | 5 | 1.110 | 1.041 | 0.90-1.10, missed |
+| fast (70 C, 0.66 V) | 1 | 0.938 | 1.086 | 0.90-1.10, met |
 
 The taps are placed for the filter's cutoff, so the section's own pole steps 4.4-6.0%
-with gmb. At slow the search at 27 C, 0.6 V reads 0.951 MHz with code 4 and 1.008 MHz
-with code 5 and takes code 5; at 0 C, 0.57 V the pole then stands 10.5% higher. With
+with gmb. At slow the search at 27 C, 0.6 V reads 0.949 MHz with code 4 and 1.006 MHz
+with code 5 and takes code 5; at 0 C, 0.57 V the pole then stands 10.3% higher. With
 the geometric taps slow took code 5 too and read 1.139 MHz; in the run before the
 hold's gates were widened to 16 um (their junctions on the outputs), code 4 read
 0.977 MHz at the search point, the search took code 4, and slow read 1.073 MHz (the
@@ -125,12 +125,37 @@ Most of the drift comes from the cells' loss. design_gm at slow gives a net loss
 0.045 gmb at 27 C, 0.6 V and 0.104 gmb at 0 C, 0.57 V. Node A carries about 2.7 gmb
 (the damping cell, 2/Rd and three losses), and w0^2 = (gmb^2 + gA go)/(C1 C2)
 then rises by 16%, which moves the pole by about +7.7%. This is a hand estimate
-from the printed losses and was not simulated on its own. A smaller loss at slow is
-the cure of row dc_gain too (doc/blocks/gm.md, section 4).
+from the printed losses and was not simulated on its own. A change of biquad1 alone
+cannot take the drift out: gA is set by Q1 and the ratio C1/C2, and node A's C1 is
+nearly all the cells' own capacitance. A smaller loss at slow is the cure of row
+dc_gain too (doc/blocks/gm.md, section 4).
+
+The MIMs were fitted on the schematic, and the extracted section stands 2.7% above
+1 MHz at tt, code 4. Two larger MIM pairs, centring the section on its extracted
+layout, were drawn and run (bq1, and the filter's cutoff and yield, extracted), as the
+following table gives.
+
+| MIMs a side, C1 / C2 | fo tt / slow / fast (MHz) | filter's lowest cutoff (MHz) | lv_yield at 70 C |
+|---|---|---|---|
+| 9.48 / 9.48 um (this cut) | 0.976 / 1.110 / 0.938 | 0.918 (fast 70 C 0.57 V) | 39 of 40 |
+| 10.905 / 9.955 um | 1.007 / 1.086 / 0.965 | 0.904 (fast 70 C 0.57 V) | 37 of 40 |
+| 12.17 / 10.54 um | 0.994 / 1.070 / 0.954 | 0.897 (fast 70 C 0.57 V), missed | not run |
+
+Each step down in biquad1's pole lowers the filter's cutoff too, so the section's pole
+at slow and the filter's cutoff at fast 70 C, 0.57 V are held against each other. The
+10.905 / 9.955 um pair met both, with 1.3% to spare on the pole and 0.4% on the
+cutoff, but in its whole run lv_yield at slow 70 C read 37 of 40 (two samples at +5.2%
+and +5.9% from the nominal circuit's cutoff, and one whose passband dips by 0.53 dB
+near 40 kHz), against 39 of 40 with this cut's MIMs. The extraction numbered the
+section's devices differently in the two layouts, so the two runs may not have drawn
+the same mismatch samples; the difference was not traced further. Neither pair is
+taken, because a binding row (lv_yield) would fail.
 
 ## 8. Open
 
-- Row pole at slow, 1.114 MHz (section 7).
+- Row pole at slow, 1.110 MHz (section 7).
+- The extraction gives one dummy PMOS the whole vdd node's p-diffusion as its source
+  junction, on a signal well (signoff/pending, ext_vdd_junction).
 - The floorplan is not compacted: the tiles in two rows about a central bus, the input
   pair as a cross-quad in two rows (halving the widest row) and a shorter node-A spine
   would take wiring off node A.

@@ -159,8 +159,48 @@ the following table gives.
 At the peak, 0.2 V is left across the input devices at 0.57 V. This output term
 is larger than the input's own HD3, and it is what the lower supply adds. The
 filter reads 1.38% at 0.60 V and 0.39% at half the amplitude (copies of the thd
-run), so the term behaves as a cubic and is not clipping. No circuit change has
-been tried against it yet.
+run), so the term behaves as a cubic and is not clipping.
+
+Three changes of the cell were then built in a copy of the project, each with every
+PMOS gated by vbp scaled to keep its ratio to the input device (bias replicas and
+string sources, xm7/xm8, xdp, cmfb's xr, the benches' replicas and biquad1's layout
+table). The cell figures are from a copy of design_gm with the outputs swung and an
+ammeter on each device (scratch), and the filter figures from thd at fast 0.57 V with
+biquad1 extracted, as the following table gives.
+
+| change | swing term, 77 mV (cell) | loss at slow (gmb) | filter THD, fast 0.57 V | row thd at tt |
+|---|---|---|---|---|
+| this cut's cell (20u/5u inputs), bias before its loop zero | 0.50% | 0.104 | 1.76% | 0.23% |
+| 1: inputs 24u/4u (W/L 6) | 0.28% | 0.055 | 1.59% | not run |
+| 2: inputs 28u/4u (W/L 7), M3b/M4b 64u/1u | 0.19% | 0.080 | 0.75% | 1.90% |
+| 3: as 2, two sense devices a side | 0.18% | 0.082 | not run | not run |
+
+- The drains' term follows the input devices' inversion level, not their length: a
+  lone 28u/7u device reads as 20u/5u, 28u/5u a third of it. The bulk input's own HD3
+  rises as the inversion level falls (0.30% for 20u/5u, 0.46% for 28u/4u at fast
+  0.57 V).
+- M3b's Vds equals its Vgs, 82-92 mV at fast 70 C 0.57 V, so a 77-100 mV swing takes
+  it into triode at each negative peak. W/L 64 raises its Vgs by about 17 mV.
+- xm7/xm8 cannot cancel the term: their cubic over linear ratio is about 1/V^2 against
+  some 45/V^2 for the drains, and at two and four times their width the net loss went
+  negative before their third harmonic reached 0.01%.
+- Attempt 2 met 1.0% at fast 0.57 V (0.91% at fast, 0.37% at slow 0.57 V, 0.56% at tt
+  0.57 V) but failed row thd at tt: the inputs' lower current takes G_cm/gmb from 1.42
+  to 1.34, and under the tone the outputs' CM swung between 180 and 480 mV. Biquad2
+  alone from power-up with the tone (scratch) oscillated in CM with attempt 1, rang for
+  40 us with attempt 2, and settled with attempt 3's faster sense node (half the
+  string), at 0.91% THD at tt against 0.38% for this cut's cell.
+- Attempt 1's filter run read 1.59% with 1.27% of it second harmonic, from an
+  extraction artefact that landed on biquad1's outp in that layout (signoff/pending,
+  ext_vdd_junction); with it removed from a copy of the netlist the filter read 1.03%.
+- Attempt 3 passed biquad1's DRC and LVS; its pole read 1.023 / 1.117 / 0.917 MHz (tt
+  / slow / fast), every trim code one or two higher than this cut's, and the bias alone
+  settled at 27.1 us at tt and 42.8 us at slow with the 4.1 pF g1 network. The filter's
+  thd, noise, ac, cutoff, startup and yield were not run on it.
+
+None is taken. Attempt 3 is the way on: the trim's reach and the bias's start-up must
+be set again for its lower-inversion replicas, and then every row of the filter run.
+The row stays open (signoff/pending).
 
 ## 7 Open
 
