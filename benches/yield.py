@@ -10,7 +10,6 @@ import lpfbench as lb
 
 FC_DEV_MAX_PCT = 5.0
 VOCM_MAX_MV = 50.0
-NOT_LOW_PASS = "not low-pass at the start"
 
 
 def sample_cutoff(f, h):
@@ -19,11 +18,11 @@ def sample_cutoff(f, h):
     circuit's and fails. Any other measurement error voids the run."""
     try:
         return lb.mac.cutoff_hz(f, h)
-    except lb.MeasError as err:
-        if not str(err).startswith(NOT_LOW_PASS):
-            raise lb.BenchError(str(err)) from err
+    except lb.mac.PassbandNotFlat as err:
         print(f"failed sample: {err}")
         return None
+    except lb.MeasError as err:
+        raise lb.BenchError(str(err)) from err
 
 
 def bench(env):

@@ -128,7 +128,7 @@ The findings are listed in the following table.
      - medium
      - A tail from the bias was built and not kept (phase margin 33-54 deg at tt); the
        capacitor split removes the long slew
-     - cmfb ugf 489 / 86.4 / 438 (ext) kHz
+     - cmfb ugf 474 / 90.5 / 432 (ext) kHz
      - open: dr14_ea_crossover
    * - DR15
      - THD misses at tt and fast

@@ -9,6 +9,10 @@ from meas import MeasError
 DB3 = 10.0 * math.log10(2.0)  # 3.0103 dB: half power
 
 
+class PassbandNotFlat(MeasError):
+    """The gain moves by 0.5 dB or more up to twice the lowest frequency."""
+
+
 def response(raw, outp, outn, inp=None, inn=None):
     """(freq, H): v(outp) - v(outn) over v(inp) - v(inn); over 1 when inp is omitted.
 
@@ -75,7 +79,7 @@ def cutoff_hz(freq, H):
     start = freq <= 2.0 * freq[0]
     start[:2] = True
     if np.ptp(gdb[start]) >= 0.5:
-        raise MeasError(f"not low-pass at the start: the gain moves {np.ptp(gdb[start]):.2f} dB "
+        raise PassbandNotFlat(f"not low-pass at the start: the gain moves {np.ptp(gdb[start]):.2f} dB "
                         f"between {freq[0]:g} Hz and {freq[start][-1]:g} Hz")
     target = gdb[0] - DB3
     below = np.nonzero(gdb <= target)[0]

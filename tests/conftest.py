@@ -17,6 +17,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def butterworth(f, fc, gain=1.0):
+    """Fourth-order Butterworth low-pass response at frequencies f (Hz)."""
+    s = 1j * f / fc
+    d = 1.0
+    for q in (0.5412, 1.3066):
+        d = d * (s * s + s / q + 1)
+    return gain / d
+
+
 def ngspice():
     """The ngspice binary; a missing ngspice fails the test (never a skip)."""
     exe = shutil.which("ngspice")

@@ -8,9 +8,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT, cli, figures, simulate
+from conftest import ROOT, butterworth, cli, figures, simulate
 from meas import MeasError, read
-from meas.ac import cutoff_hz, dc_gain, response
+from meas.ac import PassbandNotFlat, cutoff_hz, dc_gain, response
 
 AC = "ac dec 100 1k 100meg"
 SE = ["v(outp)", "v(outn)", "v(in)"]
@@ -94,18 +94,10 @@ def test_crossed_gm1_is_inverted(tmp_path):
     assert fig["fc_mhz"] == pytest.approx(1.0, rel=0.005)
 
 
-def _butterworth(f, fc, gain=1.0):
-    s = 1j * f / fc
-    d = 1.0
-    for q in (0.5412, 1.3066):
-        d = d * (s * s + s / q + 1)
-    return gain / d
-
-
 def test_cutoff_interpolation_and_gain_reference():
     f = np.logspace(3, 8, 101)
     # the reference is the low-frequency gain, not 0 dB
-    H = _butterworth(f, 1.23e6, gain=0.5)
+    H = butterworth(f, 1.23e6, gain=0.5)
     assert cutoff_hz(f, H) == pytest.approx(1.23e6, rel=0.0005)
     g, s = dc_gain(f, H)
     assert s == 1 and g == pytest.approx(20 * math.log10(0.5), abs=1e-6)
@@ -113,18 +105,18 @@ def test_cutoff_interpolation_and_gain_reference():
     # 0.55 % (0.51 % low at 0.917 MHz): benches sample 20 a decade or more
     f20 = np.logspace(3, 8, 101)
     for fc in (0.917e6, 1.23e6):
-        assert cutoff_hz(f20, _butterworth(f20, fc)) == pytest.approx(fc, rel=0.0005)
+        assert cutoff_hz(f20, butterworth(f20, fc)) == pytest.approx(fc, rel=0.0005)
     f10 = np.logspace(3, 8, 51)
     for fc in (0.917e6, 1.23e6):
-        assert cutoff_hz(f10, _butterworth(f10, fc)) == pytest.approx(fc, rel=0.0055)
+        assert cutoff_hz(f10, butterworth(f10, fc)) == pytest.approx(fc, rel=0.0055)
 
 
 def test_no_crossing_or_not_lowpass_raise():
     f = np.logspace(3, 5.5, 60)  # stops well below 1 MHz: no crossing
     with pytest.raises(MeasError, match="no -3 dB crossing"):
-        cutoff_hz(f, _butterworth(f, 1e6))
+        cutoff_hz(f, butterworth(f, 1e6))
     f = np.logspace(3, 8, 101)
-    highpass = _butterworth(1e12 / f, 1e6)  # f -> fc^2/f: rising at the start
+    highpass = butterworth(1e12 / f, 1e6)  # f -> fc^2/f: rising at the start
     with pytest.raises(MeasError, match="not low-pass at the start|no sign"):
         cutoff_hz(f, highpass)
     integrator = 1.0 / (1j * f / 1e6)  # phase -90 degrees: no sign
@@ -135,7 +127,7 @@ def test_no_crossing_or_not_lowpass_raise():
         cutoff_hz(f, bandpass)
     # a response flat in phase but rising 20 dB a decade from the start
     rising = 1.0 + f / 1e3
-    with pytest.raises(MeasError, match="not low-pass at the start"):
+    with pytest.raises(PassbandNotFlat, match="not low-pass at the start"):
         cutoff_hz(f, rising)
 
 

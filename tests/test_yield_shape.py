@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, butterworth
 
 sys.path.insert(0, str(ROOT / "benches"))
 import lpfbench as lb  # noqa: E402
@@ -14,24 +14,18 @@ import lpfbench as lb  # noqa: E402
 yield_bench = importlib.import_module("yield")
 
 
-def butterworth4(f, fc=1e6, gain=1.0):
-    s = 1j * f / fc
-    q1, q2 = 0.5412, 1.3066
-    return gain / ((s * s + s / q1 + 1) * (s * s + s / q2 + 1))
-
-
 FREQ = np.logspace(np.log10(20e3), np.log10(20e6), 121)
 
 
 def test_plain_low_pass_gives_its_cutoff():
-    fc = yield_bench.sample_cutoff(FREQ, butterworth4(FREQ))
+    fc = yield_bench.sample_cutoff(FREQ, butterworth(FREQ, 1e6))
     assert fc == pytest.approx(1e6, rel=2e-3)
 
 
 def test_passband_dip_at_the_start_fails_the_sample(capsys):
     # a doublet near 45 kHz: -0.54 dB from 20 to 40 kHz, as sample 29 at slow 70 C read
     dip = (1 + 1j * FREQ / 50e3) / (1 + 1j * FREQ / 40e3)
-    assert yield_bench.sample_cutoff(FREQ, butterworth4(FREQ) * dip) is None
+    assert yield_bench.sample_cutoff(FREQ, butterworth(FREQ, 1e6) * dip) is None
     assert "failed sample: not low-pass at the start" in capsys.readouterr().out
 
 

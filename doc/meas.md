@@ -55,7 +55,9 @@ error the message goes to stderr, nothing goes to stdout, and the exit code is 1
   interval). Sample the AC sweep at 20 points a decade or more: that reads
   within 0.05 %, 10 a decade only within 0.55 %. MeasError when the response
   is not low-pass at the start (phase near +-90 degrees, or the gain moving
-  0.5 dB or more up to twice the lowest frequency) or has no crossing in range.
+  0.5 dB or more up to twice the lowest frequency, then its subclass
+  PassbandNotFlat, which the yield bench counts as a failed sample) or has no
+  crossing in range.
 - `meas.thd.thd_pct(t, y, f0, t_start, periods, nharm=9)`: y is resampled by a
   cubic spline on a uniform grid of periods x max(256, 8 nharm) points over
   exactly periods/f0 from t_start (a coherent window: no leakage window), then

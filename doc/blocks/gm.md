@@ -205,8 +205,8 @@ The row stays open (signoff/pending).
 ## 7 Open
 
 - The loss rule at slow (section 4) and the CM ring gain at tt (0.165 against 1/9).
-- The master loop's crossover at slow is about a sixth of tt's, over the factor of 5 that
-  the plan allows.
+- The master loop's crossover at slow is 1/5.2 of tt's (90.5 against 474 kHz, whole
+  run), over the factor of 5 that the plan allows.
 - The hold's release time follows the bias's start-up; a bias that overshoots releases it
   early.
 
