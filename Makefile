@@ -1,29 +1,23 @@
-# maize-baseband / lpf
-#   make          the main job: signoff on every configuration, then the results table
-#   make test     the tests: measurement code (pytest), signoff on every configuration,
-#                 then the pending list
-#   make design   the design benches (no rows), results in build/design/
-#   make sim BENCH=cutoff CORNER=tt    one bench at one corner while designing
-#   make layout   biquad1's GDS from its Magic script (build/layout/biquad1.gds)
-#   make plots    the layout's PNG for the datasheet (doc/plots/biquad1_layout.png)
-#   make crossings  each block's shortest bench at the crossings of benches/crossings.toml
-#                 (not CI), results in build/crossings/, recorded in doc/crossings.md
+# ----------------------------------------------------------------------------
+# Makefile  lpf sign-off, design runs, plots and records
+# ----------------------------------------------------------------------------
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 BENCH   ?= cutoff
 CORNER  ?= tt
-DESIGN_BENCHES := design_gm design_bias design_biquad
+DESIGN_BENCHES := design_gm design_bias design_biquad design_load
 CORNERS := tt slow fast
 CROSS_BENCHES := design_gm cmfb bias design_biquad startup
 CROSS_CORNERS := ss_bcs ff_wcs ff_cold ss_hot
 
-.PHONY: all test pytest signoff pending results design sim lock clean layout plots crossings
+.PHONY: all test pytest signoff pending results design sim lock clean layout plots records crossings
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# ---- main job and tests
 all: signoff results
 
 test: pytest signoff pending
@@ -48,6 +42,7 @@ results:
 	  cp build/signoff/$$n/spec/values.csv doc/results/$$n.values.csv; done
 	@echo "results in doc/results/"
 
+# ---- while designing (not CI)
 design:
 	@mkdir -p build/design
 	@for b in $(DESIGN_BENCHES); do for k in $(CORNERS); do \
@@ -73,9 +68,14 @@ layout:
 	@grep '^biquad1:' build/layout/biquad1.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/biquad1.gds
 
+# ---- datasheet: plots from the whole run and make design, records after make
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/biquad1.gds doc/plots/biquad1_layout.png 1600
+	$(PYTHON) plots/datasheet.py --spec build/signoff/lpf/spec --design build/design --out doc/plots
+
+records:
+	$(PYTHON) benches/records.py --spec build/signoff/lpf/spec --out build/records --doc doc/model_records.md
 
 lock:
 	signoff lock

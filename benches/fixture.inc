@@ -28,6 +28,7 @@ esn sn scm sig 0 -0.5
 rsp sp inp 10k
 rsn sn inn 10k
 * the next stage: 0.25 pF a side (counted in biquad2's C2)
-clp outp 0 0.25p
-cln outn 0 0.25p
+.param cload=0.25p
+clp outp 0 {cload}
+cln outn 0 {cload}
 xdut inp inn outp outn vcmref t2 t1 t0 vdd 0 lpf

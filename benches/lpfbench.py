@@ -391,6 +391,20 @@ def cm_errors_mv(values):
     return {k: 1e3 * (values[k] - ref) for k in CM_PAIRS}
 
 
+NOISE_LINE = ("noise v(outp,outn) vsig dec 20 1k 1Meg\n"
+              "print inoise_total onoise_total\n"
+              "setplot noise1\n"
+              "write nz_density.raw inoise_spectrum onoise_spectrum\n")
+
+
+def input_noise_vrms(log):
+    """ngspice's input-referred total of a run of NOISE_LINE, from its log."""
+    m = re.findall(r"^inoise_total\s*=\s*([-+\d.eE]+)", log, re.M)
+    if len(m) != 1:
+        raise BenchError(f"inoise_total printed {len(m)} times in the noise log")
+    return float(m[0])
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 

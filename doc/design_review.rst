@@ -2,20 +2,16 @@
 lpf design review table
 =================================
 
-1 Scope
-=======
-
-The table in section 2 holds every finding of the plan's reviews (DR1-DR23), the five
-cases of the plan's second review, and the findings of this cut's own runs (N1-N7). Each
-row gives the failing case, its severity, the fix or the reason for none, the row or run
-that covers it with its figure, and whether that figure is from the schematic (sch) or
-the extracted layout of biquad1 (ext). Corners are written tt / slow / fast. The runs are
-named in section 3.
-
-2 Findings
+1 Findings
 ==========
 
-The findings are listed in the following table.
+The following table holds every finding of the plan's reviews (DR1-DR23), the five
+cases of the plan's second review (Case 1-5) and the findings of the runs of this cut
+(N1-N7). Each row gives the failing case, its severity, the fix or the reason for none,
+the row or run that covers it with its figure, and the status. A figure marked sch is
+from the schematic, and one marked ext is from the extracted layout of biquad1. Figures
+at the three corners are written tt / slow / fast. A name in parentheses in the status
+column is the finding's entry in signoff/pending. The runs are named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -28,92 +24,97 @@ The findings are listed in the following table.
      - Row or run, figure
      - Status
    * - DR1
-     - Loads with gates at the output CM spread 15 times over the corners; the biquads'
-       CM ring latches or offsets grow
+     - Loads with gates at the output CM spread 15 times over the corners, and the
+       biquads' CM ring latches or offsets grow
      - high
-     - The master's correction moves the loads' current both ways (M3b on M5); every
-       cell's loads carry the whole side current
-     - design_gm: G_cm/gmb 1.42 / 3.33 / 1.88, ring gain 0.165 / 0.030 / 0.094 (sch);
-       tran node CM errors at most 4.2 / 6.8 / 2.2 mV (ext); at fast 0.57 V the CM ring
-       after power-up decays with about 65 us (cutoff at fast, ext)
-     - open at tt (ring gain over 1/9) and at fast 0.57 V (slow decay): dr1_cm_ring
+     - The master's correction moves the loads' current both ways (M3b on M5), and the
+       loads of every cell carry the whole side current
+     - G_cm/gmb 1.42 / 3.33 / 1.88 and ring gain 0.165 / 0.030 / 0.094 (design_gm,
+       sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). At fast 0.57 V the
+       CM ring after power-up decays with about 65 us (cutoff at fast, ext)
+     - open at tt, where the ring gain is over 1/9, and at fast 0.57 V, where the ring
+       decays slowly (dr1_cm_ring)
    * - DR2
      - A weak-inversion pair misses the THD row
      - high
      - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
-     - design_gm HD3 0.256 / 0.216 / 0.329% (sch); row thd 0.33 / 0.63 / 0.91% (ext)
-     - open at fast, 70 C, 0.57 V: thd_fast_low_supply
+     - HD3 0.256 / 0.216 / 0.329% (design_gm, sch). Row thd 0.33 / 0.63 / 0.91% (ext)
+     - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR3
-     - Trim switches without gate drive; steps that are not geometric
+     - Trim switches without gate drive, and steps that are not geometric
      - high
-     - Taps placed from the searched cutoffs (not geometric in gmb: biquad1's rppd
-       damping does not follow the code), one string source and one sink a code, no
-       switch in a current path (sources switched at their gates, sinks at their sources)
-     - design_bias steps 4.4-6.0% in gmb (sch); row trim_step 7.19 / 6.33 / 7.69% (ext);
-       row bias_pm 68.7 / 69.1 / 67.1 deg (ext)
+     - Taps placed from the searched cutoffs. They are not geometric in gmb, because
+       biquad1's rppd damping does not follow the code. One string source and one sink
+       a code, and no switch in a current path (sources switched at their gates, sinks
+       at their sources)
+     - Steps 4.4-6.0% in gmb (design_bias, sch). Row trim_step 7.19 / 6.33 / 7.69%
+       (ext). Row bias_pm 68.7 / 69.1 / 67.1 deg (ext)
      - answered
    * - DR4
      - Node losses move the cutoff by more than the trim follows
      - high
-     - Cancelling pair M7/M8 and W/L 128 for M3b; the capacitors set for the nominal
-       loss in situ
-     - design_gm net loss 0.023 / 0.104 / 0.039 gmb (sch); rows dc_gain -0.71 / -2.75 / -1.16 dB (ext) and
-       cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
-     - open at slow: dr11_loss
+     - Cancelling pair M7/M8 and W/L 128 for M3b, with the capacitors set for the
+       nominal loss in situ
+     - Net loss 0.023 / 0.104 / 0.039 gmb (design_gm, sch). Rows dc_gain -0.71 / -2.75
+       / -1.16 dB (ext) and cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
+     - open at slow (dr11_loss)
    * - DR5
      - The output load was not in the capacitor table
      - medium
      - 0.25 pF a side in benches/fixture.inc, counted in biquad2's C2
-     - row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext); the cutoff against load for the datasheet is not run
-     - answered on the benches; the curve waits for the datasheet
+     - Row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext). The cutoff against
+       load for the datasheet is not run
+     - answered on the benches. The curve waits for the datasheet
    * - DR6
      - vcmref carrying the bias's or the wells' current
      - medium
-     - vcmref feeds gates only: the bias buffers its own copy, and the master's two
+     - vcmref feeds gates only. The bias buffers its own copy, and the master's two
        input wells now sit on a buffered copy inside cmfb_master
-     - startup prints the vcmref pin current: 0.012 / 0.003 / 0.077 nA
-     - answered (the row's 1 nA budget met at every corner)
+     - vcmref pin current 0.012 / 0.003 / 0.077 nA, printed by startup
+     - answered, with the row's 1 nA budget met at every corner
    * - DR7
      - Figures blind to a sign
      - high
-     - Signed gain, pm_deg = -180 for positive feedback, the planted fault
+     - Signed gain, pm_deg = -180 for positive feedback, and the planted fault
        cmfb_swapped_inputs
-     - tests/test_ac.py; check faults of the whole run: cmfb_swapped_inputs caught by cmfb_pm
+     - tests/test_ac.py. The fault check of the whole run, in which
+       cmfb_swapped_inputs is caught by cmfb_pm
      - answered
    * - DR8
      - Trim search on the wrong circuit
      - high
-     - One search a run on the header without mismatch at 0.6 V, 27 C; its code at the
-       point and the sample
-     - cutoff prints one code over the nine points of each corner: 4 / 6 / 3 (ext)
+     - One search a run on the header without mismatch at 0.6 V, 27 C, with its code
+       used at the point and for the sample
+     - One code over the nine points of each corner, 4 / 6 / 3 (cutoff, ext)
      - answered
    * - DR9
      - A dead bias passes "settled"
      - medium
-     - The settled rule of startup; a latching detector and keepers hold the
+     - The settled rule of startup. A latching detector and keepers hold the
        zero-current state, so the cell with its start-up branch cut stays off
-     - design_bias with the branch cut: 0.020 / 0.003 / 0.25 uA, no start (sch)
+     - With the branch cut 0.020 / 0.003 / 0.25 uA and no start (design_bias, sch)
      - answered at every corner
    * - DR10
-     - No bench saw the filter's own CM loops
+     - No bench saw the filter's internal CM loops
      - high
-     - Every AC and noise run checks node CMs against a 400 us power-up; tran prints
-       node CM errors
-     - tran at most 4.2 / 6.8 / 2.2 mV (ext); the biquads' CM step response is not a design bench yet
-     - open: dr10_cm_step
+     - Every AC and noise run checks node CMs against a 400 us power-up, and tran
+       prints node CM errors
+     - Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). The biquads' CM step
+       response is not a design bench yet
+     - open (dr10_cm_step)
    * - DR11
      - The loads' output resistance collapses at slow (go/gmb 0.19)
      - high
-     - M3b at W/L 128 leaves about 50 mV across M5 at ss 0 C 0.57 V; five changes tried
-       (doc/blocks/gm.md, section 4), none kept
-     - design_gm net loss 0.104 gmb at slow, 0.062 at slow 0.6 V (sch)
-     - open: dr11_loss
+     - M3b at W/L 128 leaves about 50 mV across M5 at ss 0 C 0.57 V. Five changes were
+       tried (doc/blocks/gm.md, section 4) and none was kept
+     - Net loss 0.104 gmb at slow and 0.062 at slow 0.6 V (design_gm, sch)
+     - open (dr11_loss)
    * - DR12
      - The correction runs out of range at slow
      - medium
      - The wider M3b leaves vcmc mid-range at slow
-     - design_gm vcmc 217 / 292 / 119 mV, 141 mV at fast 0.57 V (sch): at least
-       0.28 V from vdd, 19 mV over 0.1 V from vss at fast
+     - vcmc 217 / 292 / 119 mV, and 141 mV at fast 0.57 V (design_gm, sch). vcmc stays
+       at least 0.28 V from vdd, and at fast it is 19 mV over the 0.1 V aim from vss
      - answered
    * - DR13
      - A CM overshoot at power-up and its slow tail (start-up 41 us)
@@ -121,181 +122,214 @@ The findings are listed in the following table.
      - The cells' power-up hold (16u gates, which conduct at ss 0 C 0.57 V), the
        master's capacitor split, the bias's current-limited start-up, and a zero in the
        bias loop (2.4 pF with 470 kOhm on g1) that takes the tail from its crossover
-     - row startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext); at slow 0 C, 15 us after the ramp, vcmc 2.2 mV and the outputs' CM 2.3 mV from final (startup at slow, ext)
-     - start-up met; the CM tail rule open at slow by 0.2 mV: dr13_cm_tail
+     - Row startup 17.1 / 17.5 / 15.1 us, and 16.9 us at fast 0.57 V (ext). At slow
+       0 C, 15 us after the ramp, vcmc is 2.2 mV and the outputs' CM 2.3 mV from final
+       (startup at slow, ext)
+     - start-up met. The CM tail rule is open at slow by 0.2 mV (dr13_cm_tail)
    * - DR14
      - The error amplifier's current collapses at slow and cold
      - medium
-     - A tail from the bias was built and not kept (phase margin 33-54 deg at tt); the
+     - A tail from the bias was built and not kept (phase margin 33-54 deg at tt). The
        capacitor split removes the long slew
-     - cmfb ugf 474 / 90.5 / 432 (ext) kHz
-     - open: dr14_ea_crossover
+     - ugf 474 / 90.5 / 432 kHz (cmfb, ext)
+     - open (dr14_ea_crossover)
    * - DR15
      - THD misses at tt and fast
      - high
      - As DR2
-     - row thd 0.33 / 0.63 / 0.91% (ext); row thd_fast_low_supply 1.73% (ext)
-     - open at fast, 70 C, 0.57 V: thd_fast_low_supply
+     - Row thd 0.33 / 0.63 / 0.91% (ext). Row thd_fast_low_supply 1.73% (ext)
+     - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR16
      - The bias's matching
      - high
-     - Replicas of 200 um2 each (20u/10u) at the cells' current density, 324 um2 mirror
-       units, a 1.2 uA buffer tail
-     - row bias_mismatch 0.0145 against 0.015 (sch); row lv_yield 40 of 40 at 0 C, 39 of 40 at 70 C (ext)
+     - Replicas of 200 um2 each (20u/10u) at the cells' current density, 324 um2
+       mirror units and a 1.2 uA buffer tail
+     - Row bias_mismatch 0.0145 against 0.015 (sch). Row lv_yield 40 of 40 at 0 C and
+       39 of 40 at 70 C (ext)
      - answered
    * - DR17
      - The trim measured on gmb, not on the cutoff
      - medium
-     - The project's row trim_step on the cutoff search; taps placed from it
-     - row trim_step 7.19 / 6.33 / 7.69% (ext)
+     - The project's row trim_step on the cutoff search, with the taps placed from it
+     - Row trim_step 7.19 / 6.33 / 7.69% (ext)
      - answered
    * - DR18
      - DC gain 0.12 dB inside its limit at tt
      - medium
-     - Smaller losses; a 1.15 gmb input cell for biquad2 (THD 0.96% at tt) and a
+     - Smaller losses. A 1.15 gmb input cell for biquad2 (THD 0.96% at tt) and a
        cancelling pair on biquad2's node B (THD 2.31% at tt) were tried and removed
        (doc/failures.md)
-     - row dc_gain -0.71 / -2.75 / -1.16 dB (ext)
-     - open at slow: dc_gain (five attempts, doc/blocks/gm.md)
+     - Row dc_gain -0.71 / -2.75 / -1.16 dB (ext)
+     - open at slow (dc_gain, five attempts in doc/blocks/gm.md)
    * - DR19
      - The loss rule could not be met by long loads alone
      - high
      - As DR11
-     - as DR11
-     - open: dr11_loss
+     - As DR11
+     - open (dr11_loss)
    * - DR20
      - THD, replicas and power could not all hold
      - high
-     - 20u/10u replicas; the bias at 9.8 uA
-     - row power 64.8 uW at tt (ext); row thd 0.33 / 0.63 / 0.91% (ext)
-     - power met; THD met at the corners, open at fast 70 C 0.57 V
+     - 20u/10u replicas and the bias at 9.8 uA
+     - Row power 64.8 uW at tt (ext). Row thd 0.33 / 0.63 / 0.91% (ext)
+     - power met. THD met at the corners and open at fast 70 C 0.57 V
    * - DR21
      - The cutoff budget did not close
      - high
      - The search runs on the extracted biquad1 at 0.6 V, 27 C
-     - row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
-     - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
+     - Row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext)
+     - answered for the cutoff. The pole of biquad1 alone is open at slow
+       (biquad1:spec:pole)
    * - DR22
      - The mismatch budget missed the yield row
      - high
      - As DR16
-     - rows lv_yield 40 of 40 at 0 C, 39 of 40 at 70 C (ext), bias_mismatch 0.0145 against 0.015 (sch)
+     - Row lv_yield 40 of 40 at 0 C and 39 of 40 at 70 C (ext). Row bias_mismatch
+       0.0145 against 0.015 (sch)
      - answered
    * - DR23
      - The sense could not meet both its loss and a 15 us tail
      - high
      - The power-up hold of each cell's sense node, released after the bias has started
-     - row startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext); at slow 0 C, 15 us after the ramp, vcmc 2.2 mV and the outputs' CM 2.3 mV from final (startup at slow, ext)
-     - start-up met; the CM tail rule open at slow by 0.2 mV: dr13_cm_tail
+     - As DR13 (row startup and startup at slow, ext)
+     - start-up met. The CM tail rule is open at slow by 0.2 mV (dr13_cm_tail)
    * - Case 1
      - The binding cutoff row never ran with the extracted first biquad
      - high
-     - signoff/lpf.toml gives biquad1 its layout with capacitance extraction; every lpf
-       row simulates it
-     - rows cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext), pole of signoff/biquad1.toml 0.976 / 1.110 / 0.938 MHz (ext)
-     - answered for the cutoff; the pole of biquad1 alone at slow open (biquad1:spec:pole)
+     - signoff/lpf.toml gives biquad1 its layout with capacitance extraction, and every
+       lpf row simulates it
+     - Row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext). Pole of
+       signoff/biquad1.toml 0.976 / 1.110 / 0.938 MHz (ext)
+     - answered for the cutoff. The pole of biquad1 alone is open at slow
+       (biquad1:spec:pole)
    * - Case 2
      - The bias loop had no mismatch budget
      - high
      - The project's row bias_mismatch at 1.5%
-     - row bias_mismatch 0.0145 against 0.015 (sch)
+     - Row bias_mismatch 0.0145 against 0.015 (sch)
      - answered
    * - Case 3
      - The master regulating the load gates, not the output CM
      - medium
-     - vcmc gates only M5/M6; the error amplifier senses the master's outputs
-     - cmfb prints the slaves' CM against vcmref: 0.32 / -0.04 / 2.26 mV
+     - vcmc gates only M5/M6, and the error amplifier senses the master's outputs
+     - The slaves' CM against vcmref 0.32 / -0.04 / 2.26 mV, printed by cmfb
      - answered
    * - Case 4
      - The trim reaching only +21%
      - high
      - Taps at 7.5%, one source and sink a code
-     - cutoff's search at 0.6 V, 27 C: codes 0 and 7 at -23.6% and +23.2% of code 4 at tt (0.756 and 1.219 MHz), -21.3% and +20.0% at slow, -25.3% and +24.9% at fast; row trim_step 7.19 / 6.33 / 7.69% (ext)
-     - answered: slow reaches its centre at code 6 of 7
+     - The search of cutoff at 0.6 V, 27 C puts codes 0 and 7 at -23.6% and +23.2% of
+       code 4 at tt (0.756 and 1.219 MHz), -21.3% and +20.0% at slow, and -25.3% and
+       +24.9% at fast. Row trim_step 7.19 / 6.33 / 7.69% (ext)
+     - answered. Slow reaches its centre at code 6 of 7
    * - Case 5
      - Fast process, 70 C and 0.57 V held by no corner
      - medium
      - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
-     - thd_fast_low_supply 1.73%, startup_fast_low_supply 16.9 us, cmfb_pm_fast_low_supply 56.0 deg, bias_pm_fast_low_supply 64.1 deg (ext)
-     - rows built; THD open there
+     - thd_fast_low_supply 1.73%, startup_fast_low_supply 16.9 us,
+       cmfb_pm_fast_low_supply 56.0 deg and bias_pm_fast_low_supply 64.1 deg (ext)
+     - rows built. THD is open there
    * - N1
-     - biquad1's node A cannot hold its cells: with two damping cells the extracted
+     - biquad1's node A cannot hold its cells. With two damping cells the extracted
        section read fo1 0.696 MHz and q1 0.652 at code 4, and the trim could not reach
        0.90 MHz at tt
      - high
-     - One damping cell and an rppd resistor across node A (Q moves about 12% over the
-       codes, since the resistor does not follow the trim)
-     - design_biquad with the extracted biquad1 at tt: fo1 1.030 MHz, q1 0.555, fc 0.991 MHz at code 4 (ext)
-     - answered; Q1 still follows the code, so the taps are placed from the searched cutoffs (row trim_step 7.69% at most, ext)
+     - One damping cell and an rppd resistor across node A. Q moves about 12% over the
+       codes, since the resistor does not follow the trim
+     - fo1 1.030 MHz, q1 0.555 and fc 0.991 MHz at code 4 (design_biquad with the
+       extracted biquad1 at tt, ext)
+     - answered. Q1 still follows the code, so the taps are placed from the searched
+       cutoffs (row trim_step 7.69% at most, ext)
    * - N2
      - The bias's start-up detector made the whole filter's operating point fail at
-       slow (gmin and source stepping failed; ngspice's fallback gave vdd = 0)
+       slow. gmin and source stepping failed, and ngspice's fallback gave vdd = 0
      - high
-     - The cause was the benches, not the detector: ngspice's transient op took the supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac, optran ramps them, and each power-up sets the ramp first (doc/failures.md)
-     - ac and the trim search give values at every slow point (cutoff slow 0.938-1.060 MHz, dc_gain -2.75 dB; ext)
-     - answered; four yield samples that stop on a time step run through when repeated with finer steps (row lv_yield met, doc/failures.md)
+     - The cause was the benches, not the detector. ngspice's transient op took the
+       supplies' pwl ramp at time 0 (0 V). The supplies are held at vdd for op and ac,
+       optran ramps them, and each power-up sets the ramp first (doc/failures.md)
+     - ac and the trim search give values at every slow point (cutoff slow 0.938-1.060
+       MHz, dc_gain -2.75 dB, ext)
+     - answered. Four yield samples that stop on a time step run through when repeated
+       with finer steps (row lv_yield met, doc/failures.md)
    * - N3
      - The filter's CM rings at fast after power-up (up to 200 mV, decaying over some
        40 us) when the sense node is not held
      - medium
      - The power-up hold
-     - startup 17.1 / 17.5 / 15.1 us, 16.9 us at fast 0.57 V (ext)
-     - answered: CM error at the end of startup 1.5 mV at fast (ext)
+     - startup 17.1 / 17.5 / 15.1 us, and 16.9 us at fast 0.57 V (ext)
+     - answered, with a CM error of 1.5 mV at the end of startup at fast (ext)
    * - N4
      - A 1.15 gmb input cell lifts slow's DC gain but runs the output into its headroom
      - medium
      - Not kept (DR18)
-     - thd at tt 0.96% with it, 0.17% without (sch)
+     - thd at tt 0.96% with it and 0.17% without (sch)
      - answered by removal
    * - N5
-     - The trim search takes each code's operating point from ngspice without a power-up
-       to compare with; a transient op with 1 us steps and a 10 us ramp gave a dead filter
-       at codes 4 and 6 of the slow search
+     - The trim search takes each code's operating point from ngspice without a
+       power-up to compare with. A transient op with 1 us steps and a 10 us ramp gave a
+       dead filter at codes 4 and 6 of the slow search
      - medium
-     - In part: the benches keep 0.5 us steps and a 20 us ramp, a run at the point
-       that stops on a time step is repeated with finer steps, still checked against its
-       power-up, and each code of the search must run (check_live: vbp at least 0.1 V
-       under vdd, every node pair's CM within 50 mV of vcmref, gain at 20 kHz within 6 dB
-       of 0 dB). It is still not compared with a power-up, and the AC solves its own
-       operating point, which can differ from the op command's.
-     - yield at slow, 0.57 V, 0 and 70 C with the faster transient op: all 80 runs void
-       (ext); a copy of slow's search deck with that transient op at codes 4 and 6 gave an
-       op that passes the CM and vbp checks and an AC without gain, which the gain check
-       fails (scratch, ext)
-     - open: search_op_check
+     - In part. The benches keep 0.5 us steps and a 20 us ramp. A run at the point that
+       stops on a time step is repeated with finer steps and still checked against its
+       power-up. Each code of the search must run (check_live requires vbp at least
+       0.1 V under vdd, every node pair's CM within 50 mV of vcmref, and the gain at
+       20 kHz within 6 dB of 0 dB). The search's operating point is still not compared
+       with a power-up, and the AC solves its own operating point, which can differ
+       from that of the op command
+     - With the faster transient op all 80 yield runs at slow, 0.57 V, 0 and 70 C were
+       void (ext). A copy of slow's search deck with that transient op at codes 4 and 6
+       gave an op that passes the CM and vbp checks and an AC without gain, which the
+       gain check fails (scratch, ext)
+     - open (search_op_check)
    * - N6
      - The extraction gives one dummy PMOS (d = g = s = vdd) the whole vdd node's
-       p-diffusion as its source junction (as 250 um2, ps 2.65 mm) on a signal well, about
-       0.5 pF biased forward on one side of one node; which node follows the placement
+       p-diffusion as its source junction (as 250 um2, ps 2.65 mm) on a signal well.
+       This is about 0.5 pF, biased forward, on one side of one node, and the node
+       depends on the placement
      - medium
-     - None yet: it lands on the filter's input pin in this layout. The real junctions
-       are spread over the wells, so the fix belongs in the dummies' drawing
-     - signoff's extracted biquad1: the dummy's bulk is inp (ext); in one trial layout of
-       the THD attempts it sat on biquad1's outp and gave 1.27% of second harmonic (ext)
-     - open: ext_vdd_junction
+     - None yet. In this layout it lands on the filter's input pin. The real junctions
+       are spread over the wells, so the fix belongs in the drawing of the dummies
+     - The dummy's bulk is inp in signoff's extracted biquad1 (ext). In one trial
+       layout of the THD attempts it sat on biquad1's outp and gave 1.27% of second
+       harmonic (ext)
+     - open (ext_vdd_junction)
    * - N7
      - biquad2's CM ring after power-up decays with a time constant of about 65 us at
        fast 0.57 V, so the operating-point check at the end of a 200 us power-up passed
        or failed on the ring's phase
      - medium
-     - The command benches' and ac's power-up run 400 us; the ring itself is DR1's
-     - cutoff at fast: 9 of 9 points pass with 400 us; with 200 us and the first cut of
-       the bias's loop zero (0.5u/120u) 7 of 9 (ext)
-     - open: dr1_cm_ring
+     - The power-up of the command benches and of ac runs 400 us. The ring itself is
+       DR1's
+     - At fast, 9 of 9 cutoff points pass with 400 us, and 7 of 9 with 200 us and the
+       first cut of the bias's loop zero (0.5u/120u) (cutoff, ext)
+     - open (dr1_cm_ring)
 
-3 Runs
+2 Runs
 ======
 
-whole run
-   ``signoff run signoff/lpf.toml`` of this cut; its table is doc/results/lpf.table.md
-   and its values doc/results/lpf.values.csv.
-biquad1 run
-   ``signoff run signoff/biquad1.toml`` of this cut.
-design benches
-   ``signoff sim signoff/lpf.toml design_gm --corner C`` (design_bias, design_biquad,
-   cmfb, bias, startup alike); design_gm ran before the bias's trim taps were retuned
-   and its detector latch was given kb's capacitor, design_bias, bias and startup on the
-   bias with the loop zero and 20u/10u replicas.
-crossings
-   ``make crossings`` of this cut, and its start-up and bias again on the final bias
-   (doc/crossings.md).
+The runs named in the table are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Run
+     - Command
+     - Circuit
+   * - whole run
+     - ``signoff run signoff/lpf.toml``
+     - This cut. Its table is doc/results/lpf.table.md and its values
+       doc/results/lpf.values.csv.
+   * - biquad1 run
+     - ``signoff run signoff/biquad1.toml``
+     - This cut.
+   * - design benches
+     - ``signoff sim signoff/lpf.toml design_gm --corner C``, and alike for
+       design_bias, design_biquad, cmfb, bias and startup
+     - design_gm ran before the bias's trim taps were retuned and its detector latch
+       was given kb's capacitor. design_bias, bias and startup ran on the bias with the
+       loop zero and 20u/10u replicas.
+   * - crossings
+     - ``make crossings``
+     - This cut, with its start-up and bias run again on the final bias
+       (doc/crossings.md).

@@ -1,15 +1,13 @@
 # ---------------------------------------------------------------------------
 # wiring.py  wiring capacitance of a block's nets, from its extraction
 # ---------------------------------------------------------------------------
-"""Usage: python3 layout/wiring.py EXTRACTED.spice [NET ...]
-
-Reads the netlist that `signoff extract` writes (build/extracted/CELL.spice) and prints, for
-each net asked for (default: the subcircuit's ports), its total wiring capacitance and the
-largest share of it, to one other net, as a Markdown table."""
 
 import re
 import sys
 from collections import defaultdict
+
+# EXTRACTED.spice as signoff extract writes it (build/extracted/CELL.spice)
+USAGE = "Usage: python3 layout/wiring.py EXTRACTED.spice [NET ...]"
 
 
 def wiring(path):
@@ -18,6 +16,8 @@ def wiring(path):
     if not head:
         sys.exit(f"{path}: no .subckt line")
     ports = head.group(1).split()
+
+    # capacitance by net pair, devices named cap* left out
     pairs = defaultdict(float)
     for line in text.splitlines():
         words = line.split()
@@ -29,9 +29,11 @@ def wiring(path):
 
 def main(path, nets):
     ports, pairs = wiring(path)
+
+    # total and largest share of each net, as a Markdown table
     print("| Net | Wiring (fF) | Largest share (fF) |")
     print("|---|---:|---|")
-    for net in nets or ports:
+    for net in nets or ports:  # the subcircuit's ports by default
         mine = {(b if a == net else a): v for (a, b), v in pairs.items() if net in (a, b)}
         total = sum(mine.values())
         other, share = max(mine.items(), key=lambda kv: kv[1], default=("-", 0.0))
@@ -40,5 +42,5 @@ def main(path, nets):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(sys.argv[1], sys.argv[2:])

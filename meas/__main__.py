@@ -1,13 +1,6 @@
-"""Command line of the measurement code, for the benches' post scripts.
-
-    python3 -m meas ac RAW --out OUTP OUTN [--in INP INN]
-    python3 -m meas thd RAW --out OUTP OUTN --f0 F --start T --periods N [--nharm 9]
-    python3 -m meas tones RAW --out OUTP OUTN --f1 F1 --f2 F2 --start T --stop T [--amp A]
-
-Figures are printed as 'name = number'. On any measurement error the message
-goes to stderr, nothing is printed on stdout and the exit code is 1.
-Numbers take SPICE suffixes (330k, 2u, 1meg).
-"""
+# ---------------------------------------------------------------------------
+# __main__.py  command line of the benches' post scripts
+# ---------------------------------------------------------------------------
 
 import argparse
 import cmath
@@ -17,6 +10,8 @@ import sys
 
 from meas import MeasError, read
 from meas import ac, thd, tones
+
+# ---- numbers
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -44,11 +39,13 @@ def whole(text):
 
 
 def fmt(x, decimals):
-    """Fixed decimals (never an exponent, which sign-off could read as a missing
-    unit prefix), and no negative zero."""
+    """Fixed decimals and no negative zero. Never an exponent, which sign-off
+    could read as a missing unit prefix."""
     x = round(float(x), decimals)
     return f"{x if x != 0 else 0.0:.{decimals}f}"
 
+
+# ---- commands
 
 def run_ac(a):
     raw = read(a.raw)
@@ -91,8 +88,12 @@ def run_tones(a):
     return [f"g1_db = {fmt(g1, 4)}", f"g2_db = {fmt(g2, 4)}", f"selectivity_db = {fmt(g1 - g2, 4)}"]
 
 
+# ---- command line
+
 def parser():
-    p = argparse.ArgumentParser(prog="python3 -m meas", description=__doc__.split("\n\n")[0])
+    p = argparse.ArgumentParser(
+        prog="python3 -m meas",
+        description="Command line of the measurement code, for the benches' post scripts.")
     sub = p.add_subparsers(dest="cmd", required=True)
 
     def common(name, help_):

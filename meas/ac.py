@@ -1,4 +1,6 @@
-"""AC figures: the differential response, the signed DC gain and the -3 dB cutoff."""
+# ---------------------------------------------------------------------------
+# ac.py  differential response, signed DC gain, -3 dB cutoff
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -6,7 +8,7 @@ import numpy as np
 
 from meas import MeasError
 
-DB3 = 10.0 * math.log10(2.0)  # 3.0103 dB: half power
+DB3 = 10.0 * math.log10(2.0)  # half power, 3.0103 dB
 
 
 class PassbandNotFlat(MeasError):
@@ -14,10 +16,8 @@ class PassbandNotFlat(MeasError):
 
 
 def response(raw, outp, outn, inp=None, inn=None):
-    """(freq, H): v(outp) - v(outn) over v(inp) - v(inn); over 1 when inp is omitted.
-
-    inn omitted with inp given means a single-ended input against ground.
-    """
+    """(freq, H), H being (v(outp) - v(outn)) / (v(inp) - v(inn)), or over 1 when
+    inp is omitted. With inp given and inn omitted the input is single-ended."""
     if not raw.is_complex:
         raise MeasError(f"{raw.path}: plot {raw.plotname!r} is not an AC analysis (real data)")
     freq = np.asarray(raw.x, dtype=float)
@@ -46,11 +46,8 @@ def _check(freq, H):
 
 
 def dc_gain(freq, H):
-    """(gain_db, sign) at the lowest frequency; sign is that of the real part.
-
-    A phase near 180 degrees is an inverted response (sign -1). A phase within
-    45 degrees of +-90 leaves the sign undecided and raises MeasError.
-    """
+    """(gain_db, sign) at the lowest frequency, sign being that of Re H (-1 for a
+    phase near 180 degrees). MeasError for a phase within 45 degrees of +-90."""
     freq, H = _check(freq, H)
     h0 = H[0]
     if abs(h0) == 0.0:
@@ -62,25 +59,25 @@ def dc_gain(freq, H):
 
 
 def cutoff_hz(freq, H):
-    """The first frequency where |H| falls 3.0103 dB below its value at the lowest
-    frequency, interpolated in log frequency: the gain in dB against log f on a
-    cubic through the four points nearest the crossing.
-
-    Raises MeasError when the response is not low-pass at the start (phase away
-    from 0 or 180 degrees, or the gain moving by 0.5 dB or more over the first
-    points, up to twice the lowest frequency) or when there is no crossing in range.
-    """
+    """First frequency (Hz) where |H| falls 3.0103 dB below its value at the lowest
+    frequency. MeasError when there is no crossing or the phase at the start has
+    no sign, PassbandNotFlat when the gain moves 0.5 dB or more up to twice the
+    lowest frequency."""
     freq, H = _check(freq, H)
     mag = np.abs(H)
     if np.any(mag == 0.0):
         raise MeasError("the response is zero at some frequency")
     gdb = 20.0 * np.log10(mag)
     dc_gain(freq, H)  # the start must be flat enough to have a sign
+
+    # flat start, two points or more
     start = freq <= 2.0 * freq[0]
     start[:2] = True
     if np.ptp(gdb[start]) >= 0.5:
         raise PassbandNotFlat(f"not low-pass at the start: the gain moves {np.ptp(gdb[start]):.2f} dB "
-                        f"between {freq[0]:g} Hz and {freq[start][-1]:g} Hz")
+                              f"between {freq[0]:g} Hz and {freq[start][-1]:g} Hz")
+
+    # first point at or below -3 dB
     target = gdb[0] - DB3
     below = np.nonzero(gdb <= target)[0]
     if below.size == 0:
@@ -91,14 +88,17 @@ def cutoff_hz(freq, H):
 
 
 def _crossing(lf, d, k):
-    """log10 f where d (dB above the target) crosses zero between points k-1 and k:
-    on the cubic through the four nearest points (two a side where there are), by
-    bisection (d[k-1] > 0 >= d[k] brackets it). Linear with fewer than four points."""
+    """log10 f where d (dB above the target) crosses zero between points k-1 and k."""
+    # linear with fewer than four points
     if d.size < 4:
         return lf[k - 1] + d[k - 1] / (d[k - 1] - d[k]) * (lf[k] - lf[k - 1])
+
+    # cubic through the four nearest points, two a side where there are
     i1 = min(d.size, max(k - 2, 0) + 4)
     i0 = i1 - 4
     p = np.polyfit(lf[i0:i1] - lf[k - 1], d[i0:i1], 3)
+
+    # bisection, bracketed by d[k-1] > 0 >= d[k]
     a, b = 0.0, lf[k] - lf[k - 1]
     fa = np.polyval(p, a)
     for _ in range(60):

@@ -1,4 +1,6 @@
-"""The worst of several values of one figure (corners, samples)."""
+# ---------------------------------------------------------------------------
+# pick.py  worst of one figure's values over corners and samples
+# ---------------------------------------------------------------------------
 
 import math
 import numbers
@@ -7,9 +9,9 @@ from meas import MeasError
 
 
 def worst(values, sense):
-    """(value, index) of the worst value: the smallest for sense 'min' (a row with a
-    lower limit), the largest for 'max'. The first one wins a tie. MeasError on an
-    empty list, a bad sense or a value that is not a finite number."""
+    """(value, index) of the smallest value for sense 'min', of the largest for 'max',
+    the first on a tie. MeasError on an empty list, another sense or a value that
+    is not a finite number."""
     if sense not in ("min", "max"):
         raise MeasError(f"sense must be 'min' or 'max', not {sense!r}")
     values = list(values)

@@ -1,10 +1,6 @@
-"""Reading ngspice raw files (binary or ascii) through spicelib.
-
-The header is checked here before spicelib parses the data, so that a file cut
-short (fewer points than its header says, or a cut binary block), a garbled
-header or a data block of the wrong size raises MeasError instead of giving
-partial data.
-"""
+# ---------------------------------------------------------------------------
+# raw.py  ngspice raw files, checked before parsing
+# ---------------------------------------------------------------------------
 
 import logging
 import os
@@ -16,16 +12,16 @@ from meas import MeasError
 
 logging.getLogger("spicelib").setLevel(logging.ERROR)
 
+# ---- header
+
 _HEADER_KEYS = ("Title", "Date", "Plotname", "Flags", "No. Variables", "No. Points",
                 "Command", "Option", "Dimensions", "Offset")
 
 
 def _parse_header(data, path):
-    """Parse the ngspice header of a one-plot raw file.
-
-    Returns (nvars, npoints, complex, names, kind, offset), kind being
-    'binary' or 'ascii' and offset the first byte of the data block.
-    """
+    """(nvars, npoints, complex, names, kind, offset) of a one-plot raw file, kind
+    being 'binary' or 'ascii' and offset the first byte of the data block."""
+    # data block mark
     binary = data.find(b"\nBinary:\n")
     values = data.find(b"\nValues:\n")
     marks = [(p, k) for p, k in ((binary, "binary"), (values, "ascii")) if p >= 0]
@@ -37,6 +33,8 @@ def _parse_header(data, path):
         head = data[:pos].decode("ascii")
     except UnicodeDecodeError:
         raise MeasError(f"{path}: garbled header (not ASCII text)") from None
+
+    # header lines and variable list
     lines = head.split("\n")
     fields = {}
     names = []
@@ -61,6 +59,8 @@ def _parse_header(data, path):
         if key not in _HEADER_KEYS:
             raise MeasError(f"{path}: garbled header line {line!r}")
         fields[key] = val.strip()
+
+    # counts and flags
     for key in ("Flags", "No. Variables", "No. Points"):
         if key not in fields:
             raise MeasError(f"{path}: header has no '{key}' line")
@@ -83,6 +83,8 @@ def _parse_header(data, path):
         raise MeasError(f"{path}: unknown Flags {fields['Flags']!r}")
     return nvars, npoints, cplx, names, kind, offset
 
+
+# ---- data block
 
 _NUM = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[nN][aA][nN]|[iI][nN][fF])"
 _ASCII_POINT = re.compile(rf"^\s*(\d+)\s+({_NUM}(?:,{_NUM})?)\s*$")
@@ -129,6 +131,8 @@ def _check_ascii(data, offset, nvars, npoints, cplx, path):
                             f"({'complex' if cplx else 'real'})")
 
 
+# ---- plot
+
 def _key(name):
     """Case-insensitive key of a vector name: 'V(OutP)' and 'outp' both give 'outp'."""
     n = name.strip().lower()
@@ -171,6 +175,10 @@ def read(path):
         raise MeasError(f"{path}: no such raw file")
     with open(path, "rb") as f:
         data = f.read()
+
+    # Check the header and the data block's exact size before spicelib parses the
+    # file, because spicelib 1.6.4 silently reads a block longer than the header's
+    # points as its first points.
     nvars, npoints, cplx, names, kind, offset = _parse_header(data, path)
     if kind == "binary":
         _check_binary(data, offset, nvars, npoints, cplx, path)
@@ -189,6 +197,8 @@ def read(path):
         raise
     except Exception as e:  # spicelib raises its own and builtin errors on bad data
         raise MeasError(f"{path}: spicelib could not read it: {e}") from None
+
+    # vectors against the header
     for name, vec in zip(names, vectors):
         if vec.shape != (npoints,):
             raise MeasError(f"{path}: vector {name} has {vec.size} points, the header says {npoints}")
@@ -198,6 +208,9 @@ def read(path):
         vectors = [v.astype(complex) for v in vectors]
     else:
         vectors = [np.real(v).astype(float) for v in vectors]
+
+    # Take the scale as the first variable, because spicelib's get_axis() raises
+    # on ngspice binary AC files.
     scale = np.real(vectors[0]).astype(float)
     if npoints > 1 and not np.all(np.diff(scale) >= 0):
         raise MeasError(f"{path}: the scale {names[0]} is not ascending")

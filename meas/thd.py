@@ -1,4 +1,6 @@
-"""Total harmonic distortion over a coherent window of whole periods."""
+# ---------------------------------------------------------------------------
+# thd.py  harmonic distortion over whole periods
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -9,13 +11,8 @@ from meas.window import resample, dft
 
 
 def thd_pct(t, y, f0, t_start, periods, nharm=9):
-    """THD in % of y over `periods` whole periods of f0 from t_start.
-
-    y is resampled (cubic spline) on a uniform grid over exactly periods/f0, so
-    the window is coherent and needs no leakage window; the harmonics 1..nharm
-    are single DFT bins and THD = sqrt(sum |H_k|^2, k >= 2) / |H_1|.
-    MeasError if the record is shorter than asked.
-    """
+    """THD in % of y over `periods` whole periods of f0 (Hz) from t_start (s), up
+    to harmonic nharm. MeasError if the record is shorter than the window."""
     if not (isinstance(periods, (int, np.integer)) or float(periods).is_integer()) or periods < 1:
         raise MeasError(f"periods must be a whole number of 1 or more, not {periods!r}")
     periods = int(periods)
@@ -24,9 +21,14 @@ def thd_pct(t, y, f0, t_start, periods, nharm=9):
     if int(nharm) < 2:
         raise MeasError("nharm must be 2 or more")
     nharm = int(nharm)
+
+    # Resample on exactly periods/f0, so the window is coherent and needs no
+    # leakage window.
     t_stop = t_start + periods / f0
     n = periods * max(256, 8 * nharm)
     tu, yu = resample(t, y, t_start, t_stop, n)
+
+    # harmonics as single DFT bins
     amps = np.abs(dft(tu, yu, f0 * np.arange(1, nharm + 1), t_start, t_stop))
     if amps[0] == 0.0:
         raise MeasError(f"no fundamental at {f0:g} Hz")

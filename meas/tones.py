@@ -1,4 +1,6 @@
-"""Amplitudes of single tones and the selectivity between two of them."""
+# ---------------------------------------------------------------------------
+# tones.py  tone amplitudes and selectivity between two tones
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -9,15 +11,17 @@ from meas.window import check_whole_periods, dft, resample
 
 
 def amplitude(t, y, f, t_start, t_stop):
-    """Peak amplitude of y at f: one DFT bin over [t_start, t_stop).
-
-    The caller picks a window of whole periods of f (and of every other tone in
-    y); a window that does not hold a whole number of periods of f raises
-    MeasError. The grid is dense enough for f and for the record's own steps.
-    """
+    """Peak amplitude of y at f (Hz), one DFT bin over [t_start, t_stop) (s). The
+    window must hold whole periods of f and of every other tone in y. MeasError
+    when it does not hold a whole number of periods of f."""
     if not f > 0:
         raise MeasError(f"a tone's frequency must be positive, not {f!r}")
+
+    # Refuse a window of fractional periods, because a leaking 100 kHz tone would
+    # swamp a 5 MHz one 40 dB below it.
     check_whole_periods(f, t_start, t_stop)
+
+    # grid dense for f and the record's steps, 4 million points at most
     t = np.asarray(t, dtype=float)
     inside = int(np.count_nonzero((t >= t_start) & (t <= t_stop)))
     n = int(min(max(4096, math.ceil(64 * f * (t_stop - t_start)), 2 * inside), 4_000_000))

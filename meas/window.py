@@ -1,4 +1,6 @@
-"""Uniform resampling of a transient record and single-bin DFTs over a window."""
+# ---------------------------------------------------------------------------
+# window.py  uniform resampling and single-bin DFTs over a window
+# ---------------------------------------------------------------------------
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -7,11 +9,8 @@ from meas import MeasError
 
 
 def resample(t, y, t_start, t_stop, n):
-    """n uniform samples of y over [t_start, t_stop) (end excluded: a coherent window).
-
-    MeasError if the record does not cover the window. Repeated time points
-    (ngspice breakpoints) keep their last value.
-    """
+    """n uniform samples of y over [t_start, t_stop) (s), the end excluded for a
+    coherent window. MeasError if the record does not cover the window."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y)
     if np.iscomplexobj(y):
@@ -25,12 +24,19 @@ def resample(t, y, t_start, t_stop, n):
         raise MeasError("time must be ascending")
     if not t_stop > t_start:
         raise MeasError(f"the window [{t_start:g}, {t_stop:g}] s is empty")
+
+    # window inside the record, to rounding
     tol = 1e-9 * (t_stop - t_start)
     if t_start < t[0] - tol or t_stop > t[-1] + tol:
         raise MeasError(f"the record [{t[0]:g}, {t[-1]:g}] s is shorter than the window "
                         f"[{t_start:g}, {t_stop:g}] s")
+
+    # Keep the last value at a repeated time point (an ngspice breakpoint),
+    # because the spline needs strictly ascending times.
     keep = np.append(np.diff(t) > 0, True)
     t, y = t[keep], y[keep]
+
+    # cubic spline on the uniform grid
     tu = t_start + (t_stop - t_start) * np.arange(n) / n
     tu = np.clip(tu, t[0], t[-1])
     return tu, CubicSpline(t, y)(tu)

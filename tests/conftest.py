@@ -1,10 +1,13 @@
-"""Helpers of the measurement tests: ngspice runs of the cases in tests/cases/,
-the command line of meas, and planted bugs applied to a copy of meas/."""
+# ---------------------------------------------------------------------------
+# conftest.py  ngspice runs, command line and planted bugs
+# ---------------------------------------------------------------------------
 
 import os
 
+# Hold numpy's BLAS to one thread before any test imports it, because the tests
+# share the cores with benches.
 for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_var, "1")  # one thread: tests share the cores with benches
+    os.environ.setdefault(_var, "1")
 
 import pathlib
 import shutil
@@ -79,7 +82,8 @@ def figures(stdout):
 
 def apply_patch(patch_text, tree):
     """Apply a unified diff to the files under tree (paths relative to the project's
-    root, a/ and b/ prefixes). Each hunk's old lines must occur exactly once."""
+    root, a/ and b/ prefixes). Line numbers are ignored, so each hunk's old lines
+    must occur exactly once."""
     files = {}
     current = None
     hunk = None
@@ -115,9 +119,8 @@ def apply_patch(patch_text, tree):
 
 @pytest.fixture
 def planted(tmp_path):
-    """A copy of the project's meas/, tests/ and pytest.ini with one planted bug
-    from tests/cases/bugs/ applied (none for bug=None); returns a function that
-    runs pytest on one test file of the copy and gives back the finished process."""
+    """make(bug, test_file) runs pytest on test_file in a copy of meas/ and tests/
+    with tests/cases/bugs/BUG applied (none for None); returns the finished process."""
 
     def make(bug, test_file):
         tree = tmp_path / "copy"

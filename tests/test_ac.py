@@ -1,6 +1,6 @@
-"""AC figures on ideal Butterworth filters simulated by ngspice: the cutoff reads
-1 MHz, a 2 MHz filter is caught by the cutoff row, a swapped output pair or a
-crossed input transconductor flips the gain's sign (DR7)."""
+# ---------------------------------------------------------------------------
+# test_ac.py  cutoff and signed gain of ideal Butterworth filters
+# ---------------------------------------------------------------------------
 
 import math
 import tomllib
@@ -18,7 +18,7 @@ FD = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
 
 
 def cutoff_row():
-    """(min, max) of the specification's cutoff row, in MHz, from the locked limits."""
+    """(min, max) of the cutoff row in MHz, from signoff/lpf.limits.toml."""
     limits = tomllib.loads((ROOT / "signoff" / "lpf.limits.toml").read_text())
     (row,) = [r for r in limits["spec"] if r["name"] == "cutoff"]
     assert row["unit"] == "MHz" and row["figure"] == "cutoff.fc_mhz"
@@ -58,12 +58,14 @@ def test_swapped_pair_flips_sign(tmp_path):
     f, H = response(raw, "outp", "outn", "inp", "inn")
     f, Hs = response(raw, "outn", "outp", "inp", "inn")
     assert dc_gain(f, H)[1] == +1 and dc_gain(f, Hs)[1] == -1
-    # both orders of the input pair too
+
+    # both orders of the input pair
     f, Hi = response(raw, "outp", "outn", "inn", "inp")
     assert dc_gain(f, Hi)[1] == -1
     f, Hb = response(raw, "outn", "outp", "inn", "inp")
     assert dc_gain(f, Hb)[1] == +1
-    # the magnitude alone cannot tell them apart: the sign is what catches it
+
+    # same magnitude and cutoff for both
     assert dc_gain(f, H)[0] == pytest.approx(dc_gain(f, Hs)[0], abs=1e-9)
     assert cutoff_hz(f, Hs) == pytest.approx(cutoff_hz(f, H), rel=1e-9)
 
@@ -95,14 +97,16 @@ def test_crossed_gm1_is_inverted(tmp_path):
 
 
 def test_cutoff_interpolation_and_gain_reference():
+    # reference is the low-frequency gain, not 0 dB
     f = np.logspace(3, 8, 101)
-    # the reference is the low-frequency gain, not 0 dB
     H = butterworth(f, 1.23e6, gain=0.5)
     assert cutoff_hz(f, H) == pytest.approx(1.23e6, rel=0.0005)
     g, s = dc_gain(f, H)
     assert s == 1 and g == pytest.approx(20 * math.log10(0.5), abs=1e-6)
-    # cutoffs between grid points: 20 a decade reads within 0.05 %; 10 a decade within
-    # 0.55 % (0.51 % low at 0.917 MHz): benches sample 20 a decade or more
+
+    # Cutoffs between grid points read within 0.05 % at 20 points a decade and
+    # within 0.55 % at 10 (0.51 % low at 0.917 MHz), so benches sample 20 a decade
+    # or more.
     f20 = np.logspace(3, 8, 101)
     for fc in (0.917e6, 1.23e6):
         assert cutoff_hz(f20, butterworth(f20, fc)) == pytest.approx(fc, rel=0.0005)
@@ -112,20 +116,22 @@ def test_cutoff_interpolation_and_gain_reference():
 
 
 def test_no_crossing_or_not_lowpass_raise():
-    f = np.logspace(3, 5.5, 60)  # stops well below 1 MHz: no crossing
+    f = np.logspace(3, 5.5, 60)  # stops well below 1 MHz
     with pytest.raises(MeasError, match="no -3 dB crossing"):
         cutoff_hz(f, butterworth(f, 1e6))
+
+    # not low-pass at the start
     f = np.logspace(3, 8, 101)
-    highpass = butterworth(1e12 / f, 1e6)  # f -> fc^2/f: rising at the start
+    highpass = butterworth(1e12 / f, 1e6)  # f mapped to fc^2/f
     with pytest.raises(MeasError, match="not low-pass at the start|no sign"):
         cutoff_hz(f, highpass)
-    integrator = 1.0 / (1j * f / 1e6)  # phase -90 degrees: no sign
+    integrator = 1.0 / (1j * f / 1e6)  # phase -90 degrees
     with pytest.raises(MeasError, match="no sign"):
         dc_gain(f, integrator)
     bandpass = (1j * f / 1e6) / (1 + 1j * f / 1e6) ** 2
     with pytest.raises(MeasError, match="not low-pass at the start|no sign"):
         cutoff_hz(f, bandpass)
-    # a response flat in phase but rising 20 dB a decade from the start
+    # flat phase, rising 20 dB a decade
     rising = 1.0 + f / 1e3
     with pytest.raises(PassbandNotFlat, match="not low-pass at the start"):
         cutoff_hz(f, rising)

@@ -1,4 +1,6 @@
-"""trim_code's bisection against the full search's nearest code."""
+# ---------------------------------------------------------------------------
+# test_bisect.py  trim code bisection against the full search
+# ---------------------------------------------------------------------------
 
 import sys
 

@@ -1,4 +1,6 @@
-"""check_live: the trim search's operating points and responses without a power-up."""
+# ---------------------------------------------------------------------------
+# test_live.py  check_live on the trim search's operating points
+# ---------------------------------------------------------------------------
 
 import sys
 
@@ -34,6 +36,6 @@ def test_node_far_from_vcmref_fails():
 
 
 def test_no_gain_on_a_running_point_fails():
-    # the slow search's codes 4 and 6 under a 1 us, 10 us transient op: |H| 8e-14
+    # as the slow search's codes 4 and 6 read under a 1 us, 10 us transient op (|H| 8e-14)
     with pytest.raises(lb.BenchError, match="gain -261.9 dB"):
         lb.check_live(point(vbp=0.111), 0.6, -261.9, "code 4")

@@ -1,4 +1,6 @@
-"""worst(): the worst of a figure's values for a lower or an upper limit."""
+# ---------------------------------------------------------------------------
+# test_pick.py  worst of a figure's values
+# ---------------------------------------------------------------------------
 
 import pytest
 

@@ -1,9 +1,10 @@
-"""Planted bugs: each patch in tests/cases/bugs/ is applied to a copy of meas/
-(never to the product) and the test that guards it must then fail; the same
-copy without a patch passes, so the failure is the bug's."""
+# ---------------------------------------------------------------------------
+# test_planted.py  planted bugs caught in a copy of meas/
+# ---------------------------------------------------------------------------
 
 import pytest
 
+# patch, guarding file, guarding test
 BUGS = [
     ("thd_doubled.patch", "tests/test_thd.py", "test_known_thd_reads_right"),
     ("gain_sign_blind.patch", "tests/test_ac.py", "test_swapped_pair_flips_sign"),
@@ -20,5 +21,6 @@ def test_planted_bug_is_caught(planted, bug, test_file, guard):
 
 
 def test_copy_without_bug_passes(planted):
+    # The unpatched copy must pass, so that a failure above is the bug's.
     run = planted(None, "tests/test_ac.py")
     assert run.returncode == 0, run.stdout[-3000:]

@@ -1,5 +1,6 @@
-"""Reading ngspice raw files: binary and ascii agree; names; every damaged file
-(missing, truncated, garbled) raises MeasError, and the command line exits 1."""
+# ---------------------------------------------------------------------------
+# test_raw.py  raw files read alike, damaged ones refused
+# ---------------------------------------------------------------------------
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ from meas import MeasError, read
 
 AC = "ac dec 20 1k 100meg"
 VECS = ["v(outp)", "v(outn)", "v(in)"]
-N = 101  # points of AC: 20 a decade over 5 decades, both ends
+N = 101  # 20 a decade over 5 decades, both ends
 
 
 @pytest.fixture
@@ -55,17 +56,17 @@ def _damaged(raws, tmp_path):
     b, a = (p.read_bytes() for p in raws)
     hb = b.find(b"\nBinary:\n") + len(b"\nBinary:\n")
     ha = a.find(b"\nValues:\n") + len(b"\nValues:\n")
-    point = 4 * 16  # one AC point in binary: frequency and 3 vectors, complex
+    point = 4 * 16  # one complex AC point, frequency and 3 vectors
     cases = {
-        # truncated: a cut binary block, a cut at a point boundary, a cut ascii file,
-        # and a header that promises more points than there are
+        # truncated
         "cut_binary_block": b[: hb + (len(b) - hb) // 2 + 7],
         "cut_binary_at_point": b[: len(b) - 5 * point],
         "cut_binary_whole_block": b[:hb],
         "cut_ascii": a[: ha + (len(a) - ha) // 2],
         "cut_ascii_at_point": a[: a.rfind(b"\n", 0, a.rfind(b"%d\t" % (N - 1))) + 1],
         "more_points_in_header": b.replace(b"No. Points: %d" % N, b"No. Points: %d" % (N + 1)),
-        # garbled: header lines, sizes, values
+
+        # garbled header, sizes or values
         "bad_points_count": b.replace(b"No. Points: %d" % N, b"No. Points: 1x1"),
         "no_points_line": b.replace(b"No. Points: %d\n" % N, b""),
         "more_variables_in_header": b.replace(b"No. Variables: 4", b"No. Variables: 5"),

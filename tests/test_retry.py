@@ -1,4 +1,6 @@
-"""run_at_code: a run that stopped on a time step is repeated once with fine steps."""
+# ---------------------------------------------------------------------------
+# test_retry.py  run_at_code repeats a stopped run once
+# ---------------------------------------------------------------------------
 
 import sys
 import types

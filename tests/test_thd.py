@@ -1,5 +1,6 @@
-"""THD of known two-harmonic signals: synthetic on an uneven time grid, and
-written by ngspice (binary raw) through the command line."""
+# ---------------------------------------------------------------------------
+# test_thd.py  THD of known two-harmonic signals
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -34,7 +35,8 @@ def test_known_thd_reads_right():
     t = uneven_grid(40e-6)
     got = thd_pct(t, signal(t), F0, 10e-6, 9)
     assert got == pytest.approx(THD, rel=0.01)
-    # a factor of 2 in either harmonic's amplitude, or in the result, is caught
+
+    # factor-of-2 errors
     for h2, h3 in ((2 * H2, H3), (H2, 2 * H3), (2 * H2, 2 * H3), (H2 / 2, H3 / 2)):
         wrong = thd_pct(t, signal(t, h2=h2, h3=h3), F0, 10e-6, 9)
         assert wrong != pytest.approx(THD, rel=0.01)

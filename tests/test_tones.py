@@ -1,4 +1,6 @@
-"""Tone amplitudes and selectivity of two known tones."""
+# ---------------------------------------------------------------------------
+# test_tones.py  amplitudes and selectivity of two known tones
+# ---------------------------------------------------------------------------
 
 import math
 
@@ -23,7 +25,8 @@ def test_known_tones():
     assert amplitude(t, y, 100e3, 10e-6, 30e-6) == pytest.approx(0.5, rel=1e-4)
     assert amplitude(t, y, 5e6, 10e-6, 30e-6) == pytest.approx(0.005, rel=1e-3)
     assert selectivity_db(t, y, 100e3, 5e6, 10e-6, 30e-6) == pytest.approx(40.0, abs=0.01)
-    # the other order reads the negative; a tone 6 dB off is seen
+
+    # other order, and the small tone doubled
     assert selectivity_db(t, y, 5e6, 100e3, 10e-6, 30e-6) == pytest.approx(-40.0, abs=0.01)
     y2 = tones(t, a2=0.01)
     assert selectivity_db(t, y2, 100e3, 5e6, 10e-6, 30e-6) == pytest.approx(33.98, abs=0.01)

@@ -1,4 +1,6 @@
-"""yield's sample_cutoff: a sample whose passband moves at the start fails, other errors void."""
+# ---------------------------------------------------------------------------
+# test_yield_shape.py  yield's sample_cutoff, failed samples and void runs
+# ---------------------------------------------------------------------------
 
 import importlib
 import sys
@@ -23,7 +25,7 @@ def test_plain_low_pass_gives_its_cutoff():
 
 
 def test_passband_dip_at_the_start_fails_the_sample(capsys):
-    # a doublet near 45 kHz: -0.54 dB from 20 to 40 kHz, as sample 29 at slow 70 C read
+    # doublet near 45 kHz, -0.54 dB from 20 to 40 kHz, as sample 29 read at slow 70 C
     dip = (1 + 1j * FREQ / 50e3) / (1 + 1j * FREQ / 40e3)
     assert yield_bench.sample_cutoff(FREQ, butterworth(FREQ, 1e6) * dip) is None
     assert "failed sample: not low-pass at the start" in capsys.readouterr().out

@@ -1,22 +1,12 @@
 # Crossings
 
-## 1. Scope
+## 1 Corners
 
 The specification's ranges allow crossings that signoff's three corners do not hold.
 `make crossings` runs each block's shortest bench at four of them, outside CI, from
 benches/crossings.toml (signoff/lpf.toml with four more corners). Fast process at 70 C
 and 0.57 V is held by the project's own rows of signoff/lpf.toml and is not repeated
-here. The bias and start-up rows are from the bias with the loop zero and the
-20u/10u replicas (`signoff sim benches/crossings.toml startup --corner C`, and bias).
-Every other figure is from the run of this cut before the bias's trim taps were
-retuned and its detector latch was given its two capacitors (`make crossings`, outputs
-in build/crossings/), and it has not been run again since. biquad1 is extracted and the
-other cells are on their schematics;
-design_gm and design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
-
-## 2. Corners
-
-The four crossings are given in the following table.
+here. The four crossings are given in the following table.
 
 | Corner | MOS | rppd, MIM | Temperature | Supply |
 |---|---|---|---|---|
@@ -25,16 +15,22 @@ The four crossings are given in the following table.
 | ff_cold | ff | bcs | 0 C | 0.66 V |
 | ss_hot | ss | wcs | 70 C | 0.57 V |
 
-## 3. Results
+## 2 Results
 
-The figures at each crossing are given in the following table; a row limit, where a
-figure has one, is in the last column.
+The figures at each crossing are given in the following table, with a row limit in the
+last column where a figure has one. The bias and start-up rows are from the bias with
+the loop zero and the 20u/10u replicas (`signoff sim benches/crossings.toml startup
+--corner C`, and bias). Every other figure is from the run of this cut before the
+bias's trim taps were retuned and its detector latch was given its two capacitors
+(`make crossings`, outputs in build/crossings/), and it has not been run again since.
+biquad1 is extracted and the other cells are on their schematics. design_gm and
+design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
 
 | Figure | ss_bcs | ff_wcs | ff_cold | ss_hot | Limit |
 |---|---:|---:|---:|---:|---|
-| design_gm net loss go/gmb | 0.104 | 0.039 | 0.026 | 0.055 | plan: 0.06 |
-| design_gm CM ring gain | 0.030 | 0.094 | 0.079 | 0.148 | plan: 1/9 |
-| design_gm HD3 (%) | 0.216 | 0.329 | 0.322 | 0.213 | plan: 0.3 |
+| design_gm net loss go/gmb | 0.104 | 0.039 | 0.026 | 0.055 | 0.06 (plan) |
+| design_gm CM ring gain | 0.030 | 0.094 | 0.079 | 0.148 | 1/9 (plan) |
+| design_gm HD3 (%) | 0.216 | 0.329 | 0.322 | 0.213 | 0.3 (plan) |
 | cmfb pm_deg | 85.2 | 64.0 | 54.2 | 72.4 | at least 50 |
 | cmfb pm_deg at 0.57 V | 85.2 | 63.3 | 51.8 | 72.4 | at least 50 |
 | cmfb ugf (kHz) | 75.6 | 231 | 673 | 240 | - |
@@ -46,14 +42,14 @@ figure has one, is in the last column.
 | startup t_settle_us at 0.57 V | 22.4 | 22.2 | 15.2 | 21.6 | at most 20 |
 | startup power_uw | 76.6 | 56.8 | 77.7 | 56.5 | - |
 
-## 4. Failures
+## 3 Failures
 
-- Start-up misses at ss_bcs (22.4 us), ff_wcs (20.0 us, 22.2 us at 0.57 V) and
-  ss_hot (21.6 us), while the slow and fast corners and fast 0.57 V meet the row
-  with the loop zero. Before it these read 34.0, 21.3 (29.3) and 29.5 us.
+- Start-up misses at ss_bcs (22.4 us), ff_wcs (20.0 us, and 22.2 us at 0.57 V) and
+  ss_hot (21.6 us), while the slow and fast corners and fast 0.57 V meet the row with
+  the loop zero. Before the loop zero these read 34.0, 21.3 (29.3) and 29.5 us.
 - At ss_bcs biquad2's Q falls to 0.91 and the two sections' DC gains sum to -4.8 dB at
-  code 4: the cells' loss at ss 0 C (0.104 gmb) against fast passives. The trim search
-  does not run in design_biquad, so the cutoff after trim is not known here.
+  code 4, because of the cells' loss at ss 0 C (0.104 gmb) against fast passives. The
+  trim search does not run in design_biquad, so the cutoff after trim is not known here.
 - The CM ring gain at ss_hot is 0.148, over the 1/9 aim, as at tt (finding DR1).
 
 The list in signoff/pending holds these as crossings_startup, dc_gain and dr1_cm_ring.
