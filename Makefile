@@ -1,7 +1,8 @@
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 # Makefile  lpf sign-off, design runs, plots and records
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 BENCH   ?= cutoff
@@ -45,7 +46,7 @@ results:
 # ---- while designing (not CI)
 design:
 	@mkdir -p build/design
-	@for b in $(DESIGN_BENCHES); do for k in $(CORNERS); do \
+	@set -o pipefail; for b in $(DESIGN_BENCHES); do for k in $(CORNERS); do \
 	  signoff sim signoff/lpf.toml $$b --corner $$k | tee build/design/$$b.$$k.txt; done; done
 
 # a bench that stops at a crossing is recorded too, so a failed sim does not stop the loop

@@ -1,14 +1,15 @@
-"""Post of bench ac: the signed DC gain at code 4 (DR7), after the DR10 check.
+# ---------------------------------------------------------------------------
+# ac_post.py  signed DC gain of bench ac
+# ---------------------------------------------------------------------------
 
-Prints gain_db and gain_sign. An inverted filter (signed DC gain below zero) prints a
-line starting with 'inverted:' and gain_db = -100, so the dc_gain row fails with a number.
-"""
 import lpfbench as lb
 
+# An inverted filter prints this gain, so that row dc_gain fails with a number (DR7).
 INVERTED_DB = -100.0
 
 
 def post(folder):
+    # operating point against the power-up (DR10)
     lb.check_op(folder, "ac")
     r = lb.read_raw(folder / "ac_ac.raw")
     f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")

@@ -1,14 +1,11 @@
 * bias: loop gain of the constant-gmb bias loop (row bias_pm)
-* 1. The cell as it is, from a 10 us supply ramp (uic): vbp at the end is the reference
-*    operating point.
-* 2. benches/bias_copy.py makes a copy of the run's own cell with the loop cut at vbp
-*    (the follower and its sink, which drive vbp, moved to a new port vbpd); the operating point
-*    must agree with the transient's within 2 mV, or the run stops with an error.
-* 3. Tian / Middlebrook double injection at the cut, vbp loaded with the 20 input devices
-*    (20u/5u): pm_deg, ugf (Hz), dc_gain_db. pm_deg = -180 where the DC loop gain has
-*    the positive-feedback sign.
+******************************************************************************
+* bias.sp  loop gain of the constant-gmb bias loop
+******************************************************************************
+* trim code 4
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+* supplies ramped from 0 V in 10 us
 vb vb 0 pwl(0 0 10u {vdd})
 vdd vdd 0 pwl(0 0 10u {vdd})
 vl vl 0 pwl(0 0 10u {vdd})
@@ -22,6 +19,7 @@ rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
 xdut vcmref t2 t1 t0 vbp vdd 0 bias
+* the filter's 20 input devices as vbp's load, wells and drains at a copy of vcmref
 ecm vc 0 vcmref 0 1
 xl1 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
 xl2 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4
@@ -47,9 +45,12 @@ xw vbp 0 cparasitic c=5f
 .save v(vbp)
 .control
 set num_threads=1
+* reference operating point: vbp at the end of the power-up
 tran 20n 80u uic
 meas tran vbp_tr find v(vbp) at=79u
 set vbp_ref = "$&vbp_tr"
+* The cut copy is the run's own cell with the follower and its sink, which drive vbp,
+* moved to a new port vbpd. Its operating point must be the power-up's within 2 mV.
 shell python3 $ROOT/benches/bias_copy.py cut $ROOT/benches/bias_pm.cir pm.sp
 source pm.sp
 op
@@ -59,6 +60,7 @@ if vbp_err > 2m
   print vbp_err
   quit 1
 end
+* Tian / Middlebrook double injection at the cut, ugf in Hz
 ac dec 40 10 100Meg
 let va1 = v(vbpd)
 let vb1 = v(vbp)

@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""Make a bench copy of the bias cell from the netlist that a signoff run simulates.
+# ---------------------------------------------------------------------------
+# bias_copy.py  bench copies of the run's own bias cell
+# ---------------------------------------------------------------------------
 
-Used from the .control block of benches/bias.sp and benches/design/bias.sp (run in the
-run's own folder, which holds run.sp and cells.spice). The copy is the product's own
-netlist with one change, so that a bench never simulates a drifted hand copy:
-
-  cut      subckt bias_cut, ports + vbpd: every device that drives vbp (vbp on its drain,
-           source or bulk: the follower and its sink), except the start-up branch,
-           drives vbpd instead, so that the bench can put an AC probe between the
-           loop's output (vbpd) and its input (vbp, every gate).
-  nostart  subckt bias_nostart: the start-up branch (the devices named xsu*, the cell's
-           convention; comments don't reach the run's cells.spice) is dropped.
-
-  bias_copy.py MODE BODY OUT
-writes OUT: the run's header (models, options, temperature, vdd: the lines of run.sp up
-to its '.include cells.spice'), the cells with the copy added, then the file BODY.
-Exits non-zero if the cell can't be found or the change touches nothing.
-"""
 import sys
 
 
@@ -29,6 +15,9 @@ def main():
     if len(sys.argv) != 4 or sys.argv[1] not in ("cut", "nostart"):
         fail("usage: bias_copy.py cut|nostart BODY OUT")
     mode, body, out = sys.argv[1:]
+
+    # The copy is made from the run's own netlist, in the run's folder, so that a bench
+    # never simulates a drifted hand copy.
     run = open("run.sp").read().splitlines()
     cells = open("cells.spice").read().splitlines()
     try:
@@ -44,6 +33,11 @@ def main():
     end = next(i for i in range(start, len(cells)) if cells[i].strip().lower().startswith(".ends"))
     sub = cells[start:end + 1]
 
+    # cut: the devices other than the start-up branch that drive vbp on their drain, source
+    # or bulk (the follower and its sink) drive a new port vbpd, so that the bench can probe
+    # the loop between vbpd and vbp (every gate). nostart drops the start-up branch. That
+    # branch is found by its names (xsu*), because comments do not reach the run's
+    # cells.spice.
     copy = []
     changed = 0
     for l in sub:
@@ -67,6 +61,7 @@ def main():
     if changed == 0:
         fail("the change touched nothing (mode %s)" % mode)
 
+    # header, cells, the copy, then the body
     with open(out, "w") as f:
         f.write("\n".join(header) + "\n")
         f.write(".include cells.spice\n")

@@ -1,5 +1,6 @@
-* body of the bias loop-gain circuit (benches/bias.sp sources it after benches/bias_copy.py
-* has put the run's header and a cut copy of the bias cell, bias_cut, in front of it)
+******************************************************************************
+* bias_pm.cir  loop-gain circuit of bench bias, cut at vbp
+******************************************************************************
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 vb vb 0 {vdd}
@@ -14,8 +15,9 @@ et1 t1s 0 vb 0 {b1}
 rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
-* the loop cut between its output (vbpd: the drains that drive vbp) and its input (vbp:
-* every gate), with the Tian / Middlebrook probe: vi in series, ii into the junction
+* bias_cut is the cut copy of the run's cell that benches/bias_copy.py writes ahead of
+* this body. The probe sits between the loop's output (vbpd, the drains that drive vbp)
+* and its input (vbp, every gate), vi in series and ii into the junction.
 xdut vcmref t2 t1 t0 vbp vdd 0 vbpd bias_cut
 vi vbp vbpd dc 0 ac 1
 ii 0 vbpd dc 0 ac 0

@@ -1,15 +1,7 @@
 # ---------------------------------------------------------------------------
 # bq1.py  biquad1's pole frequency after trim, in the filter
 # ---------------------------------------------------------------------------
-"""Bench bq1 (command). biquad1 stands in the filter's own fixture: fed from 10 kOhm a side,
-loaded by biquad2 as in lpf, with the bias and the master CMFB. The bench's one cell is
-biquad1 ($SIGNOFF_NETLIST: its extracted netlist, or with --schematic its schematic); the
-fixture's cells (bias, cmfb, biquad2 and its gm) are read from their schematics in cells/.
 
-Prints code (the trim search on the nominal circuit at 0.6 V, 27 C of the run's process,
-holding biquad1's pole frequency nearest 1 MHz), fo_mhz (the pole frequency at that code at
-the run's point), fo_mid_mhz (at code 4) and the search's fo_trim<k>_mhz.
-"""
 import math
 import re
 
@@ -23,8 +15,8 @@ FIXTURE = ("bias", "cmfb", "biquad2", "gm")
 
 
 def pole_hz(f, h):
-    """The -90 degree point of a low-pass section: the first frequency where the phase,
-    unwrapped from its low-frequency value, reaches -90 degrees; linear in log f."""
+    """First frequency (Hz) where the unwrapped phase of a low-pass section reaches
+    -90 degrees, interpolated in log f."""
     phase = np.degrees(np.unwrap(np.angle(h)))
     if abs(phase[0]) > 10.0:
         raise lb.BenchError(f"phase {phase[0]:.1f} deg at {f[0]:g} Hz: not a low-pass start")
@@ -38,7 +30,8 @@ def pole_hz(f, h):
 
 
 def with_fixture(env):
-    """The run's netlist and the fixture's cells in one file, which the decks include."""
+    """Points env.netlist at one file with the run's netlist (biquad1) and the fixture's
+    cells that it lacks, read from their schematics in cells/ also for an extracted run."""
     text = env.netlist.read_text()
     lines = [f".include {env.netlist}"]
     for cell in FIXTURE:
@@ -51,6 +44,7 @@ def with_fixture(env):
 
 def bench(env):
     with_fixture(env)
+    # trim on biquad1's pole frequency, not on the filter's cutoff
     code, fos = lb.search_code(env, tag="search", out=OUT, measure=pole_hz)
     fo = {c: lb.fc_at_point(env, env.header, c, f"pt_{c}", out=OUT, measure=pole_hz)[0]
           for c in sorted({code, 4})}

@@ -1,37 +1,32 @@
 cmfb: loop gain of the master common-mode loop (row cmfb_pm)
-* The loop is broken on the line from the error amplifier (cmfb_ea, whose output vcmc is
-* the gate of its NMOS diode) to the master's degeneration gates (cmfb_master), the two
-* parts of the cmfb cell: a 1 GH inductor closes it at DC and opens it at AC, a 1 F
-* capacitor injects the test signal on the master side. At AC the master's two gates
-* are not on vcmc, which still carries the 8 filter cells' 16 (a ninth of the load left
-* out, on the optimistic side).
-* T = -v(vcmc)/v(vcl): positive real at low frequency for negative feedback; pm_deg = -180
-* where it is not (positive feedback, DR7), where the loop gain never reaches 1, or where
-* its phase passes through 180 degrees below the crossover. vcmc also carries the gates of
-* 8 filter cells (gm cells whose outputs are loaded by 1 pF a side).
-* vbp comes from the bias cell itself (trim code 4, each trim pin through 10 kOhm), with
-* vcmref from a divider of the bench supply like the filter fixture's (1 MOhm Thevenin,
-* 1 pF). The bias also feeds the whole cmfb cell of the power-up check below, so vbp
-* carries 20 input gates here (two masters and 8 cells) against 18 in the filter.
-* The operating point is checked against a power-up transient (bench supply and IP supply
-* ramped together from 0 V in 10 us, every node at 0 V, the bias starting by itself):
-* vcmc_err_mv is their difference (DR10).
+******************************************************************************
+* cmfb.sp  loop gain of the master common-mode loop
+******************************************************************************
+* bench and IP supplies, ramped together from 0 V for the power-up
 .param tramp=10u
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 vb vb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* vcmref from a divider of the bench supply, as the fixture's (1 MOhm Thevenin, 1 pF)
 rref1 vb vcmref 2Meg
 rref2 vcmref 0 2Meg
 cref vcmref 0 1p
+* trim code 4, each pin through 10 kOhm
 et2 t2s 0 vb 0 {b2}
 rt2 t2s t2 10k
 et1 t1s 0 vb 0 {b1}
 rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
+* vbp from the bias cell itself. It also feeds the whole cmfb cell of the power-up check,
+* so vbp carries 20 input gates here (two masters and 8 cells) against 18 in the filter.
 xbias vcmref t2 t1 t0 vbp vdd 0 bias
-* the loop, from the cmfb cell's own two parts
+* The loop is broken between the cmfb cell's own two parts, on the line from the error
+* amplifier's vcmc to the master's degeneration gates. The 1 GH inductor closes it at DC
+* and opens it at AC, and the 1 F capacitor injects on the master side. At AC the
+* master's two gates are off vcmc, which still carries the 8 cells' 16 gates (a ninth of
+* the load left out, on the optimistic side).
 xmaster vcmref vbp vcl mop mon vdd 0 cmfb_master
 xea mop mon vcmref vcmc vdd 0 cmfb_ea
 lbrk vcmc vcl 1G
@@ -99,9 +94,10 @@ let vcmc_off = abs(v(vcmc2) - vcmc_tr) gt 0.005
 let vcmc_settle_us = vecmax(time * vcmc_off)*1e6
 print drift_uv vcmc_settle_us
 set vtr = $&vcmc_tr
-* operating point (DC supply) and the loop gain. The supplies are held at vdd first:
-* ngspice's last resort for an operating point, a transient op, takes a pwl at its
-* time-0 value (0 V); optran ramps the held supplies instead (doc/failures.md).
+* operating point (DC supply) and the loop gain
+* The supplies are held at vdd first, because a transient op, ngspice's last resort for
+* an operating point, takes a pwl at its time-0 value (0 V). optran ramps the held
+* supplies instead (doc/failures.md).
 let vdd_dc = @vdd[dc]
 alter @vb[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
 alter @vdd[pwl] = [ 0 $&vdd_dc 1 $&vdd_dc ]
@@ -113,6 +109,7 @@ optran 1 1 1 0.5u 300u 20u
 * inductor's current grow and broke the loop's DC gain.
 alter vinj dc = $&vcmc_tr
 op
+* operating point against the power-up (DR10)
 let vcmc_err_mv = abs(v(vcmc2) - $vtr)*1e3
 let icmfb_ua = -i(vddc)*1e6
 let vbp_v = v(vbp)
@@ -120,6 +117,7 @@ let vocm_err_mv = ((v(mop)+v(mon))/2 - v(vcmref))*1e3
 let slave_err_mv = ((v(f1p)+v(f1n))/2 - v(vcmref))*1e3
 print vbp_v icmfb_ua vcmc_err_mv vocm_err_mv slave_err_mv
 ac dec 20 10 100meg
+* loop gain, positive real at low frequency for negative feedback
 let t = -v(vcmc)/v(vcl)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -169,7 +167,7 @@ else
   let ugf_khz = 0
   let pm_deg = -180
 end
-* positive feedback at DC (a swapped error amplifier) fails with a number
+* positive feedback at DC (a swapped error amplifier) fails with a number (DR7)
 if t_re <= 0
   let pm_deg = -180
 end

@@ -1,13 +1,11 @@
-* Bench fixture around lpf, shared by every bench of the filter (included by each deck).
-* The deck defines:
-*   vb    the bench's own supply (for the vcmref divider, trim pins and source CM)
-*   vdd   the IP's own supply pin, fed through its own source so that power is the IP's
-*   sig   the differential signal, as a voltage to ground (volts differential)
-* and the parameters vdd and code (trim code 0-7, code 4 nominal).
+******************************************************************************
+* fixture.inc  bench fixture around lpf, shared by every deck
+******************************************************************************
+* trim code 0-7, 4 nominal
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-* vcmref from a high-impedance divider of the bench's supply (DR6): 1 MOhm Thevenin with
-* 1 pF of pin and wiring, a 1 us time constant (the IP takes under 1 nA from it)
+* vcmref from a high-impedance divider of the deck's bench supply vb (DR6): 1 MOhm
+* Thevenin with 1 pF of pin and wiring, a 1 us time constant (the IP takes under 1 nA)
 rref1 vb vcmref_div 2Meg
 rref2 vcmref_div 0 2Meg
 cref vcmref_div 0 1p
@@ -20,8 +18,8 @@ et1 t1s 0 vb 0 {b1}
 rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
-* the driver: input CM at half the bench supply, the signal split into two halves, and a
-* real source impedance of 10 kOhm a side
+* the driver: input CM at half the bench supply, the deck's signal sig (volts
+* differential, to ground) split into two halves, and 10 kOhm of source a side
 ecm scm 0 vb 0 0.5
 esp sp scm sig 0 0.5
 esn sn scm sig 0 -0.5
@@ -31,4 +29,6 @@ rsn sn inn 10k
 .param cload=0.25p
 clp outp 0 {cload}
 cln outn 0 {cload}
+* The IP takes the deck's own source vdd, apart from vb, so that its supply current is
+* measured alone.
 xdut inp inn outp outn vcmref t2 t1 t0 vdd 0 lpf

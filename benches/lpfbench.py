@@ -1,26 +1,6 @@
-"""Shared driver of the filter's command benches (cutoff, thd, noise, yield).
-
-A command bench runs once for each corner, point and sample. It writes its own ngspice
-decks in $SIGNOFF_DIR from three parts: the header that sign-off gives for the run
-($SIGNOFF_HEADER: models, temperature, seed, vdd), the listed cells ($SIGNOFF_NETLIST) with
-the level above them (cells/lpf.spice), and the bench fixture (benches/fixture.inc).
-
-Trim (DR8): one search on the nominal circuit -- the run's header with the mismatch libraries
-replaced by the plain ones, at 0.6 V and 27 C of the run's process -- picks the code whose
-cutoff is nearest 1 MHz; that code is then applied at the run's point and to its sample.
-The cutoff bench runs all eight codes; the others bisect (trim_code), since the cutoff
-rises with the code.
-
-Operating points (DR10): every analysis that rests on an operating point (ac, noise) is run
-together with a power-up transient from 0 V, and the common modes of the filter's nodes in
-the operating point must agree with the end of the transient within OP_TOL_V, or the run
-fails: ngspice silently turns a failed operating point into a transient one, and the CM
-ring of a biquad has an unstable balanced point. A run at a trim code that stops on a time
-step is repeated once with finer steps (run_at_code).
-
-Any simulation error, a missing raw file or a failed measure raises BenchError: the bench
-exits non-zero with its message and prints no figure.
-"""
+# ---------------------------------------------------------------------------
+# lpfbench.py  shared driver of the filter's command benches
+# ---------------------------------------------------------------------------
 
 import math
 import os
@@ -37,24 +17,27 @@ from meas import MeasError  # noqa: E402
 from meas import ac as mac  # noqa: E402
 from meas import raw as mraw  # noqa: E402
 
-# nominal point of the trim search (specification: the code that centres the process
-# corner at 0.6 V and 27 C)
+# ---- trim search
 TRIM_VDD = 0.6
 TRIM_TEMP = 27.0
 CODES = range(8)
 FC_TARGET_HZ = 1.0e6
 
-# power-up: supply ramp 0 -> vdd in 10 us, then the circuit settles. biquad2's CM ring
-# decays with about 65 us at fast 0.57 V, and at 200 us it still swung +/-9 mV there.
+# ---- operating points
+# The power-up runs 400 us, because biquad2's CM ring decays with about 65 us at fast
+# 0.57 V and still swung +/-9 mV there at 200 us.
 RAMP_S = 10e-6
 POWERUP_S = 400e-6
+# Every operating point is compared with the end of a power-up from 0 V (DR10), because
+# ngspice silently turns a failed operating point into a transient one, and the CM ring
+# of a biquad has an unstable balanced point.
 OP_TOL_V = 5e-3
-# the trim search's operating points (check_live)
+# trim search, no power-up (check_live)
 LIVE_VBP_V = 0.1
 LIVE_CM_MV = 50.0
 LIVE_GAIN_DB = 6.0
 
-# nodes whose common mode is checked (differential pairs) and single nodes
+# checked nodes, pairs by their common mode
 CM_PAIRS = {
     "bq1_a": ("xdut.xbq1.ap", "xdut.xbq1.an"),
     "bq1_out": ("xdut.m1p", "xdut.m1n"),
@@ -64,6 +47,7 @@ CM_PAIRS = {
 SINGLE_NODES = ("xdut.vbp", "xdut.vcmc", "vcmref")
 
 
+# ---- run and deck
 class BenchError(Exception):
     """A simulation or measurement that could not give its figure."""
 
@@ -117,12 +101,12 @@ def deck_text(title: str, header: str, netlist: Path, body: str) -> str:
 
 
 def run_ngspice(deck: Path) -> str:
-    """Runs one deck in its own folder; returns its standard output, or raises on any error
-    in either stream."""
+    """Runs one deck in its own folder and returns its standard output. An error in either
+    stream raises BenchError."""
     log = deck.with_suffix(".log")
     err = deck.with_suffix(".err")
-    # stderr apart: the OSDI models' warnings on stderr cut into stdout's lines when both
-    # share one file, and the search counts stdout's "Doing analysis" lines
+    # stderr goes to its own file, because the OSDI models' warnings cut into stdout's
+    # lines, and the search counts stdout's "Doing analysis" lines.
     with open(log, "w") as out_fh, open(err, "w") as err_fh:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                               stdout=out_fh, stderr=err_fh, timeout=1800)
@@ -131,8 +115,8 @@ def run_ngspice(deck: Path) -> str:
     bad = [ln for ln in lines
            if re.search(r"\berror\b|aborted|timestep too small|no such vector", ln, re.I)
            and "error(s)" not in ln.lower()]
-    # a singular matrix is a failure unless ngspice's own gmin or source stepping, started
-    # right after it, reports that it completed (a recovered operating point)
+    # A singular matrix fails the run, unless the gmin or source stepping right after it
+    # reports that it completed (a recovered operating point).
     out_lines = text.splitlines()
     for k, ln in enumerate(out_lines):
         if re.search(r"singular matrix", ln, re.I):
@@ -149,18 +133,19 @@ def temps_of(log: str):
     return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)]
 
 
-# Supplies held at vdd for op and ac; a transient from 0 V first sets them to the ramp
-# (RAMP_LINES). ngspice's last resort for an operating point, a transient op, takes a pwl
-# source at its time-0 value: a ramp from 0 V there gave an op at vdd = 0 at slow
-# (doc/failures.md); optran's own ramp brings the supplies up instead.
+# ---- deck parts
+# The supplies are held at vdd for op and ac, and set to the ramp (RAMP_LINES) just before
+# a power-up. A transient op, ngspice's last resort for an operating point, takes a pwl
+# source at its time-0 value, so a ramp from 0 V gave an op at vdd = 0 at slow
+# (doc/failures.md). optran's own ramp brings the supplies up instead.
 SUPPLIES = """\
 vbsup vb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vddip vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 """
 OPTRAN_LINE = "optran 1 1 1 0.5u 300u 20u\n"
-# A run that stops on a time step is repeated once with smaller steps (at_code_body's
-# fine). Mismatch samples at slow 0 C stopped in the transient op and passed with 0.2 us
-# steps; 1 us steps with a 10 us ramp for every run gave a dead op in the slow trim search.
+# A run that stops on a time step is repeated once with these smaller steps. Mismatch
+# samples at slow 0 C stopped in the transient op and passed with 0.2 us steps. 1 us steps
+# with a 10 us ramp for every run gave a dead op in the slow trim search.
 OPTRAN_FINE_LINE = "optran 1 1 1 0.2u 300u 20u\n"
 POWERUP_MAX_STEP_S = 0.5e-6
 POWERUP_FINE_MAX_STEP_S = 0.1e-6
@@ -171,6 +156,7 @@ alter @vbsup[pwl] = [ 0 0 %(ramp)g $&vdd_dc ]
 """ % {"ramp": RAMP_S}
 
 
+# ---- trim code
 def search_fcs(env: RunEnv, codes, tag="search", out=("outp", "outn"), measure=None):
     """The cutoff (or measure(f, H)) of the nominal circuit at the given trim codes, from one
     deck <tag>_<first code>.sp: {code: fc_hz}."""
@@ -261,6 +247,7 @@ def trim_code(env: RunEnv, tag="search", out=("outp", "outn"), measure=None):
     return bisect_codes(lambda c: search_fcs(env, [c], tag, out, measure)[c])
 
 
+# ---- runs at a code
 def read_raw(path: Path):
     try:
         return mraw.read(path)
@@ -302,9 +289,8 @@ write $fname {save_line()} v(vdd)
 
 
 def at_code_body(code: int, tag: str, analysis: str, fine=False) -> str:
-    """Deck body for one trim code at the run's point: the supplies, a zero source with an AC
-    magnitude of 1, the code, the operating point (written for check_op), the analysis
-    lines, then the power-up transient that check_op compares with."""
+    """Deck body for one trim code at the run's point: the operating point, the analysis,
+    then the power-up that check_op compares with."""
     optran = OPTRAN_FINE_LINE if fine else OPTRAN_LINE
     max_step = POWERUP_FINE_MAX_STEP_S if fine else POWERUP_MAX_STEP_S
     return SUPPLIES + f"""\
@@ -335,12 +321,13 @@ def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, ti
 
 
 def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "outn"),
-                measure=None):
+                measure=None, setup=""):
     """Cutoff at one trim code at the run's point, in its own deck <tag>.sp under the given
     header; the operating point is checked against the power-up (check_op). Returns
-    (fc_hz, the power-up's last point). out and measure as for search_code."""
+    (fc_hz, the power-up's last point). out and measure as for search_code; setup holds
+    control lines that run before the AC (a changed circuit writes its op again)."""
     measure = measure or fc_of
-    run_at_code(env, header, code, tag, "ac dec 40 20k 20Meg\n"
+    run_at_code(env, header, code, tag, setup + "ac dec 40 20k 20Meg\n"
                 f"write {tag}_ac.raw v({out[0]}) v({out[1]}) v(inp) v(inn)",
                 f"{tag} at the run's point")
     end = check_op(env.dir, tag)
@@ -349,6 +336,7 @@ def fc_at_point(env: RunEnv, header: str, code: int, tag: str, out=("outp", "out
     return measure(f, h), end
 
 
+# ---- operating point checks
 def node_cm(raw, idx):
     """Common modes and single nodes at sample idx of a raw file: {name: volts}."""
     out = {}
@@ -372,13 +360,14 @@ def check_op(folder: Path, tag: str):
 
 
 def check_live(values, vdd, gain_db, what):
-    """An operating point without a power-up to compare with (the trim search) and the AC
-    response on it: the bias must run (vbp at least LIVE_VBP_V under vdd), every node
-    pair's CM lie within LIVE_CM_MV of vcmref, and the gain at the lowest frequency within
-    LIVE_GAIN_DB of 0 dB. A transient op once wrote a running operating point while the AC
-    after it had no differential gain (doc/failures.md), so the gain is checked too."""
+    """Raises BenchError unless an operating point without a power-up (the trim search)
+    and its AC response are a running filter: vbp at least LIVE_VBP_V under vdd, every
+    pair's CM within LIVE_CM_MV of vcmref and the gain at the lowest frequency within
+    LIVE_GAIN_DB of 0 dB."""
     cms = cm_errors_mv(values)
     far = {k: v for k, v in cms.items() if abs(v) > LIVE_CM_MV}
+    # The gain is checked too, because a transient op once wrote a running operating point
+    # while the AC after it had no differential gain (doc/failures.md).
     if vdd - values["xdut.vbp"] < LIVE_VBP_V or far or abs(gain_db) > LIVE_GAIN_DB:
         detail = ", ".join(f"{k} {v:+.1f} mV" for k, v in cms.items())
         raise BenchError(f"{what}: not a running filter: gain {gain_db:.1f} dB, "
@@ -391,6 +380,7 @@ def cm_errors_mv(values):
     return {k: 1e3 * (values[k] - ref) for k in CM_PAIRS}
 
 
+# ---- noise and figures
 NOISE_LINE = ("noise v(outp,outn) vsig dec 20 1k 1Meg\n"
               "print inoise_total onoise_total\n"
               "setplot noise1\n"

@@ -1,10 +1,11 @@
-# ----------------------------------------------------------------------------
-# model.py  model bench: block runs, SystemVerilog model, DR
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# model.py  SystemVerilog model fitted in situ and run
+# ---------------------------------------------------------------------------
 
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -225,6 +226,7 @@ def run_model(folder, params):
     record and {tone index: record} as arrays of (t, vout)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise lb.BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    folder = Path(folder).resolve()
     (folder / "model.params").write_text(params)
     (folder / "model.log").write_text("")
     vvp = folder / "lpf_tb.vvp"

@@ -1,10 +1,7 @@
-"""Bench noise (command): input-referred noise over 1 kHz - 1 MHz, trimmed (.noise).
+# ---------------------------------------------------------------------------
+# noise.py  input-referred noise, 1 kHz to 1 MHz, after trim
+# ---------------------------------------------------------------------------
 
-ngspice's own input-referred total (inoise_total) of the differential output against the
-differential source, with the operating point checked against a power-up transient. The
-10 kOhm source resistors are in the circuit and add about 18 uV rms (they are the bench's
-driver). This is a .noise estimate. Prints code and vin_uvrms.
-"""
 import lpfbench as lb
 
 
@@ -13,6 +10,7 @@ def bench(env):
     log = lb.run_at_code(env, env.header, code, "nz", lb.NOISE_LINE, "input-referred noise")
     lb.check_op(env.dir, "nz")
     lb.figure("code", code)
+    # The fixture's 10 kOhm source resistors are in the circuit and add about 18 uV rms.
     lb.figure("vin_uvrms", lb.input_noise_vrms(log) * 1e6)
 
 

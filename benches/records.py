@@ -1,8 +1,6 @@
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
 # records.py  long records on the model at each corner
-# ----------------------------------------------------------------------------
-# Run from the project root after a whole run (make records). The circuit's
-# parameters are those that the model bench wrote at each corner.
+# ---------------------------------------------------------------------------
 
 import argparse
 import math
@@ -101,6 +99,7 @@ def write_doc(results, doc):
 
 
 def main():
+    # paths from the project root, after a whole run
     ap = argparse.ArgumentParser(description="long records on the model")
     ap.add_argument("--spec", type=Path, default=Path("build/signoff/lpf/spec"))
     ap.add_argument("--out", type=Path, default=Path("build/records"))

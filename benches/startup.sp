@@ -1,8 +1,10 @@
 startup: bias start-up from a 10 us supply ramp from 0 V, then idle power (code 4)
-* Every node at 0 V (uic); the bench's supply and the IP's ramp together. The post
-* (benches/startup_post.py) prints t_settle_us, power_uw and the vcmref pin current.
+******************************************************************************
+* startup.sp  bias start-up and idle power
+******************************************************************************
 .include cells/lpf.spice
 .include benches/fixture.inc
+* bench and IP supplies ramped together, every node from 0 V (uic)
 vbsup vb 0 dc {vdd} pwl(0 0 10u {vdd})
 vddip vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vsig sig 0 dc 0

@@ -1,12 +1,7 @@
-"""Post of bench startup: settling of the bias after a 10 us supply ramp (DR9), idle power.
+# ---------------------------------------------------------------------------
+# startup_post.py  bias settling after the supply ramp, idle power
+# ---------------------------------------------------------------------------
 
-The measure of the bias is the IP's supply current at its own vdd pin: every current in the
-filter is a copy of the bias's. Settled means within 2% of the final current (the mean over
-the last 10 us of the 60 us run), with the final current within 30% of its typical design
-value and the output CM within 50 mV of vcmref at the end; otherwise t_settle_us is the
-run's length. power_uw = vdd x the final current; iref_pin_na is the current into the
-vcmref pin (DR6: gates and wells only).
-"""
 import numpy as np
 
 import lpfbench as lb
@@ -30,6 +25,8 @@ def t_settle(t, i, final):
 def post(folder):
     r = lb.read_raw(folder / "startup.raw")
     t = r.x.real
+    # The IP's supply current stands for the bias, because every current in the filter
+    # is a copy of the bias's.
     idd = -r.v("i(vddip)").real
     win = (t >= T_FINAL[0]) & (t <= T_FINAL[1])
     if win.sum() < 10:
@@ -40,6 +37,8 @@ def post(folder):
     vref = float(np.mean(r.v("vcmref").real[win]))
     ipin = float(np.mean(r.v("i(vrefpin)").real[win]))
     ts = t_settle(t, idd, final)
+    # A dead or latched bias settles too, so the final current and output CM must also
+    # be near their design values, or the run's length is printed (DR9).
     alive = abs(final / I_TYP_A - 1.0) <= I_WINDOW_FRAC
     centred = abs(vocm - vref) <= VOCM_MAX_V
     if not (alive and centred):
@@ -50,6 +49,7 @@ def post(folder):
     lb.figure("idd_final_ua", final * 1e6)
     lb.figure("power_uw", vdd * final * 1e6)
     lb.figure("vocm_err_mv", 1e3 * (vocm - vref))
+    # vcmref feeds gates and wells only (DR6)
     lb.figure("iref_pin_na", ipin * 1e9)
 
 

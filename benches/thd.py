@@ -1,9 +1,7 @@
-"""Bench thd (command): THD for 0.4 Vpp differential at 330 kHz, trimmed.
+# ---------------------------------------------------------------------------
+# thd.py  THD at 330 kHz, 0.4 Vpp differential, after trim
+# ---------------------------------------------------------------------------
 
-The tone starts once the circuit has powered up (supply ramp 0 -> vdd in 10 us) and
-settled; THD is taken over whole periods (a coherent window) at the output pair.
-Prints code and thd_pct.
-"""
 import lpfbench as lb
 from meas import thd as mthd
 

@@ -1,12 +1,13 @@
 tran: the whole circuit from power-up, two equal tones at 100 kHz and 5 MHz (code 4)
-* Supply ramp 0 -> vdd in 10 us from 0 V (uic); the tones start at 20 us; the post
-* (benches/tran_post.py) takes each tone's output over 40-60 us (whole periods of both)
-* and prints selectivity_db = G(100 kHz) - G(5 MHz) and the nodes' CM errors (DR10).
+******************************************************************************
+* tran.sp  two tones from power-up, selectivity and node CMs
+******************************************************************************
 .include cells/lpf.spice
 .include benches/fixture.inc
+* supplies ramped from 0 V in 10 us, every node from 0 V (uic)
 vbsup vb 0 dc {vdd} pwl(0 0 10u {vdd})
 vddip vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-* 50 mV peak differential each
+* tones from 20 us, 50 mV peak differential each
 vsig1 sig s1 dc 0 sin(0 0.05 100k 20u)
 vsig2 s1 0 dc 0 sin(0 0.05 5Meg 20u)
 .control

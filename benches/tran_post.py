@@ -1,18 +1,14 @@
-"""Post of bench tran: selectivity and node common modes from power-up.
+# ---------------------------------------------------------------------------
+# tran_post.py  selectivity and node common modes after power-up
+# ---------------------------------------------------------------------------
 
-selectivity_db = G(100 kHz) - G(5 MHz), each tone's gain being its output amplitude over
-its input amplitude at the IP's pins, taken over 40-60 us (2 periods of 100 kHz, 100 of
-5 MHz). A dead or latched filter has no 100 kHz output: where G(100 kHz) is more than
-PASSBAND_DB from 0 dB the ratio of two tones means nothing, so the post says so and prints
-selectivity_db = 0, which fails the row with a number. Node CM errors (mean over the
-window, against vcmref) are printed in mV, with their largest magnitude.
-"""
 import numpy as np
 
 import lpfbench as lb
 from meas import tones
 
 F1, F2 = 100e3, 5e6
+# window of whole periods of both tones
 T0, T1 = 40e-6, 60e-6
 PASSBAND_DB = 6.0
 
@@ -22,6 +18,7 @@ def post(folder):
     t = r.x.real
     vin = (r.v("inp") - r.v("inn")).real
     vout = (r.v("outp") - r.v("outn")).real
+    # gains from the IP's input pins
     try:
         g = {}
         for f in (F1, F2):
@@ -32,11 +29,15 @@ def post(folder):
         raise lb.BenchError(str(err)) from err
     lb.figure("g100k_db", g[F1])
     lb.figure("g5m_db", g[F2])
+    # A dead or latched filter has no passband, and the ratio of its two tones means
+    # nothing, so selectivity is printed as 0 to fail the row with a number.
     if abs(g[F1]) > PASSBAND_DB:
         print(f"no passband: G(100 kHz) = {g[F1]:.1f} dB; selectivity_db is printed as 0")
         lb.figure("selectivity_db", 0.0)
     else:
         lb.figure("selectivity_db", g[F1] - g[F2])
+
+    # node CMs against vcmref
     win = (t >= T0) & (t <= T1)
     ref = float(np.mean(r.v("vcmref").real[win]))
     worst = 0.0

@@ -1,6 +1,6 @@
-****************************************************************
+******************************************************************************
 * bias.spice  constant-gmb bias with trim and start-up
-****************************************************************
+******************************************************************************
 .subckt bias vcmref t2 t1 t0 vbp vdd vss
 
 * ==== replicas ====

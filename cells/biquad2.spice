@@ -1,10 +1,6 @@
 ******************************************************************************
 * biquad2.spice  second section, Q 1.307, drives the output
 ******************************************************************************
-* fo = gmb / (2 pi sqrt(C1 C2)), Q = sqrt(C1 / C2), DC gain = Gm1 / Gm4.
-* C1 and C2 are node totals a side. The MIM parts are what the cells' own
-* capacitance leaves (bulk inputs, drains, feed-forward capacitors and, on B, the
-* 0.25 pF load of the next stage), fitted in situ by design_biquad at tt.
 .subckt biquad2 inp inn outp outn vbp vcmc vdd vss
 
 * ---- transconductors
@@ -14,10 +10,14 @@ x1 inp  inn  ap   an   vbp vcmc vdd vss gm
 x2 an   ap   ap   an   vbp vcmc vdd vss gm
 * Gm3, A to B
 x3 ap   an   outp outn vbp vcmc vdd vss gm
-* Gm4, B back to A
+* Gm4, B back to A (DC gain Gm1 / Gm4)
 x4 outn outp ap   an   vbp vcmc vdd vss gm
 
 * ---- capacitors
+* fo = gmb / (2 pi sqrt(C1 C2)), Q = sqrt(C1 / C2), C1 and C2 being node totals a side.
+* The MIM parts are what the cells' own capacitance leaves (bulk inputs, drains,
+* feed-forward capacitors and, on B, the 0.25 pF load of the next stage), fitted in situ
+* by design_biquad at tt.
 xc1p ap vss cap_cmim w=27.29u l=27.29u
 xc1n an vss cap_cmim w=27.29u l=27.29u
 xc2p outp vss cap_cmim w=20.99u l=20.99u

@@ -1,23 +1,21 @@
 ******************************************************************************
 * cmfb.spice  master transconductor and common-mode error amplifier
 ******************************************************************************
-* Negative feedback: output CM high, more current in M6a/M6b, e falls, M11 feeds
-* the diode M10 more, vcmc rises, less degeneration under the loads, the loads sink
-* more, output CM back down. The cell is two parts so that the loop bench
-* (benches/cmfb.sp) can break the line between them with the very same parts.
 .subckt cmfb vcmref vbp vcmc vdd vss
+* two parts, so that benches/cmfb.sp breaks the loop between the very same parts
 xmaster vcmref vbp vcmc mop mon vdd vss cmfb_master
 xea mop mon vcmref vcmc vdd vss cmfb_ea
 .ends cmfb
 
+* ---- master
 * the master gm with its inputs at a buffered copy of vcmref, loaded like a filter node
 .subckt cmfb_master vcmref vbp vcmc mop mon vdd vss
 xm vcw vcw mop mon vbp vcmc vdd vss gm
 
 * ---- copy of vcmref for the master's input wells
-* The two wells, forward-biased 0.33 V at ff 70 C, leak about 1.3 nA; the buffer supplies
+* The two wells, forward-biased 0.33 V at ff 70 C, leak about 1.3 nA. The buffer supplies
 * it, so the vcmref pin sees one gate. Its offset moves every cell's output CM about 1.5 mV
-* per mV: pair 16u/4u, 0.3 mV (1 sigma); loads W/L 16, so that the diode sits near the
+* per mV, so the pair is 16u/4u (0.3 mV, 1 sigma). Loads W/L 16 put the diode near the
 * output's voltage (W/L 4 left a 2 mV systematic offset).
 xr  rd vbp vdd vdd sg13_lv_pmos w=1u l=5u ng=1
 xrd rd rd vss vss sg13_lv_nmos w=2u l=8u ng=1
@@ -34,11 +32,13 @@ xwlp mop vss cparasitic c=5f
 xwln mon vss cparasitic c=5f
 .ends cmfb_master
 
-* error amplifier: a pseudo-differential NMOS pair with a PMOS mirror (no tail, no
-* headroom at 0.57 V), then M11 into the diode M10, whose gate is vcmc, so that vcmc
-* follows the NMOS threshold over the corners and the amplifier spans only a current
-* ratio. A single stage driving M5/M6 directly had to swing vcmc from 0.47 V at slow
-* to 0.14 V at fast, past both ends of its range.
+* ---- error amplifier
+* A pseudo-differential NMOS pair with a PMOS mirror (no tail, no headroom at 0.57 V),
+* then M11 into the diode M10, whose gate is vcmc, so that vcmc follows the NMOS threshold
+* over the corners and the amplifier spans only a current ratio. A single stage driving
+* M5/M6 directly had to swing vcmc from 0.47 V at slow to 0.14 V at fast, past both ends
+* of its range. Output CM high: more current in M6a/M6b, e falls, M11 feeds M10 more,
+* vcmc rises, less degeneration under the loads, the loads sink more, output CM back down.
 .subckt cmfb_ea mop mon vcmref vcmc vdd vss
 * inputs: four equal devices, W/L 1/64, about 40 nA each at tt at Vgs = vdd/2: a low
 * transconductance keeps Cc on-chip; long for gain and matching; each its own instance
@@ -55,7 +55,7 @@ xm9 e d7 vdd vdd sg13_lv_pmos w=16u l=4u
 * from the loop. Half the capacitor returns to vdd and half to vss, so that at power-up e
 * starts near mid-supply and vcmc near its final value. All to vdd held vcmc low through
 * the ramp and the outputs' CM at the rail, and e then slewed down at the first stage's
-* few nA at ss 0 C (start-up 27 us); all to vss ran vcmc to the other rail.
+* few nA at ss 0 C (start-up 27 us). All to vss ran vcmc to the other rail.
 xcc ez vdd cap_cmim w=40u l=40u
 xcc2 ez vss cap_cmim w=40u l=40u
 xrz e ez vss rppd w=1u l=314u

@@ -7,7 +7,7 @@ lpf design review table
 
 The following table holds every finding of the plan's reviews (DR1-DR23), the five
 cases of the plan's second review (Case 1-5) and the findings of the runs of this cut
-(N1-N7). Each row gives the failing case, its severity, the fix or the reason for none,
+(N1-N11). Each row gives the failing case, its severity, the fix or the reason for none,
 the row or run that covers it with its figure, and the status. A figure marked sch is
 from the schematic, and one marked ext is from the extracted layout of biquad1. Figures
 at the three corners are written tt / slow / fast. A name in parentheses in the status
@@ -62,9 +62,10 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The output load was not in the capacitor table
      - medium
      - 0.25 pF a side in benches/fixture.inc, counted in biquad2's C2
-     - Row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext). The cutoff against
-       load for the datasheet is not run
-     - answered on the benches. The curve waits for the datasheet
+     - Row cutoff 0.918-1.026 / 0.938-1.060 / 0.918-1.061 MHz (ext). design_load at each
+       corner's trim code and own point: 1.046 / 0.998 / 0.981 MHz at 0.1 pF and
+       0.785 / 0.751 / 0.739 MHz at 1 pF a side (ext), in the datasheet, section 9
+     - answered
    * - DR6
      - vcmref carrying the bias's or the wells' current
      - medium
@@ -303,6 +304,43 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - At fast, 9 of 9 cutoff points pass with 400 us, and 7 of 9 with 200 us and the
        first cut of the bias's loop zero (0.5u/120u) (cutoff, ext)
      - open (dr1_cm_ring)
+   * - N8
+     - The model's sections taken from node admittances, gmb (vin - vB) / vA - gmb - 3 go
+       and gmb vA / vB - go, fit only near the cutoff (biquad1's C1 reads 3.7 pF at
+       30 kHz and 2.7 pF at 1 MHz), and the model's cutoff read 1.5% low at tt
+     - medium
+     - Each cell's lag (about 4.5 ns) measured in the probe's AC run, and a least-squares
+       fit of both node responses in the model's own equations with node A weighted 0.1
+     - model: err_pct 0.112 / 0.196 / 0.013% (ext); fit residuals 0.034 / 0.017 /
+       0.044 dB rms on biquad1's output
+     - answered
+   * - N9
+     - Forward Euler put the model's cutoff 1.2% above its own equations at a 0.95 ns
+       step
+     - low
+     - Second-order Adams-Bashforth steps for the nodes and the cell lag
+     - tests/test_model.py: within 0.1% of the equations (0.002% at 0.95 ns, scratch)
+     - answered
+   * - N10
+     - The planted fault that the model must follow, the gm cell at half width, reaches
+       only the schematic cells once biquad1 is drawn. The master then sets vcmc for
+       half current, biquad1's node A sits 83 mV above vcmref at tt, and every trim
+       search refuses the filter, so the fault ends the bench with an error, not a figure
+     - medium
+     - The planted slip is the bias's replica pair at the input devices' full width,
+       which halves every cell's current, drawn cells included
+     - Fault bias_replicas_full_width on row model_cutoff in the whole run; on a scratch
+       copy the transistors read 0.481 / 0.445 MHz at tt / fast and the model 0.483 /
+       0.446 MHz
+     - answered
+   * - N11
+     - The cell probe's sources returned their currents through the vcmref pin's 1 MOhm
+       divider, and vbp moved 32.8 mV over the input sweep at tt
+     - medium
+     - The sources return through a unity copy of vcmref, and every probe point's vbp and
+       vcmc must lie within 2 mV of the filter's own power-up
+     - model at every corner (the check passes)
+     - answered
 
 2 Runs
 ======
@@ -329,6 +367,13 @@ The runs named in the table are given in the following table.
      - design_gm ran before the bias's trim taps were retuned and its detector latch
        was given kb's capacitor. design_bias, bias and startup ran on the bias with the
        loop zero and 20u/10u replicas.
+   * - design_load
+     - ``signoff sim signoff/lpf.toml design_load --corner C`` (``make design``)
+     - This cut.
+   * - model records
+     - ``make records`` after the whole run
+     - The model with each corner's parameters from the whole run's model bench
+       (doc/model_records.md).
    * - crossings
      - ``make crossings``
      - This cut, with its start-up and bias run again on the final bias

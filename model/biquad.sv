@@ -1,8 +1,6 @@
-// ----------------------------------------------------------------------------
+// ---------------------------------------------------------------------------
 // biquad.sv  Gm-C section, two nodes and four cells
-// ----------------------------------------------------------------------------
-// Node totals a side: c1 and ga on node A, c2 and gb on node B, besides the
-// cells' own output conductance (ga holds biquad1's damping resistor).
+// ---------------------------------------------------------------------------
 
 module biquad (
   input  logic clk,
@@ -34,7 +32,8 @@ module biquad (
   gm_cell gm3 (.clk, .rst, .dt, .gmb, .go, .c3, .tau, .vin(va),     .vout(vb), .iout(i3));
   gm_cell gm4 (.clk, .rst, .dt, .gmb, .go, .c3, .tau, .vin(vb_neg), .vout(va), .iout(i4));
 
-  // C dv/dt = sum of currents
+  // C dv/dt = sum of currents, node totals a side
+  // ga and gb add to the cells' own go, and ga holds biquad1's damping resistor.
   assign dva = (i1 + i2 + i4 - ga * va) / c1;
   assign dvb = (i3 - gb * vb) / c2;
 

@@ -1,7 +1,6 @@
-// ----------------------------------------------------------------------------
+// ---------------------------------------------------------------------------
 // gm.sv  bulk-driven transconductor, real-number model
-// ----------------------------------------------------------------------------
-// i = gmb v (1 - c3 v^2) / (1 + s tau) - go vout, differential; c3 = 1 / (4 V3^2)
+// ---------------------------------------------------------------------------
 
 module gm_cell (
   input  logic clk,
@@ -18,6 +17,7 @@ module gm_cell (
 
   real target, itr, d, d_prev;
 
+  // i = gmb v (1 - c3 v^2) / (1 + s tau) - go vout, differential, c3 = 1 / (4 V3^2)
   assign target = gmb * vin * (1.0 - c3 * vin * vin);
   assign d = (tau > 0.0) ? (target - itr) / tau : 0.0;
 

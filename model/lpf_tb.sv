@@ -1,9 +1,6 @@
-// ----------------------------------------------------------------------------
+// ---------------------------------------------------------------------------
 // lpf_tb.sv  model bench: parameter file, step and tones
-// ----------------------------------------------------------------------------
-// Run: vvp lpf_tb.vvp +params=FILE +out=FILE. Every circuit key must appear
-// once with a finite value, or the run stops with an error; "tone" lines
-// (f_hz amp_vpk settle_s periods) may repeat.
+// ---------------------------------------------------------------------------
 
 `timescale 1ns/1fs
 
@@ -48,6 +45,8 @@ module lpf_tb;
   endtask
 
   // ---- parameter file
+  // Every key but tone must appear once with a finite value. A tone line holds f_hz,
+  // amp_vpk, settle_s and periods.
   task automatic read_params(string path);
     int fd, n, k, idx;
     int seen [N_KEYS];

@@ -1,6 +1,7 @@
 * design_bias: the bias cell alone at the corner, from a 10 us supply ramp (uic)
-* Prints gmb of an input device (uS), the replicas' prediction of it, gmb*R, bias current,
-* vcmref pin current, start-up leftover, t_settle_us, then gmb at the eight trim codes.
+******************************************************************************
+* bias.sp  the bias cell alone, its trim codes and start-up
+******************************************************************************
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 * bench supply and the IP's own supply, both ramped 0 -> vdd in 10 us
@@ -8,10 +9,10 @@ vb vb 0 pwl(0 0 10u {vdd})
 vdd vdd 0 pwl(0 0 10u {vdd})
 * the load devices' own source supply, so that i(vdd) is the bias cell's alone
 vl vl 0 pwl(0 0 10u {vdd})
-* vcmref from a high-impedance divider of the bench supply; vref_i reads the pin current.
-* 0.2 pF: the divider's 5 MOhm then settles with a 1 us time constant. With 1 pF (the filter
-* fixture's value, 5 us) vcmref itself takes past 20 us to come within the few mV that hold
-* the current to 2%; the run below also prints t_settle_cref1p_us with 1 pF.
+* vcmref from a high-impedance divider of the bench supply, vref_i reading the pin current
+* 0.2 pF sets a 1 us time constant with the divider's 5 MOhm. With the fixture's 1 pF
+* (5 us) vcmref itself takes past 20 us to come within the few mV that hold the current
+* to 2%, so the run with 1 pF is printed apart (t_settle_cref1p_us).
 rref1 vb vdiv 10Meg
 rref2 vdiv 0 10Meg
 cref vdiv 0 0.2p
@@ -54,9 +55,9 @@ xrr5 r4 r5 0 rppd w=1u l=519.21u
 xrr6 r5 r6 0 rppd w=1u l=30.64u
 xrr7 r6 r7 0 rppd w=1u l=31.32u
 xrr8 r7 0 0 rppd w=1u l=32.02u
-* two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
-* the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
-* a mismatch sample shows the bias cell's share alone
+* two probes (the 19th and 20th device), wells 1 mV above and below vcmref, drains at vcmref
+* The probes and loads stand for nominal input devices (mm_ok=0, no mismatch draw), so that
+* a mismatch sample shows the bias cell's share alone.
 ewp wp vc vb 0 {1m/vdd}
 ewn wn vc vb 0 {-1m/vdd}
 xp1 dp vbp vl wp sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
@@ -93,9 +94,9 @@ let ibias_ua = -idd*1e6
 let iref_pa = iref*1e12
 let leftover_pct = abs(isu)/abs(idd)*100
 let vcb_off_mv = (vcb - vcm)*1e3
-* settled: the supply current within 2% of its final value, the final value within 30% of
-* the design value (9 uA at tt) and the buffered reference within 50 mV of vcmref; else the
-* run's length
+* Settled means the supply current within 2% of its final value, the final value within
+* 30% of the design value (9 uA at tt) and the buffered reference within 50 mV of vcmref.
+* Otherwise t_settle_us is the run's length (DR9).
 let ierr = abs(i(vdd) - idd)/abs(idd)
 meas tran tlast when ierr=0.02 cross=LAST
 let t_settle_us = tlast*1e6
@@ -153,8 +154,9 @@ let step_max_pct = vecmax(steps)
 let span_lo_pct = (gmbc[0]/gmbc[4] - 1)*100
 let span_hi_pct = (gmbc[7]/gmbc[4] - 1)*100
 print step_min_pct step_max_pct span_lo_pct span_hi_pct
-* ---- the same power-up with the start-up branch cut (a copy of the run's own cell without
-* the xsu* devices, made by benches/bias_copy.py): must print a failing t_settle_us
+* ---- the same power-up with the start-up branch cut
+* The copy of the run's own cell without the xsu* devices (benches/bias_copy.py) must
+* print a failing t_settle_us (DR9).
 shell python3 $ROOT/benches/bias_copy.py nostart $ROOT/benches/design/bias_nostart.cir nostart.sp
 source nostart.sp
 tran 20n 60u uic

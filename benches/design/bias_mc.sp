@@ -1,6 +1,7 @@
-* design_bias_mc: one mismatch sample of the bias cell at the corner (run with --samples):
-* gmb of an input device at code 4 (uS), the buffered reference's offset, the bias current.
-* The sigma/mean of gmb_us over the samples is the bias's share of cutoff mismatch.
+* design_bias_mc: one mismatch sample of the bias cell at the corner (run with --samples)
+******************************************************************************
+* bias_mc.sp  one mismatch sample of the bias cell
+******************************************************************************
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 * bench supply and the IP's own supply, both ramped 0 -> vdd in 10 us
@@ -8,7 +9,7 @@ vb vb 0 pwl(0 0 10u {vdd})
 vdd vdd 0 pwl(0 0 10u {vdd})
 * the load devices' own source supply, so that i(vdd) is the bias cell's alone
 vl vl 0 pwl(0 0 10u {vdd})
-* vcmref from a high-impedance divider of the bench supply; vref_i reads the pin current
+* vcmref from a high-impedance divider of the bench supply, vref_i reading the pin current
 rref1 vb vdiv 10Meg
 rref2 vdiv 0 10Meg
 * 0.2 pF: the 5 MOhm divider settles with 1 us (see benches/design/bias.sp)
@@ -42,9 +43,9 @@ xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
-* two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
-* the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
-* a mismatch sample shows the bias cell's share alone
+* two probes (the 19th and 20th device), wells 1 mV above and below vcmref, drains at vcmref
+* The probes and loads stand for nominal input devices (mm_ok=0, no mismatch draw), so that
+* a mismatch sample shows the bias cell's share alone.
 ewp wp vc vb 0 {1m/vdd}
 ewn wn vc vb 0 {-1m/vdd}
 xp1 dp vbp vl wp sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
@@ -60,6 +61,8 @@ meas tran in find i(vin) at=39u
 meas tran idd find i(vdd) at=39u
 meas tran vcb find v(xdut.vcb) at=39u
 meas tran vcm find v(vcmref) at=39u
+* gmb at code 4 in uS, whose sigma/mean over the samples is the bias's share of the
+* cutoff's mismatch
 let gmb_us = (in - ip)/2m*1e6
 let ibias_ua = -idd*1e6
 let vcb_off_mv = (vcb - vcm)*1e3

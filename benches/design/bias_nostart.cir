@@ -1,5 +1,6 @@
-* body of the start-up-cut run of benches/design/bias.sp: the same circuit as that bench,
-* with the copy of the cell that benches/bias_copy.py makes without its start-up branch
+******************************************************************************
+* bias_nostart.cir  design_bias circuit without the start-up branch
+******************************************************************************
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 * bench supply and the IP's own supply, both ramped 0 -> vdd in 10 us
@@ -19,6 +20,8 @@ et1 t1s 0 vb 0 {b1}
 rt1 t1s t1 10k
 et0 t0s 0 vb 0 {b0}
 rt0 t0s t0 10k
+* bias_nostart is the copy without start-up that benches/bias_copy.py writes ahead of
+* this body. The rest must stay the circuit of benches/design/bias.sp.
 xdut vcmref t2 t1 t0 vbp vdd 0 bias_nostart
 * the filter's 20 input devices as vbp's load: wells and drains at a copy of vcmref
 ecm vc 0 vcmref 0 1
@@ -40,9 +43,9 @@ xl15 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl16 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl17 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xl18 vc vbp vl vc sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
-* two probes (the 19th and 20th device): wells 1 mV above and below vcmref, drains at vcmref;
-* the probes and loads stand for nominal input devices (mm_ok=0: no mismatch draw), so that
-* a mismatch sample shows the bias cell's share alone
+* two probes (the 19th and 20th device), wells 1 mV above and below vcmref, drains at vcmref
+* The probes and loads stand for nominal input devices (mm_ok=0, no mismatch draw), so that
+* a mismatch sample shows the bias cell's share alone.
 ewp wp vc vb 0 {1m/vdd}
 ewn wn vc vb 0 {-1m/vdd}
 xp1 dp vbp vl wp sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0

@@ -1,12 +1,7 @@
-"""Design bench design_biquad (command, no row): each biquad's fo, Q and DC gain in situ.
+# ---------------------------------------------------------------------------
+# biquad.py  each biquad's fo, Q and DC gain in situ
+# ---------------------------------------------------------------------------
 
-Runs the whole filter's AC response at code 4 at the run's point and fits a second-order
-low-pass to each section (biquad1: m1 over in; biquad2: out over m1) by least squares on
-1/H = (1 - w^2/w0^2 + j w/(w0 Q)) / K over 20 kHz - 2 MHz, where parasitic poles are far.
-Prints fo1_mhz q1 k1_db fo2_mhz q2 k2_db and the filter's fc_mhz. Used to set the MIM
-capacitors against the nodes' parasitics (architecture: 'Each C is the total node
-capacitance').
-"""
 import sys
 from pathlib import Path
 
@@ -17,6 +12,7 @@ import lpfbench as lb  # noqa: E402
 
 
 def fit_lp2(f, h):
+    """(fo_hz, Q, K) of 1/H = (1 - w^2/w0^2 + j w/(w0 Q)) / K, by least squares."""
     w = 2 * np.pi * f
     y = 1.0 / h
     # Re(1/H) = a + b w^2, Im(1/H) = c w
@@ -46,7 +42,9 @@ write bq.raw v(outp) v(outn) v(inp) v(inn) v(xdut.m1p) v(xdut.m1n)
     vin = r.v("inp") - r.v("inn")
     vm = r.v("xdut.m1p") - r.v("xdut.m1n")
     vo = r.v("outp") - r.v("outn")
+    # 20 kHz to 2 MHz, below the parasitic poles
     sel = (f >= 20e3) & (f <= 2e6)
+    # biquad1 from the input to m1, biquad2 from m1 to the output
     for k, h in ((1, vm / vin), (2, vo / vm)):
         fo, q, gain = fit_lp2(f[sel], h[sel])
         lb.figure(f"fo{k}_mhz", fo / 1e6)

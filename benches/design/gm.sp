@@ -1,21 +1,16 @@
 design bench: one gm cell (gmb, go/gmb, G_cm/gmb, load share, HD3 at 0.2 V peak, 330 kHz)
-* Two copies of the cell take vcmc from the master (the cmfb cell), as a filter cell does:
-*   xa  outputs held at vcmref by voltage sources: gmb from the output currents, and HD3
-*       of the differential output current for 0.2 V peak at 330 kHz (transient; Fourier
-*       sums over the last 3 of 10 periods)
-*   xb  outputs free (its own sense holds their CM): differential and common-mode output
-*       conductance from AC current injection, load share from its own supply and
-*       ground pins
-* vbp: a bench source set by a short search until the bias cell is in the loop: a dc sweep
-* of a replica input pair (wells at vcmref +/- 5 mV, drains at vdd/2), gmb = 12.6 uS.
-* The bias cell replaces this search in the filter.
+******************************************************************************
+* gm.sp  one gm cell on the master CMFB
+******************************************************************************
 vb vb 0 {vdd}
 vdd vdd 0 {vdd}
 rref1 vb vcmref 10Meg
 rref2 vcmref 0 10Meg
 cref vcmref 0 10p
+* vbp from a bench source, set where a replica pair's gmb is 12.6 uS (the bias cell's
+* value in the filter)
 vbp vbp 0 0.25
-* replica pair for the vbp search (drains at vdd/2)
+* replica pair for the vbp search, wells at vcmref +/- 5 mV, drains at vdd/2
 ewa wa 0 vcmref 0 1
 vwa wa2 wa 0.005
 vwb wa wb 0.005
@@ -23,7 +18,7 @@ xra da vbp vdd wa2 sg13_lv_pmos w=20u l=5u ng=4
 xrb db vbp vdd wb sg13_lv_pmos w=20u l=5u ng=4
 vda da 0 {vdd/2}
 vdb db 0 {vdd/2}
-* the master
+* the master, whose vcmc both cells take as a filter cell does
 xcmfb vcmref vbp vcmc vdd 0 cmfb
 * xa: inputs from a 10 kOhm source a side around vcmref, outputs held at vcmref
 vsig sig 0 dc 0 sin(0 0.2 330k)
@@ -35,7 +30,8 @@ xa ap an aop aon vbp vcmc vdd 0 gm
 eho aho 0 vcmref 0 1
 vaop aop aho 0
 vaon aon aho 0
-* xb: inputs at vcmref, outputs free, own supply and ground pins for its currents
+* xb: inputs at vcmref, outputs free (their CM held by its own sense), own supply and
+* ground pins for its currents
 vddb vddb 0 {vdd}
 vssb vssb 0 0
 xb vcmref vcmref bop bon vbp vcmc vddb vssb gm
@@ -71,16 +67,17 @@ print vbp_mv vcmc_mv vocm_err_mv icell_ua load_share
 * output conductance of xb: common mode (both sides driven) and differential
 ac lin 1 1 1
 let gcm_gmb = 1/real(v(bop))/$gmbs
-* CM ring gain of a biquad (DR1): two inverting CM stages, node A with three cells'
-* CM conductance, node B with one: gmb^2 / (3 G_cm^2); Gm2's own CM conductance on A is
-* left out (it lowers the gain), so this is the review's estimate, to stay under 1/9
+* CM ring gain of a biquad (DR1), gmb^2 / (3 G_cm^2), from two inverting CM stages with
+* three cells' CM conductance on node A and one on node B. Gm2's own CM conductance on A
+* is left out (it lowers the gain), so the estimate errs high. It is held under 1/9.
 let ring_gain = 1/(3*gcm_gmb^2)
 print gcm_gmb ring_gain
 alter ibn ac=-1
 ac lin 1 1 1
 let go_gmb = 1/real(v(bop))/$gmbs
 print go_gmb
-* HD3 of xa's differential output current at 0.2 V peak, 330 kHz: 10 periods, last 3
+* HD3 of xa's differential output current at 0.2 V peak, 330 kHz, Fourier sums over the
+* last 3 of 10 periods
 tran 5n 30.303u 21.212u
 linearize i(vaon) i(vaop)
 let idt = i(vaon)-i(vaop)

@@ -7,9 +7,11 @@ pseudo-differential pairs whose bulk transconductance is held to 1/R of an on-ch
 string by a constant-gmb loop, so the cutoff follows 1/(R C) of two kit passives, and a
 3-bit trim on static pins centres it per process corner.
 
-This is the second cut: the whole filter is transistors, and its first biquad is drawn in
-Magic and simulated from its extracted layout inside the filter; the model and the
-datasheet come next. What is not met yet stands in `signoff/pending`, with its reason.
+This is the second cut: the whole filter is transistors, its first biquad is drawn in
+Magic and simulated from its extracted layout inside the filter, and a real-number
+SystemVerilog model (model/) takes its parameters from block simulations at each corner.
+The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met yet stands in
+`signoff/pending`, with its reason.
 
 ```
  vcmref (from outside) ----------------+----------------------+
@@ -41,8 +43,10 @@ its extracted layout (devices and wiring capacitance); gm, cmfb, bias and biquad
 their schematics. signoff's status reads "on the schematic" for a run in which any cell
 is a schematic, so each lpf figure below is from the extracted biquad1 inside the
 schematic filter; the biquad1 rows are from the extracted block alone (bias, cmfb and
-biquad2 of its bench on their schematics). None is from the model, which is not built
-yet. `make results` generates the tables into doc/results/ with every value. Both runs'
+biquad2 of its bench on their schematics). The rows model_match, model_dr and
+model_cutoff are from the model (model/), whose parameters the model bench fits in the
+same run to that filter at each corner; model_match compares its cutoff with the
+transistors'. `make results` generates the tables into doc/results/ with every value. Both runs'
 verdicts are SIGNOFF OPEN: every failure is on the pending list, signoff/pending, which
 gives the reason for each and the attempts made.
 
@@ -58,11 +62,11 @@ The rows of signoff/lpf.toml are given in the following table.
 | Phase margin of the master common-mode feedback loop | at least 50 | 55.275 | deg | fast | 55.275 | 86.577 | met on the schematic |
 | Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 17.547 | us | slow | 15.09 | 17.547 | met on the schematic |
 | Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.802 | uW | tt | 64.802 | 64.802 | met on the schematic |
-| The model's cutoff against the transistors' cutoff at the same corner | at most 3 |  | % |  |  |  | not measured |
+| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19637 | % | slow | 0.013385 | 0.19637 | met on the schematic |
 | Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.664 | dB | tt | 53.664 | 53.664 | met on the schematic |
 | Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.83 | dB | fast | 50.83 | 54.211 | met on the schematic |
 | Phase margin of the constant-gm bias loop | at least 50 | 67.117 | deg | fast | 67.117 | 69.076 | met on the schematic |
-| Dynamic range at 1% THD, on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
+| Dynamic range at 1% THD, on the model | at least 48 | 46.589 | dB | fast | 46.589 | 49.324 | missed on the schematic (stretch) |
 | Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91813 | MHz | fast temp=70 vdd=0.57 | 0.91813 | 1.0608 | missed on the schematic (stretch) |
 | Cutoff at the mid trim code (code 4), reported | no limit | 1.0147 | MHz | tt temp=0 vdd=0.57 | 0.82775 | 1.1378 | measured on the schematic (stretch) |
 | THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.7344 | % | fast vdd=0.57 | 1.7344 | 1.7344 | missed on the schematic |
@@ -71,13 +75,17 @@ The rows of signoff/lpf.toml are given in the following table.
 | Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 64.078 | deg | fast vdd=0.57 | 64.078 | 64.078 | met on the schematic |
 | The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.014536 |  | slow, sigma/mean of 40 samples | 0.014536 | 0.014536 | met on the schematic |
 | Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.6913 | % | fast | 6.3306 | 7.6913 | met on the schematic |
+| The model's cutoff after trim, at each corner's own supply and temperature | at least 0.9, at most 1.1 | 0.93088 | MHz | fast | 0.93088 | 0.99087 | met on the schematic |
 
 lv_yield passes 40 of 40 samples at slow 0 C and 39 of 40 at 70 C, where sample 21
 reads +6.16%. One of its runs stopped on a time step and passed when repeated with finer steps
 (doc/failures.md).
-The last six rows are the project's own: four hold the crossing of fast process and
-70 C with the 0.57 V supply, one the bias cell's share of the cutoff's mismatch, and one
-the cutoff's largest trim step.
+The last seven rows are the project's own: four hold the crossing of fast process and
+70 C with the 0.57 V supply, one the bias cell's share of the cutoff's mismatch, one
+the cutoff's largest trim step, and one the model's own cutoff after trim. The planted
+circuit faults (the error amplifier's inputs swapped, and the bias's replicas at the
+input devices' full width, which the model must follow) are caught by rows cmfb_pm and
+model_cutoff.
 
 The row of signoff/biquad1.toml is given in the following table; its DRC, LVS and
 extraction pass, and its planted layout fault is caught by LVS.
@@ -94,19 +102,24 @@ Two commands do all set-up:
 
     make          the main job: `signoff run` on every configuration in signoff/, then
                   the results table (doc/results/)
-    make test     the tests: the measurement code's tests (pytest), `signoff run` whole on
-                  every configuration in signoff/, then the pending list
+    make test     the tests: the measurement code's and the model's tests (pytest),
+                  `signoff run` whole on every configuration in signoff/, then the pending
+                  list
 
 Python packages are pinned in `requirements.txt`; `.ci/run` installs them in a venv
 (and the apt packages it needs) and runs `make test`. While designing:
 `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner, and
-`make design` runs the design benches (no rows) at every corner.
+`make design` runs the design benches (no rows) at every corner. After `make` and
+`make design`, `make plots` draws the datasheet's plots into doc/plots/ and `make records`
+runs the model's long records (THD against amplitude and frequency, a long spectrum) at
+each corner into doc/model_records.md.
 
 ## Tools the project needs
 
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (the layout script), KLayout's
-Python module for `$PYTHON_EXE` (the rppd marker layer and the layout plot), Python 3 with
-the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
+Python module for `$PYTHON_EXE` (the rppd marker layer and the layout plot), Icarus Verilog
+(`iverilog -g2012` and `vvp`, the model), Python 3 with the packages of `requirements.txt`
+(matplotlib for the plots only), and `signoff`, the sign-off command installed on the
 machine. The project's sign-off is `signoff run` on each configuration in signoff/:
 signoff/lpf.toml runs the benches at the typical, slow and fast corners, with a
 fixed-seed mismatch run where the specification asks for one, and holds each figure to
@@ -132,15 +145,19 @@ Exceptions:
   step (`extblock.py`), the plot (`plot.py`, `make plots`) and a reader of the wiring
   capacitance (`wiring.py`); GDS and extraction stay in build/.
 - `benches/`: plain ngspice decks (ac, tran, startup, cmfb, bias) and command benches
-  (cutoff, thd, noise, yield, bq1: these run the trim search, DR8), with the shared
+  (cutoff, thd, noise, yield, bq1, model: these run the trim search, DR8), with the shared
   fixture `benches/fixture.inc` and driver `benches/lpfbench.py`; `benches/design/`:
   design benches that no row names; `benches/crossings.toml`: the crossings of
   `make crossings` (not CI).
+- `model/`: the real-number SystemVerilog model (`gm.sv`, `biquad.sv`, `lpf.sv`) and its
+  bench (`lpf_tb.sv`), which the command bench `benches/model.py` compiles and runs with
+  the parameters that it fits at each corner; `benches/records.py` runs its long records.
+- `plots/`: the datasheet's plots (`datasheet.py`, `make plots`).
 - `meas/`: measurement code (raw files, cutoff, signed gain, THD, tones), product code
   with its tests in `tests/` (cases in `tests/cases/`); see doc/meas.md.
 - `signoff/`: the configurations (`lpf.toml`, `biquad1.toml`), their locked limits and
   the pending list.
-- `doc/`: the design review table (doc/design_review.rst), design failures
+- `doc/`: the datasheet (doc/datasheet.md), the design review table (doc/design_review.rst), design failures
   (doc/failures.md), block notes (doc/blocks/), the crossings (doc/crossings.md), the
   results of the whole run (doc/results/) and the layout plot (doc/plots/).
 

@@ -209,8 +209,9 @@
   80 kOhm is kept. pm_deg reads 86.0 / 99.3 / 79.6 (80.9 at ff 0.57 V 70 C), and
   t_settle_us 16.1 / 41.4 / 16.9 against 51.3 / 35.7 / 32.6 for the first cut.
   Slow is not settled in either. Seen in cmfb and startup at tt, slow and
-  fast, and in cmfb at four crossings. Row startup is still missed at slow
-  because of the master gm's sense node (doc/blocks/gm.md).
+  fast, and in cmfb at four crossings. Row startup then stayed missed at slow
+  because of the master gm's sense node (doc/blocks/gm.md); the power-up hold
+  and the bias's loop zero met it later (17.5 us at slow in the whole run).
 - **A filter CM ring hidden by a slow master.** With the gm cell's 100 fF
   feed-forward capacitors the filter's output CM swung 0.07-0.54 V (period
   15-20 us at tt and fast) once vcmc sat at its final value. It did so also with
@@ -439,7 +440,46 @@
   (doc/blocks/biquad1_layout.md, section 7). Seen in the signoff run of both
   configurations and in cutoff at tt, slow and fast.
 
-## 5 Measurement code (meas/)
+## 5 The model and its bench (model/, benches/model.py)
+
+- **The cell probe's sources pulled vcmref.** The probe holds one gm cell's
+  wells and outputs at vcmref plus a swept difference through voltage-controlled
+  sources, whose negative terminals were first on the vcmref pin itself. Their
+  currents then ran through the bench's 1 MOhm divider, and vbp moved 32.8 mV
+  over the input sweep at tt. The sources now return through a unity copy of
+  vcmref, and every probe point's vbp and vcmc must lie within 2 mV of the
+  filter's own power-up or the bench fails. Seen in model at tt.
+- **Node admittances that fit only near the cutoff.** Each section's node
+  capacitance and conductance were first read from the in-situ AC as
+  gmb (vin - vB) / vA - gmb - 3 go and gmb vA / vB - go. The apparent C1 of
+  biquad1 moved from 3.7 pF at 30 kHz to 2.7 pF at 1 MHz, because the cells'
+  own transconductance in situ differs slightly from the probe's, and the model's
+  cutoff read 1.5% low at tt. A second-order fit of each section's output alone
+  moved with its band (Q2 1.21 to 1.32), because each cell's transconductance
+  lags by about 4.5 ns (a phase of 1.6 degrees at 1 MHz). Fixed by a cell lag
+  measured in the probe's own AC run and a least-squares fit of both node
+  responses in the model's own equations, with node A weighted 0.1. The error
+  is then 0.2-0.4% whichever band from 20-100 kHz to 1.5-3 MHz is fitted. Seen
+  in model at tt and a scratch fit of its raw file.
+- **Forward Euler raised the model's cutoff.** With the nodes and the cell lag
+  integrated by forward Euler, the model's cutoff read 1.2% above its own
+  equations at a 0.95 ns step and 0.6% at 0.47 ns. The nodes and the lag now
+  take a second-order Adams-Bashforth step, which reads within 0.002% at
+  0.95 ns. Guarded by tests/test_model.py.
+- **The gm cell at half width does not run the filter.** The planted fault
+  first chosen for the model was the gm cell's input devices at half width.
+  biquad1 is simulated from its drawn layout, so the patch reaches only the
+  schematic cells (biquad2 and the master). The master then runs at half
+  current and sets vcmc for that, and biquad1's full-width cells sit 83 mV above
+  vcmref (node A) and 69 mV (node B) at tt. Every trim search refuses such a
+  filter, so the fault ended the model bench with an error instead of a figure.
+  The planted slip is now the bias's replica pair drawn at the input devices'
+  full width, which halves every cell's current, drawn cells included: the
+  transistors' cutoff reads 0.481 MHz at tt and 0.445 MHz at fast, and the
+  model's 0.483 and 0.446 MHz. Seen in model at tt and fast on a scratch copy
+  with each patch applied.
+
+## 6 Measurement code (meas/)
 
 - **Cutoff off by 0.5 % on a coarse grid.** The -3 dB point was first
   interpolated linearly in dB against log f. On a Butterworth response sampled
@@ -461,7 +501,7 @@
   now built from the file's own counts, and each asserts that it changed the
   file.
 
-## 6 Runs
+## 7 Runs
 
 Each entry names the run that showed the failure. Every run named here is in
 ngspice with the kit's models, through

@@ -120,6 +120,16 @@ Selectivity compares two tones only. For a dead filter both sit at the
 numerical floor and their ratio means nothing, so a bench that judges
 selectivity_db should also look at g1_db (the pass-band tone near 0 dB).
 
+`meas.step.response(t, y, step, freqs)` gives the frequency response of a
+discrete-time system from its step response y[n] at t[n] = n dt, as the DTFT of
+h[n] = y[n] - y[n-1] over the step. It is exact for a linear model stepped at dt, and
+the model bench reads the model's cutoff from it. `MeasError` is raised when the
+record is not uniform from n = 1, holds a value that is not finite, has a zero step, or
+has not settled (its last tenth moves more than 1e-4 of the final value).
+tests/test_step.py checks it on a forward-Euler first-order system whose discrete
+response is known exactly, at 1 and 2 MHz, with the step's size and sign divided out,
+and on damaged records.
+
 ## 6 Worst value
 
 `meas.pick.worst(values, sense)` returns (value, index) of the smallest value

@@ -270,16 +270,15 @@ runs 400 us instead of 200 us (doc/failures.md).
 
 ## 8 Open
 
-- Start-up meets the row at every corner with 2.5 us to spare at slow (section 7). The
-  crossings of doc/crossings.md (ss with bcs passives, ff with wcs, ss hot) were run on
-  the cell before the loop zero and were not run again.
+- Start-up meets the row at every corner with 2.5 us to spare at slow (section 7). At
+  the crossings of doc/crossings.md (ss with bcs passives, ff with wcs, ss hot) start-up
+  still misses (signoff/pending, crossings_startup).
 - The detector latch (su, kb) carries 37 fF on kb. Without it, power-up transients at
   slow stopped on a time step, with kb the fastest node just before the stop. One of the
   80 yield runs of this cut (sample 10 at 70 C) still stopped, and it ran through when
   repeated with finer steps (doc/failures.md).
 - At fast the bias current (12.7 uA) is outside design_bias's 30% window, so
   t_settle_us prints the run's length there although the cell does settle.
-- The cutoff bench's failures of section 6.
 
 ## 9 Runs
 

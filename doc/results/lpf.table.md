@@ -9,11 +9,11 @@
 | Phase margin of the master common-mode feedback loop | at least 50 | 55.275 | deg | fast | 55.275 | 86.577 | met on the schematic |
 | Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 17.547 | us | slow | 15.09 | 17.547 | met on the schematic |
 | Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 64.802 | uW | tt | 64.802 | 64.802 | met on the schematic |
-| The model's cutoff against the transistors' cutoff at the same corner | at most 3 |  | % |  |  |  | not measured |
+| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19637 | % | slow | 0.013385 | 0.19637 | met on the schematic |
 | Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.664 | dB | tt | 53.664 | 53.664 | met on the schematic |
 | Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.83 | dB | fast | 50.83 | 54.211 | met on the schematic |
 | Phase margin of the constant-gm bias loop | at least 50 | 67.117 | deg | fast | 67.117 | 69.076 | met on the schematic |
-| Dynamic range at 1% THD, on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
+| Dynamic range at 1% THD, on the model | at least 48 | 46.589 | dB | fast | 46.589 | 49.324 | missed on the schematic (stretch) |
 | Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91813 | MHz | fast temp=70 vdd=0.57 | 0.91813 | 1.0608 | missed on the schematic (stretch) |
 | Cutoff at the mid trim code (code 4), reported | no limit | 1.0147 | MHz | tt temp=0 vdd=0.57 | 0.82775 | 1.1378 | measured on the schematic (stretch) |
 | THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.7344 | % | fast vdd=0.57 | 1.7344 | 1.7344 | missed on the schematic |
@@ -22,3 +22,4 @@
 | Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 64.078 | deg | fast vdd=0.57 | 64.078 | 64.078 | met on the schematic |
 | The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.014536 |  | slow, sigma/mean of 40 samples | 0.014536 | 0.014536 | met on the schematic |
 | Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.6913 | % | fast | 6.3306 | 7.6913 | met on the schematic |
+| The model's cutoff after trim, at each corner's own supply and temperature | at least 0.9, at most 1.1 | 0.93088 | MHz | fast | 0.93088 | 0.99087 | met on the schematic |

@@ -1,0 +1,231 @@
+# lpf: 1 MHz fourth-order Butterworth Gm-C low-pass filter, 0.6 V, IHP SG13G2
+
+## 1 Description
+
+lpf is a fourth-order Butterworth low-pass filter with a 1 MHz cutoff for the channel
+select of a low-IF receiver. It runs from a 0.57-0.66 V rail over 0-70 C on IHP SG13G2
+(sg13_lv MOS, cap_cmim and rppd only). It is built from two Gm-C biquads (Q 0.541, then
+1.307) of bulk-driven pseudo-differential transconductors. An on-chip constant-gmb loop
+holds every input device's bulk transconductance to 1/R of an rppd string, and a 3-bit
+trim on static pins selects a tap of that string so that the cutoff can be centred per
+process corner. A master common-mode loop sets every cell's loads so that the outputs
+sit at the reference vcmref.
+
+Every figure on this page names its source. "Extracted" means the filter with biquad1
+simulated from its drawn and extracted layout (devices and wiring capacitance) and the
+other cells on their schematics. "Schematic" means every cell on its schematic.
+"Model" means the real-number SystemVerilog model of section 11. Unless a figure says
+otherwise, it comes from the whole run `signoff run signoff/lpf.toml` of this release
+(`make`), whose tables are in doc/results/. Noise is a .noise estimate.
+
+![Cutoff at the three corners](plots/ac_corners.png)
+
+## 2 Pins
+
+The top cell is `lpf` (cells/lpf.spice). Its pins are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | differential input, common mode at vcmref |
+| outp, outn | output | differential output, common mode at vcmref, 0.25 pF a side nominal load |
+| vcmref | input | common-mode reference (gates and wells only, under 1 nA) |
+| t2, t1, t0 | input | static trim code, t2 the most significant bit, code 4 (1 0 0) nominal |
+| vdd | supply | 0.57-0.66 V |
+| vss | supply | ground |
+
+## 3 Operating conditions
+
+The operating conditions of the rows of section 4 are given in the following table.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 0.57 | 0.60 | 0.66 | V |
+| Temperature | 0 | 27 | 70 | C |
+| vcmref | | vdd/2 | | V |
+| Source impedance, a side | | 10 | | kOhm |
+| Output load, a side | | 0.25 | | pF |
+
+The rows hold at the nominal load of 0.25 pF a side, which is counted in biquad2's output
+node. Section 9 gives the cutoff against the load.
+
+The three corners are tt (typical, 0.6 V, 27 C), slow (ss MOS, high rppd and MIM, 0 C,
+0.57 V) and fast (ff MOS, low rppd and MIM, 70 C, 0.66 V). The cutoff is also held at
+every combination of 0.57, 0.6 and 0.66 V with 0, 27 and 70 C at each corner.
+
+## 4 Electrical characteristics
+
+The figures of the whole run are given in the following table. The cutoff, THD, noise
+and model rows run at each corner's trim code (tt 4, slow 6, fast 3), and the others at
+code 4. Every figure is from the filter with biquad1 extracted, except the model's rows,
+which are from the model fitted to that filter. A range gives the least and the greatest
+value over the points that the row holds.
+
+| Parameter | Condition | tt | slow | fast | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Cutoff (-3 dB) after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | 0.918-1.026 | 0.938-1.060 | 0.918-1.061 | 0.90-1.10 | MHz |
+| Cutoff at code 4 | same points | 0.918-1.026 | 0.828-0.931 | 0.992-1.138 | reported | MHz |
+| DC gain | | -0.71 | -2.75 | -1.16 | -1.5 to 1.5 | dB |
+| THD, 0.4 Vpp differential, 330 kHz | | 0.33 | 0.63 | 0.91 | 1 | % |
+| THD, as above | fast, 70 C, 0.57 V | | | 1.73 | 1 | % |
+| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 50.8 | at least 40 | dB |
+| Input-referred noise, 1 kHz-1 MHz | .noise estimate | 893 | | | 1000 | uV rms |
+| Power, idle | 0.6 V, 27 C | 64.8 | | | 80 | uW |
+| Bias start-up from a 10 us ramp | to 2% of final current | 17.1 | 17.5 | 15.1 | 20 | us |
+| Bias start-up, as above | fast, 70 C, 0.57 V | | | 16.9 | 20 | us |
+| Master CMFB phase margin | | 61.3 | 86.6 | 55.3 | at least 50 | deg |
+| Master CMFB phase margin | fast, 70 C, 0.57 V | | | 56.0 | at least 50 | deg |
+| Bias loop phase margin | | 68.7 | 69.1 | 67.1 | at least 50 | deg |
+| Bias loop phase margin | fast, 70 C, 0.57 V | | | 64.1 | at least 50 | deg |
+| Model cutoff against transistors | same code and point | 0.11 | 0.20 | 0.01 | 3 | % |
+| Model cutoff after trim | corner's own point | 0.991 | 0.949 | 0.931 | 0.90-1.10 | MHz |
+| Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.3 | 46.6 | at least 48 (stretch) | dB |
+
+The DC gain at slow (-2.75 dB) and the THD at fast, 70 C, 0.57 V (1.73%) miss their
+limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
+and fast). Section 12 lists them.
+
+## 5 Trim
+
+The three pins t2 t1 t0 select one of eight taps of the bias's rppd string (code 4 is
+nominal). The code that centres each process corner is found on the nominal circuit at
+0.6 V and 27 C and then applied at every supply and temperature point. The cutoff of the
+nominal circuit at every code is plotted below (whole run, cutoff bench). The largest
+step between adjacent codes is 7.19 / 6.33 / 7.69% at tt / slow / fast against a limit
+of 8%. The trimmed codes are 4 / 6 / 3.
+
+![Cutoff against trim code](plots/trim_codes.png)
+
+## 6 Mismatch
+
+In 40 fixed-seed mismatch samples at slow and 0.57 V, every sample at 0 C and 39 of 40
+at 70 C keep the output common mode within 50 mV of vcmref and the cutoff within 5% of
+the nominal circuit at the same code (limit 38 of 40). The one miss at 70 C reads +6.16%.
+The bias cell's own share, gmb sigma over mean in 40 samples at slow and 0.57 V, is
+1.45% against the project's budget of 1.5%.
+
+## 7 Noise
+
+The input-referred noise density at tt (code 4, 0.6 V, 27 C) is plotted below. It
+integrates to 893 uV rms over 1 kHz-1 MHz. It is ngspice's .noise estimate of the whole
+filter with its bench driver, whose two 10 kOhm source resistors add about 18 uV rms. The
+density falls from about 4.0 uV/sqrt(Hz) at 1 kHz to about 0.8 uV/sqrt(Hz) near 200 kHz,
+and rises again toward 1 MHz as the filter's own gain falls.
+
+![Input-referred noise density](plots/noise_density.png)
+
+## 8 Linearity
+
+The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.33 / 0.63 / 0.91% at
+tt / slow / fast (section 4). The model's THD against the input amplitude at 330 kHz is
+plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the transistors'
+0.33 / 0.63 / 0.91%, because it holds only each cell's input cubic term from a DC sweep
+and none of the outputs' swing, which the transistors add at slow and fast. Its
+amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
+
+![THD against amplitude, model](plots/thd_amplitude.png)
+
+## 9 Output load
+
+The output load is part of biquad2's output node, so the cutoff falls as the load
+grows. The cutoff at each corner's trim code and own point against the load a side is
+given in the following table (design bench design_load, `make design`, extracted
+biquad1). The rows hold at 0.25 pF. Read linearly between the table's points, a load above about
+0.36 pF (fast), 0.41 pF (slow) or 0.53 pF (tt) a side takes the cutoff at the corner's
+own point below 0.9 MHz.
+
+| Load a side (pF) | tt (MHz) | slow (MHz) | fast (MHz) |
+|---|---|---|---|
+| 0.10 | 1.046 | 0.998 | 0.981 |
+| 0.25 | 0.990 | 0.947 | 0.931 |
+| 0.50 | 0.910 | 0.872 | 0.857 |
+| 1.00 | 0.785 | 0.751 | 0.739 |
+
+![Cutoff against output load](plots/cutoff_load.png)
+
+## 10 Layout
+
+biquad1 (four gm cells, the damping resistor and the four MIM capacitors) is drawn by
+a Magic Tcl script from the kit's device generators (layout/biquad1.tcl, `make layout`).
+It is 561.3 x 185.2 um (1.038e5 um2). In the whole run `signoff run
+signoff/biquad1.toml` it passes the kit's DRC decks (main and maximal, LU.b included) and
+LVS, and its planted dropped via is caught by LVS. Its pole after trim, from the
+extracted block, is 0.976 / 1.110 / 0.938 MHz at tt / slow / fast against 0.90-1.10 MHz,
+so slow misses (section 12). gm, cmfb, bias and biquad2 are not drawn yet.
+
+![biquad1 layout](plots/biquad1_layout.png)
+
+## 11 Model
+
+The model (model/, real-number SystemVerilog, run in Icarus with `iverilog -g2012`)
+writes each section's two nodes as their state equations, differential, with totals a
+side:
+
+    C1 dvA/dt = i1 + i2 + i4 - gA vA        C2 dvB/dt = i3 - gB vB
+
+Each of the four cells of a section (input, damping, A to B, B back to A) is a
+transconductance with a lag, a cubic term and an output conductance:
+
+    i = gmb v (1 - c3 v^2) / (1 + s tau) - go vout
+
+where v is the cell's differential input and c3 = 1/(4 V3^2) (negative where the cell
+expands). The nodes and the lag take a fixed step of 0.947 ns (3200 steps a period of
+330 kHz) by a second-order Adams-Bashforth rule, which reads the cutoff of its own
+equations within 0.002% (tests/test_model.py). A parameter file that lacks a key, repeats
+one, holds an unknown one or a value that is not a finite number stops the run with an
+error.
+
+The model bench (`model`, benches/model.py) makes its parameters at each corner in the
+same run, at the trim code that centres the corner at 0.6 V and 27 C and at the corner's
+own supply and temperature:
+- gmb, go and c3 from DC sweeps of one gm cell whose gate and correction are the
+  filter's own vbp and vcmc (inputs swept over +/-0.2 V, outputs over +/-0.1 V around
+  vcmref), and tau from the same cell's AC phase over 0.2-2 MHz;
+- C1, gA, C2 and gB of each section from a least-squares fit of the model's section to
+  the transistors' node responses vA/vin and vB/vin over 20 kHz-2 MHz (node A weighted
+  0.1, because the cutoff rests on the section's output);
+- the transistors' cutoff from the filter's own AC run, and the input-referred noise from
+  its .noise run at the same point.
+
+The model's cutoff comes from its step response (1 mV, 30 us), and its THD from tones at
+330 kHz over ten whole periods after 6 us. The dynamic range is the rms input amplitude
+at 1% THD over the .noise estimate of the input-referred noise.
+
+The parameters that the whole run's model bench fitted at each corner are given in the
+following table (figures of the bench `model`).
+
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Trim code | 4 | 6 | 3 | |
+| gmb | 12.54 | 13.04 | 12.82 | uS |
+| go / gmb | 0.0224 | 0.1136 | 0.0347 | |
+| c3 | -0.266 | -0.218 | -0.358 | 1/V2 |
+| tau | 4.59 | 4.30 | 4.81 | ns |
+| biquad1 C1, C2 | 2.509, 1.451 | 2.552, 1.418 | 2.550, 1.527 | pF |
+| biquad1 gA / gmb (damping resistor) | 1.597 | 1.406 | 1.723 | |
+| biquad2 C1, C2 | 2.532, 1.541 | 2.666, 1.579 | 2.454, 1.517 | pF |
+| Fit residual, biquad1 and biquad2 outputs | 0.034, 0.020 | 0.017, 0.009 | 0.044, 0.028 | dB rms |
+| Transistors' cutoff | 0.990 | 0.947 | 0.931 | MHz |
+| Model's cutoff | 0.991 | 0.949 | 0.931 | MHz |
+
+The model is differential: it carries no common mode, so the sections' common-mode ring
+after power-up (section 12) is not in it.
+
+The model's long records (THD against amplitude and frequency, a 200-period spectrum) are
+in doc/model_records.md (`make records`).
+
+## 12 Open items
+
+The following items of the specification are not met in this release. Each stands in
+signoff/pending with its attempts.
+
+| Item | Figure | Limit |
+|---|---|---|
+| DC gain at slow (code 4) | -2.75 dB | -1.5 to 1.5 dB |
+| THD at fast, 70 C, 0.57 V | 1.73% | 1% |
+| biquad1's pole at slow, extracted block | 1.110 MHz | 0.90-1.10 MHz |
+| Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
+| Cutoff within 6% (stretch) | 0.918 MHz at 70 C | 0.94-1.06 MHz |
+
+Note that at tt both outputs ring together after power-up by up to 80 mV about vcmref
+at about 60 kHz for more than 50 us (startup and tran of the whole run). No row holds
+this ring yet, and signoff/pending lists it.
