@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # datasheet.py  the datasheet's plots from sign-off and design runs
 # ---------------------------------------------------------------------------
-"""Usage: python3 plots/datasheet.py [--spec DIR] [--design DIR] [--out DIR] [--skip-missing]"""
-
 import argparse
 import csv
 import math

@@ -1,3 +1,6 @@
+******************************************************************************
+* bw4_fd_1mhz.cir  ideal Butterworth, 1 MHz, fully differential
+******************************************************************************
 * Ideal fourth-order Butterworth low-pass, fc = 1 MHz, fully differential.
 * Input inp/inn (ac +-0.5: 1 V differential), output outp/outn.
 * Two Gm-C biquads of ideal differential transconductors: each is a pair of

@@ -1,3 +1,6 @@
+******************************************************************************
+* bw4_fd_1mhz_crossed.cir  ideal Butterworth with Gm1 crossed, inverted
+******************************************************************************
 * Planted circuit case: bw4_fd_1mhz.cir with its input transconductor Gm1 crossed
 * (inp and inn swapped at G11p/G11n): the filter is inverted, DC gain -1.
 * Ideal fourth-order Butterworth low-pass, fc = 1 MHz, fully differential.

@@ -1,3 +1,6 @@
+******************************************************************************
+* bw4_se_1mhz.cir  ideal Butterworth, 1 MHz, single-ended core
+******************************************************************************
 * Ideal fourth-order Butterworth low-pass, fc = 1 MHz, single-ended core with a
 * differential output pair (outp - outn = the filter's output; in = its input).
 * Two Gm-C biquads (two-integrator loops) of ideal VCCS (G) and capacitors:

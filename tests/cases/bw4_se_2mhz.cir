@@ -1,3 +1,6 @@
+******************************************************************************
+* bw4_se_2mhz.cir  ideal Butterworth at 2 MHz, planted case
+******************************************************************************
 * Planted circuit case: bw4_se_1mhz.cir at twice the cutoff (capacitors half as large):
 * the cutoff row's 0.90-1.10 MHz window must catch it.
 * Ideal fourth-order Butterworth low-pass, fc = 2 MHz, single-ended core with a

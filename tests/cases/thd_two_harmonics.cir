@@ -1,3 +1,6 @@
+******************************************************************************
+* thd_two_harmonics.cir  known distorted tone for THD
+******************************************************************************
 * A known distorted differential signal for the THD measurement, no filter:
 * outp - outn = 0.2 sin(330 kHz) + 2 mV sin(660 kHz, 30 deg) + 1 mV sin(990 kHz, 60 deg)
 * (0.4 Vpp, second harmonic 1 %, third 0.5 %): THD = sqrt(1^2 + 0.5^2) % = 1.1180 %.

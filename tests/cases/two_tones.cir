@@ -1,3 +1,6 @@
+******************************************************************************
+* two_tones.cir  two known tones for selectivity
+******************************************************************************
 * Two known tones for the tone measurement, no filter:
 * outp - outn = 0.5 sin(100 kHz) + 5 mV sin(5 MHz): A(5 MHz) is 40 dB below A(100 kHz).
 * Each side carries half, in opposite phase; sources in series add.

@@ -1,7 +1,13 @@
 # Results
 
-Generated files: `make results` (run by `make` after `signoff run` on every
-configuration) copies each configuration's table and figures from
-build/signoff/NAME/spec/ into NAME.table.md and NAME.values.csv here. Do not edit
-them by hand; rerun `make`. The figures are from the schematic unless the
-table's status says extracted.
+## 1 Generated files
+
+`make results` (run by `make` after `signoff run` on every configuration) copies each
+configuration's table and figures from build/signoff/NAME/spec/ into NAME.table.md and
+NAME.values.csv here. They are not edited by hand; `make` writes them again.
+
+## 2 Netlists
+
+signoff's status reads "on the schematic" for a run in which any cell is a schematic. In
+every row of lpf, biquad1 is simulated from its extracted layout inside the filter and the
+other cells from their schematics. The rows of biquad1 are from its extracted block alone.
