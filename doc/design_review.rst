@@ -329,9 +329,9 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - medium
      - The planted slip is the bias's replica pair at the input devices' full width,
        which halves every cell's current, drawn cells included
-     - Fault bias_replicas_full_width on row model_cutoff in the whole run; on a scratch
-       copy the transistors read 0.481 / 0.445 MHz at tt / fast and the model 0.483 /
-       0.446 MHz
+     - Fault bias_replicas_full_width, caught by row model_cutoff in the whole run: the
+       transistors read 0.481 / 0.498 / 0.445 MHz at code 7 and the model 0.480 / 0.498 /
+       0.443 MHz (ext)
      - answered
    * - N11
      - The cell probe's sources returned their currents through the vcmref pin's 1 MOhm

@@ -475,9 +475,10 @@
   filter, so the fault ended the model bench with an error instead of a figure.
   The planted slip is now the bias's replica pair drawn at the input devices'
   full width, which halves every cell's current, drawn cells included: the
-  transistors' cutoff reads 0.481 MHz at tt and 0.445 MHz at fast, and the
-  model's 0.483 and 0.446 MHz. Seen in model at tt and fast on a scratch copy
-  with each patch applied.
+  transistors' cutoff reads 0.481 / 0.498 / 0.445 MHz at tt / slow / fast (code
+  7) and the model's 0.480 / 0.498 / 0.443 MHz in the whole run's fault run. The
+  half-width case was seen in model at tt on a scratch copy with its patch
+  applied.
 
 ## 6 Measurement code (meas/)
 
