@@ -228,6 +228,14 @@ def save(fig, out, name, source):
     return path
 
 
+def one_netlist(what, curves, idx):
+    """The netlist words that every corner's curve shares (item idx of each)."""
+    words = {c[idx] for c in curves.values()}
+    if len(words) != 1:
+        raise BadInput(f"{what}: the corners ran on different netlists: {words}")
+    return words.pop()
+
+
 class Plots:
     def __init__(self, args):
         self.spec = Path(args.spec)
@@ -266,10 +274,8 @@ class Plots:
             return int(code), f, h, netlist_words(folder)
 
         curves = self.corners_with("ac_corners.png", fetch)
-        words = {c[3] for c in curves.values()}
-        if len(words) != 1:
-            raise BadInput(f"ac_corners.png: the corners ran on different netlists: {words}")
-        fig, ax = new_axes(f"AC gain at each corner after trim ({words.pop()})",
+        words = one_netlist("ac_corners.png", curves, 3)
+        fig, ax = new_axes(f"AC gain at each corner after trim ({words})",
                            "Frequency (Hz)", "Gain (dB)")
         for corner, (code, f, h, _) in curves.items():
             vdd, temp = self.points[corner]
@@ -304,11 +310,9 @@ class Plots:
             return fcs, int(figure_of(figures, "code", folder)), netlist_words(folder)
 
         curves = self.corners_with("trim_codes.png", fetch)
-        words = {c[2] for c in curves.values()}
-        if len(words) != 1:
-            raise BadInput(f"trim_codes.png: the corners ran on different netlists: {words}")
+        words = one_netlist("trim_codes.png", curves, 2)
         fig, ax = new_axes(f"Cutoff against trim code, nominal circuit at {lb.TRIM_VDD:g} V, "
-                           f"{lb.TRIM_TEMP:g} C\n({words.pop()})", "Trim code", "Cutoff (MHz)")
+                           f"{lb.TRIM_TEMP:g} C\n({words})", "Trim code", "Cutoff (MHz)")
         for corner, (fcs, code, _) in curves.items():
             ax.plot(list(lb.CODES), fcs, "o-", color=COLOURS[corner],
                     label=f"{corner}, trimmed to code {code}")
@@ -393,10 +397,8 @@ class Plots:
             return [figures[names[pf]] for pf in load.LOADS_PF], int(figures["code"]), words
 
         curves = self.corners_with("cutoff_load.png", fetch)
-        words = {c[2] for c in curves.values()}
-        if len(words) != 1:
-            raise BadInput(f"cutoff_load.png: the corners ran on different netlists: {words}")
-        fig, ax = new_axes(f"Cutoff against output load after trim ({words.pop()})",
+        words = one_netlist("cutoff_load.png", curves, 2)
+        fig, ax = new_axes(f"Cutoff against output load after trim ({words})",
                            "Load capacitance a side (pF)", "Cutoff (MHz)")
         for corner, (fcs, code, _) in curves.items():
             vdd, temp = self.points[corner]
