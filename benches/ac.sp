@@ -21,7 +21,7 @@ write ac_ac.raw v(outp) v(outn) v(inp) v(inn)
 let vdd_dc = @vddip[dc]
 alter @vddip[pwl] = [ 0 0 1e-5 $&vdd_dc ]
 alter @vbsup[pwl] = [ 0 0 1e-5 $&vdd_dc ]
-tran 20n 400u 0 0.5u uic
+tran 20n 120u 0 0.5u uic
 write ac_pu.raw v(xdut.xbq1.ap) v(xdut.xbq1.an) v(xdut.m1p) v(xdut.m1n) v(xdut.xbq2.ap) v(xdut.xbq2.an) v(outp) v(outn) v(xdut.vbp) v(xdut.vcmc) v(vcmref) v(vdd)
 .endc
 .end

@@ -1,8 +1,24 @@
 # ---------------------------------------------------------------------------
-# cutoff.py  -3 dB cutoff after trim and at code 4
+# cutoff.py  -3 dB cutoff and DC gain after trim, cutoff at code 4
 # ---------------------------------------------------------------------------
 
 import lpfbench as lb
+from ac_post import INVERTED_DB
+
+
+def gain_db_of(env, tag):
+    """Signed DC gain of the AC that fc_at_point wrote under tag, as bench ac reads it."""
+    r = lb.read_raw(env.dir / f"{tag}_ac.raw")
+    f, h = lb.mac.response(r, "outp", "outn", "inp", "inn")
+    try:
+        gain_db, sign = lb.mac.dc_gain(f, h)
+    except lb.MeasError as err:
+        raise lb.BenchError(f"{tag}: {err}") from err
+    if sign < 0:
+        print(f"inverted at the trimmed code: the signed DC gain is -{10 ** (gain_db / 20):.4f}; "
+              f"gain_trim_db is printed as {INVERTED_DB:g}")
+        return INVERTED_DB
+    return gain_db
 
 
 def bench(env):
@@ -17,6 +33,7 @@ def bench(env):
     lb.figure("code", code)
     lb.figure("fc_mhz", fc[code] / 1e6)
     lb.figure("fc_mid_mhz", fc[4] / 1e6)
+    lb.figure("gain_trim_db", gain_db_of(env, f"pt_{code}"))
 
 
 if __name__ == "__main__":

@@ -24,10 +24,10 @@ CODES = range(8)
 FC_TARGET_HZ = 1.0e6
 
 # ---- operating points
-# The power-up runs 400 us, because biquad2's CM ring decays with about 65 us at fast
-# 0.57 V and still swung +/-9 mV there at 200 us.
+# The power-up runs 120 us, four times the 30 us in which row cm_settle holds each output
+# within 5 mV of its final value (400 us while biquad2's CM ring decayed with about 65 us).
 RAMP_S = 10e-6
-POWERUP_S = 400e-6
+POWERUP_S = 120e-6
 # Every operating point is compared with the end of a power-up from 0 V (DR10), because
 # ngspice silently turns a failed operating point into a transient one, and the CM ring
 # of a biquad has an unstable balanced point.

@@ -73,10 +73,18 @@ xpd2 g1 pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
 * 2.4 pF: at 4.1 pF the loop crossed over at 46-66 kHz, and its tail held start-up at fast
 * 0.57 V to 23.9 us; 2.4 pF without xrz overshot by 38% at slow
 xcg vdd gz cap_cmim w=40u l=40u
-* loop zero, about 470 kOhm at tt: 105 kHz (slow) to 210 kHz (fast), by the 77-116 kHz
-* crossover. At 0.5u/200u start-up at fast 0.57 V took 23.4 us, and at 0.5u/300u the
-* detector never engaged there: xnao's leakage through xrz held g1 under vdd on the ramp.
-xrz gz g1 vss rhigh w=0.5u l=160u
+* loop zero xrz*, about 520 kOhm at tt, 725 kOhm at slow and 375 kOhm at fast, by the
+* 75-108 kHz crossover. An rppd alone moves 10% over the corners, and start-up at slow then
+* took 19.3 us. xrzn, from vdd in weak inversion, adds the rise at slow, and xrzr2 bounds it
+* where g1 sits higher (840 kOhm at code 0, slow). xrzp, from vss, keeps g1 at gz on the
+* ramp, where xrzn is off.
+* At 600 kOhm at fast the detector did not engage at 0.57 V: xnao's leakage through the zero
+* held g1 under vdd on the ramp. The rppd lie over an nwell at vdd for the same reason: with
+* their 0.1 fF/um to vss, gz fell behind vdd on the ramp and start-up there took 23.2 us.
+xrzr1 gz z1 vdd rppd w=0.5u l=689u
+xrzr2 z1 g1 vdd rppd w=0.5u l=1083u
+xrzn z1 vdd g1 vss sg13_lv_nmos w=0.5u l=1u ng=1
+xrzp z1 vss g1 vdd sg13_lv_pmos w=1.2u l=1u ng=1
 * vbp sits near 0 V at slow with the upper codes, where no sink on vbp keeps its output
 * resistance: the gain is taken at g1 and an NMOS follower sets vbp.
 xf vdd g1 vbp vss sg13_lv_nmos w=20u l=2u ng=2

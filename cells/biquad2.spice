@@ -4,24 +4,27 @@
 .subckt biquad2 inp inn outp outn vbp vcmc vdd vss
 
 * ---- transconductors
+* 436 fF feed-forward capacitors: with 150 fF the outputs' CM rang at about 60 kHz for
+* over 100 us after power-up at tt (the nodes' MIMs give up what they gain)
 * Gm1, input
-x1 inp  inn  ap   an   vbp vcmc vdd vss gm
+x1 inp  inn  ap   an   vbp vcmc vdd vss gm cff=17u
 * Gm2, damping
-x2 an   ap   ap   an   vbp vcmc vdd vss gm
+x2 an   ap   ap   an   vbp vcmc vdd vss gm cff=17u
 * Gm3, A to B
-x3 ap   an   outp outn vbp vcmc vdd vss gm
+x3 ap   an   outp outn vbp vcmc vdd vss gm cff=17u
 * Gm4, B back to A (DC gain Gm1 / Gm4)
-x4 outn outp ap   an   vbp vcmc vdd vss gm
+x4 outn outp ap   an   vbp vcmc vdd vss gm cff=17u
 
 * ---- capacitors
 * fo = gmb / (2 pi sqrt(C1 C2)), Q = sqrt(C1 / C2), C1 and C2 being node totals a side.
 * The MIM parts are what the cells' own capacitance leaves (bulk inputs, drains,
 * feed-forward capacitors and, on B, the 0.25 pF load of the next stage), fitted in situ
-* by design_biquad at tt.
-xc1p ap vss cap_cmim w=27.29u l=27.29u
-xc1n an vss cap_cmim w=27.29u l=27.29u
-xc2p outp vss cap_cmim w=20.99u l=20.99u
-xc2n outn vss cap_cmim w=20.99u l=20.99u
+* by design_biquad at tt with cff=10u, then less the larger feed-forward capacitors
+* (285 fF a cell: three on A, one on B).
+xc1p ap vss cap_cmim w=13.31u l=13.31u
+xc1n an vss cap_cmim w=13.31u l=13.31u
+xc2p outp vss cap_cmim w=15.85u l=15.85u
+xc2n outn vss cap_cmim w=15.85u l=15.85u
 
 * ---- wire loads, the cells' outputs included
 xwap ap   vss cparasitic c=25f

@@ -1,7 +1,7 @@
 ******************************************************************************
 * gm.spice  bulk-driven pseudo-differential transconductor
 ******************************************************************************
-.subckt gm inp inn outp outn vbp vcmc vdd vss
+.subckt gm inp inn outp outn vbp vcmc vdd vss cff=10u
 
 * ---- input pair
 * l=5u: gds/gmb about 0.02, HD3 0.26% at tt and 0.36% at ff 70 C for 0.4 Vpp (l=2u:
@@ -55,7 +55,9 @@ xcd dn vss cap_cmim w=18u l=18u
 xin h dn vss vss sg13_lv_nmos w=0.5u l=0.5u
 xip h dn vdd vdd sg13_lv_pmos w=1u l=0.5u
 
-* feed-forward, 150 fF a side
-xcfp outp sn cap_cmim w=10u l=10u
-xcfn outn sn cap_cmim w=10u l=10u
+* feed-forward, 150 fF a side at cff=10u. The sense node's gates take C_ff / (C_ff +
+* C_sense) of the outputs' CM above a few kHz, and that share of G_cm must hold the
+* section's CM loop (two inverting stages): biquad2 takes cff=17u (436 fF).
+xcfp outp sn cap_cmim w={cff} l={cff}
+xcfn outn sn cap_cmim w={cff} l={cff}
 .ends gm

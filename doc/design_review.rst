@@ -5,9 +5,9 @@ lpf design review table
 1 Findings
 ==========
 
-The following table holds every finding of the plan's reviews (DR1-DR23), the five
+The following table holds every finding of the plan's reviews (DR1-DR29), the five
 cases of the plan's second review (Case 1-5) and the findings of the runs of this cut
-(N1-N11). Each row gives the failing case, its severity, the fix or the reason for none,
+(N1-N13). Each row gives the failing case, its severity, the fix or the reason for none,
 the row or run that covers it with its figure, and the status. A figure marked sch is
 from the schematic, and one marked ext is from the extracted layout of biquad1. Figures
 at the three corners are written tt / slow / fast. A name in parentheses in the status
@@ -30,10 +30,11 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The master's correction moves the loads' current both ways (M3b on M5), and the
        loads of every cell carry the whole side current
      - G_cm/gmb 1.42 / 3.33 / 1.88 and ring gain 0.165 / 0.030 / 0.094 (design_gm,
-       sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). At fast 0.57 V the
-       CM ring after power-up decays with about 65 us (cutoff at fast, ext)
-     - open at tt, where the ring gain is over 1/9, and at fast 0.57 V, where the ring
-       decays slowly (dr1_cm_ring)
+       sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). With 436 fF
+       feed-forward capacitors in biquad2's cells, row cm_settle reads 28.8 / 25.0 /
+       18.3 us (startup, ext)
+     - open at tt, where the ring gain is over 1/9 and biquad1 still rings by about
+       5 mV (dr1_cm_ring)
    * - DR2
      - A weak-inversion pair misses the THD row
      - high
@@ -194,6 +195,57 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The power-up hold of each cell's sense node, released after the bias has started
      - As DR13 (row startup and startup at slow, ext)
      - start-up met. The CM tail rule is open at slow by 0.2 mV (dr13_cm_tail)
+   * - DR24
+     - No room at 0.57 V for a large degeneration or a cascode under the outputs' swing
+     - high
+     - Plan: every current-path device keeps about 4.5 kT/q of Vds at +/-0.1 V, with about
+       50 mV of fixed rppd degeneration and cascodes only on node A's cells
+     - design_study (sch): the present cell's xm4b keeps 15-20 mV at fast, the shift
+       cell's loads at least 151 mV but its current source 84-89 mV
+     - open (dr24_headroom)
+   * - DR25
+     - The input drains near triode give a second THD term at fast 70 C 0.57 V
+     - high
+     - Plan: a lower-inversion input pair with the bias's replicas and taps set again
+     - design_study (sch): HD3 at +/-0.1 V 1.58% (present) and 1.29% (shift) at fast
+       0.57 V. No lower-inversion pair was run in the study
+     - open (dr25_input_drains)
+   * - DR26
+     - DC gain needs Gm3's loss at 0.03 gmb at the trimmed code
+     - high
+     - Plan: Gm3's loss at most 0.03 gmb at every trimmed code, at code 7 at slow and at
+       the crossings, and a project row for the DC gain at the trimmed code
+     - design_study (sch): loss 0.139 / 0.162 gmb at slow codes 6 / 7 (present),
+       0.18-0.26 (shift), 0.12-0.68 (split). Row dc_gain_trimmed: slow -3.58 dB at
+       0 C 0.57 V (code 6), tt and fast met (cutoff, ext)
+     - open (dr26_node_b_loss)
+   * - DR27
+     - The sections' CM loop rings at tt with a damping of about 0.05 after power-up
+     - high
+     - Plan: the sense node's own capacitance at most about twice C_ff, the CM loop's
+       damping at least 0.5, and a project row for the outputs' CM within 5 mV by 30 us
+     - design_study (sch), biquad2's CM step: with 150 fF in its cells the present cell
+       peaked at 2.8-6.2 times its final value (damping 0.35 at tt), and with 436 fF it
+       peaks at 1.5-2.5 times without undershoot. Row cm_settle 28.8 / 25.0 / 18.3 us
+       (startup, ext), against 100 (unsettled) / 17.2 / 33.9 us with 150 fF
+     - met in biquad2. Open in biquad1, drawn with 150 fF (dr27_cm_ring_phase)
+   * - DR28
+     - The sections' Q is low at slow and fast, with no aim
+     - medium
+     - Plan: each section's fo and Q fitted in situ at each corner's trimmed code
+     - design_fits (ext): biquad1 fo +4.0 / +25.6 / +11.1% of the filter's cutoff and
+       Q +1.7 / +5.2 / -4.1%, biquad2 fo +2.1 / +12.3 / +14.2% and Q -2.2 / -24.3 / -7.8%
+     - open (dr28_section_q)
+   * - DR29
+     - Forward body bias and a triode divider fail on arithmetic, and the gate-side
+       directions are unmeasured
+     - medium
+     - Study the master-set shift of the loads' gates, a lower-inversion pair and a Gm3
+       of its own, not the body bias or the divider
+     - design_study (sch): the shift through the strings has a window of about 0.1-0.27 V
+       for the loads' gates at 0.57 V against a need of 0.06-0.22 V. No candidate meets
+       the rules (doc/blocks/gm.md, section 7)
+     - open (dr29_directions)
    * - Case 1
      - The binding cutoff row never ran with the extracted first biquad
      - high
@@ -299,11 +351,12 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        fast 0.57 V, so the operating-point check at the end of a 200 us power-up passed
        or failed on the ring's phase
      - medium
-     - The power-up of the command benches and of ac runs 400 us. The ring itself is
-       DR1's
-     - At fast, 9 of 9 cutoff points pass with 400 us, and 7 of 9 with 200 us and the
-       first cut of the bias's loop zero (0.5u/120u) (cutoff, ext)
-     - open (dr1_cm_ring)
+     - biquad2's cells take 436 fF feed-forward capacitors, which damp the ring, and the
+       power-up of the command benches and of ac runs 120 us, four times row
+       cm_settle's 30 us
+     - Row cm_settle 28.8 / 25.0 / 18.3 us (startup, ext). Every cutoff point at every
+       corner passes its check with 120 us (cutoff, ext)
+     - answered
    * - N8
      - The model's sections taken from node admittances, gmb (vin - vB) / vA - gmb - 3 go
        and gmb vA / vB - go, fit only near the cutoff (biquad1's C1 reads 3.7 pF at
@@ -341,6 +394,24 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        vcmc must lie within 2 mV of the filter's own power-up
      - model at every corner (the check passes)
      - answered
+   * - N12
+     - The bulk-driven inputs' n-wells are filter nodes, and their junction to the
+       substrate is modelled nowhere (neither the kit's MOS model nor Magic's extraction)
+     - medium
+     - None yet. The well's area and edge are known from the drawing (333 um2 and 122 um
+       a device in biquad1)
+     - design_nodes (ext): the wells that the simulation does hold are 1046 fF of
+       biquad1's node A at tt, 570 fF of it the dummies in the input devices' wells
+     - open (nwell_substrate_junction)
+   * - N13
+     - The bias loop's zero resistor was an rhigh, outside the specification's device set
+       (sg13_lv MOS, cap_cmim, rppd)
+     - medium
+     - An rppd network with a weak-inversion NMOS (gate at vdd) and a PMOS (gate at vss),
+       its rppd over an n-well at vdd (doc/blocks/bias.md, section 10)
+     - bias_pm 69.7 / 70.2 / 69.6 deg and start-up 17.15 / 17.68 / 15.09 us (bias and
+       startup, sch bias, ext biquad1); design_bias_mc 1.498% against 1.5%
+     - answered
 
 2 Runs
 ======
@@ -370,6 +441,16 @@ The runs named in the table are given in the following table.
    * - design_load
      - ``signoff sim signoff/lpf.toml design_load --corner C`` (``make design``)
      - This cut.
+   * - design_study
+     - ``signoff sim signoff/lpf.toml design_study --corner C``
+     - The cell of this cut and the two study cells of benches/design/study/, each at
+       the corner's points (doc/blocks/gm.md, section 7).
+   * - design_fits
+     - ``signoff sim signoff/lpf.toml design_fits --corner C`` (``make design``)
+     - This cut.
+   * - design_nodes
+     - ``signoff sim signoff/lpf.toml design_nodes --corner C`` (``make design``)
+     - This cut, at code 4 (doc/blocks/gm.md, section 8).
    * - model records
      - ``make records`` after the whole run
      - The model with each corner's parameters from the whole run's model bench

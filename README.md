@@ -4,10 +4,15 @@
 a low-IF receiver, at transistor level on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd). It
 runs from 0.57 to 0.66 V over 0 to 70 C. Its transconductors are bulk-driven
 pseudo-differential pairs whose bulk transconductance is held to 1/R of an on-chip rppd
-string by a constant-gmb loop, so the cutoff follows 1/(R C) of two kit passives, and a
-3-bit trim on static pins centres it per process corner.
+string by a constant-gmb loop, and a 3-bit trim on static pins centres the cutoff per
+process corner. The cutoff goes as gmb / (2 pi sqrt(C1 C2)) with gmb a kit passive's
+1/R, but C is a kit passive (cap_cmim) for only about a fifth of biquad1's node
+capacitance and a half to two thirds of biquad2's. The rest is the cells' own wells,
+drains and sense devices and the wiring (design_nodes, doc/blocks/gm.md, section 8).
 
-This is the second cut: the whole filter is transistors, its first biquad is drawn in
+This is the second cut, with the first changes of the third (biquad2's feed-forward
+capacitors against the CM ring, the bias's loop zero in rppd and MOS, a study of the
+loads in doc/blocks/gm.md). The whole filter is transistors, its first biquad is drawn in
 Magic and simulated from its extracted layout inside the filter, and a real-number
 SystemVerilog model (model/) takes its parameters from block simulations at each corner.
 The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met yet stands in

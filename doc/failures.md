@@ -93,6 +93,16 @@
   excited the ring harder. Fixed by a 400 us power-up in the command benches and
   in ac, with which cutoff at fast is within the check at every point. The ring
   itself is finding DR1 (signoff/pending, dr1_cm_ring). Seen in cutoff at fast.
+- **The sections' CM ring after power-up.** At tt the outputs' CM rang by up to
+  80 mV at about 60 kHz for more than 100 us after the supply ramp, a ring that
+  no row held until cm_settle. Above a few kHz a cell's sense node passes only
+  C_ff / (C_ff + C_sense) of the outputs' CM to the loads, and the two inverting
+  CM stages of biquad2 closed a loop gain near one there. Fixed in biquad2 by
+  436 fF feed-forward capacitors (gm with cff=17u), with its MIMs smaller by the
+  same amount: cm_settle reads 28.8 / 25.0 / 18.3 us. 294 fF gave 39.6 us at tt.
+  biquad1, drawn with 150 fF, still rings by about 5 mV (dr1_cm_ring). The
+  power-up of the command benches and of ac then went back from 400 to 120 us.
+  Seen in startup at tt, slow and fast.
 - **A mismatch sample whose cutoff could not be measured voided row lv_yield.**
   In the whole run with biquad1's MIMs centred (not kept), sample 29 at slow
   70 C had a passband that dipped from -1.97 dB at 20 kHz to -2.50 dB at 40 kHz
@@ -306,6 +316,24 @@
   start-up set again (doc/blocks/gm.md, section 6). Seen in thd at fast 0.57 V,
   tt, fast and slow 0.57 V, and in scratch cell runs.
 
+### 2.3 Third-cut study
+
+- **Loads' gates shifted through the sense strings.** The master's current drawn from each
+  cell's sense node through its own strings moved the loads' gates 25-244 mV below the
+  outputs' CM, and the CM step settled in 2-14 us at tt and fast. The short loads that
+  fit the gate window lost 0.18-0.26 gmb with 25 mV of rppd under them, the noise rose by
+  up to 24%, the strings left a 60 us tail at slow, and the shift's current source kept
+  84-89 mV at fast. At 0.57 V the loads' need (0.06-0.22 V) spans more than the window
+  between the source's headroom and the sense node. Not taken (doc/blocks/gm.md,
+  section 7). Seen in design_study at tt, slow and fast.
+- **Loads on the master's line with a bulk-driven sense.** The sense pair doubled the
+  cell's current and its noise, its HD3 read 1.7-127% with the outputs swung, and the
+  CM step grew at fast. Not taken. Seen in design_study at tt, slow and fast.
+- **Short corrected loads against the CM ring.** M3b/M4b at 64u/0.5u with 300 fF
+  feed-forward capacitors cut the CM step's peak at tt from 6.2 to 2.5 times its final
+  value, but at slow, where M5 keeps under 60 mV, the loss rose to 0.395 gmb. Not taken.
+  Seen in a scratch copy of design_study at tt, slow and fast.
+
 ## 3 The constant-gmb bias
 
 ### 3.1 First cut
@@ -413,6 +441,25 @@
   kept the detector from engaging at fast 0.57 V (doc/blocks/bias.md,
   section 7). Seen in startup, bias and design_bias at tt, slow and fast, and in
   design_bias_mc at slow.
+
+### 3.3 Loop zero in rppd and MOS
+
+- **An rppd alone as the loop zero.** The rhigh's sheet spread had raised the zero about
+  1.33 times at slow and lowered it to about 0.7 times at fast, and an rppd moves only
+  10%. With 0.5u/1020u, pm_deg read 66.1 at slow (69.1 with the rhigh) and start-up
+  19.3 us there. Fixed by an NMOS with its gate at vdd, in weak inversion, beside the
+  rppd. Seen in scratch copies of bias and startup.
+- **An NMOS resistor in series with the zero.** On the supply ramp g1 sits at vdd and the
+  NMOS is off, so g1 was cut off from xcg and start-up at tt read 23.0 us. Fixed by a
+  PMOS with its gate at vss in parallel. Seen in a scratch copy of startup.
+- **rppd over the substrate in the zero.** Their 0.1 fF/um to vss made a divider with
+  xcg, gz lagged vdd on the ramp, and at fast 0.57 V the detector never engaged (23.2 us).
+  Fixed by the rppd's third terminal at vdd, drawn over an n-well. Seen in a scratch copy
+  of startup at fast 0.57 V.
+- **A zero that followed the trim code.** With rppd in series with the MOS pair alone,
+  the weak-inversion NMOS moved about 2.3 times over the 25 mV of g1 between codes, and
+  at slow code 0 pm_deg fell to 55.1 (66.7 with the rhigh). Fixed by a second rppd in
+  parallel with the MOS pair. Seen in a scratch copy of bias at code 0.
 
 ## 4 The layout of biquad1
 

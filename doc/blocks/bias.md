@@ -31,9 +31,9 @@ at their sources, and the diode and the comparison sinks carry the same switch, 
 on.
 
 The comparison is made at g1, a high-impedance node with a 2.4 pF MIM to vdd (the
-dominant pole) in series with xrz, a 0.5u/160u rhigh of about 470 kOhm at tt. The zero
-that xrz adds, at about 105 kHz (slow) to 210 kHz (fast), lies by the loop's 77-116 kHz
-crossover. An NMOS follower (xf) carries g1 down to vbp.
+dominant pole) in series with the loop zero, the devices named xrz* (section 10), of
+about 520 kOhm at tt. The zero they add, at about 83 kHz (slow) to 197 kHz (fast), lies
+by the loop's 75-108 kHz crossover. An NMOS follower (xf) carries g1 down to vbp.
 
 - The buffer is a gate-driven NMOS pair (32u/8u) with a PMOS mirror, in unity gain,
   driving the string's centre. It absorbs the difference between the string's source
@@ -287,3 +287,63 @@ figure on this page, in ngspice with the kit's models, run through `signoff sim`
 figure is from a layout of the bias or from the model, and the filter benches run with
 biquad1 extracted where they say so. Section 6 says which figures come from the filter
 benches and on which cut.
+
+## 10 Loop zero
+
+The loop zero is built from rppd and MOS devices only. Its first form, a 0.5u/160u rhigh,
+lay outside the specification's device set. The rppd xrzr1 (0.5u/689u, 350 kOhm at tt)
+runs from gz to z1. From z1 to g1, the rppd xrzr2 (0.5u/1083u, 550 kOhm) lies in parallel
+with two MOS devices. xrzn is an NMOS of 0.5u/1u with its gate at vdd, in weak inversion
+at 0.25 to 0.32 V, which gives the zero its rise at slow. xrzr2 bounds that rise where g1
+sits higher, as at code 0. xrzp is a PMOS of 1.2u/1u with its gate at vss and its well at
+vdd. It carries little at the operating point, but on the supply ramp, with g1 near vdd
+and xrzn off, it keeps g1 at gz. Both rppd lie over an nwell tied to vdd, so that their
+capacitance (about 0.1 fF per um) does not hold gz under vdd on the ramp. Their bodies
+take 886 um2, against the 1600 um2 of xcg. The layout is not drawn.
+
+The network's resistance is given in the following table, from an operating point of the
+network alone with g1 held at the cell's own value. The values at codes 0 and 7 move g1
+by vbp's shift at those codes, 25 mV.
+
+| Point | g1 (V) | Network (kOhm) | rhigh 0.5u/160u (kOhm) |
+|---|---|---|---|
+| tt, code 4 | 0.306 | 519 | 518 |
+| slow, code 4 | 0.251 | 725 | 689 |
+| fast, code 4 | 0.407 | 374 | 352 |
+| fast at 0.57 V, code 4 | 0.265 | 379 | 352 |
+| slow, code 0 | 0.276 | 840 | 689 |
+| slow, code 7 | 0.226 | 611 | 689 |
+| fast, ramp at vdd 0.5 V | 0.40 | 389 | 352 |
+
+The loop's figures with the network are given in the following table, from
+`signoff sim signoff/lpf.toml bias --corner C` and
+`signoff sim signoff/lpf.toml startup --corner C` (C = tt, slow, fast, where fast also
+runs fast process at 70 C and 0.57 V). The bias is on its schematic and biquad1 is
+extracted. The rhigh row of bias_pm is the same command on the cell with the rhigh. The
+rhigh row of startup comes from the same runs' decks with the rhigh put back in a scratch
+copy, so that both rows share the rest of the filter's netlist.
+
+| Figure | tt | slow | fast | fast 0.57 V |
+|---|---|---|---|---|
+| bias_pm: pm_deg, network | 69.7 | 70.2 | 69.6 | 66.2 |
+| bias_pm: pm_deg, rhigh | 68.7 | 69.1 | 67.1 | 64.1 |
+| bias_pm: ugf (kHz), network | 100 | 75 | 108 | 84 |
+| startup: t_settle_us, network | 17.15 | 17.68 | 15.09 | 17.79 |
+| startup: t_settle_us, rhigh | 17.19 | 17.73 | 15.09 | 16.93 |
+| startup: power_uw, network | 64.8 | 56.0 | 77.1 | 69.4 |
+
+At codes 0 and 7 (scratch copies of the bias deck with the code changed) pm_deg reads
+70.1 / 69.5 / 70.4 and 67.7 / 67.9 / 69.6 at tt / slow / fast, against 67.7 / 66.7 / 67.9
+and 69.2 / 71.1 / 67.6 with the rhigh. design_bias at tt, slow and fast gives the same
+operating point, gmb at every code and start-up leftover as a scratch copy with the rhigh,
+and the copy without the start-up branch still stays off. Its own start-up time at slow
+falls from 17.4 to 14.7 us, and the others move by 0.3 us at most. design_bias_mc at
+slow, 0.57 V, 40 samples reads 1.498% against the row's 1.5% (1.454% with the rhigh).
+With the network written as the cell's last devices the same run reads 1.393%, so the
+difference comes from the samples drawn and not from the network.
+
+An rppd alone (0.5u/1020u, 518 kOhm at tt) moves 10% over the corners. In scratch copies
+of the bias and startup decks, on the filter's netlist before its present biquad2, it read
+pm_deg 66.1 at slow and start-up 19.3 us at slow and 16.2 us at fast. With the rppd's
+third terminal at vss, an earlier sizing of the network took 23.2 us at fast 0.57 V, and
+the detector did not engage. Sections 2 to 7 give the figures of the cut with the rhigh.

@@ -219,7 +219,293 @@ None is taken. Attempt 3 is the way on. The trim's reach and the bias's start-up
 set again for its lower-inversion replicas, and then every row of the filter must be
 run. The row stays open (signoff/pending).
 
-## 7 Open
+## 7 Load topologies for the third cut
+
+The second cut's loads take their gates from the sense node, at the outputs' CM, so the
+NMOS threshold's corner spread lands in the degeneration under them. The design bench
+design_study (benches/design/study.py) compares that cell with two topologies whose loads
+take their gate bias elsewhere. Every candidate keeps the 20u/5u input pair and the
+triode sense strings with 150 fF feed-forward capacitors.
+
+- present: cells/gm.spice (loads' gates on the sense node, the master's vcmc on the
+  degeneration M5/M6).
+- shift (benches/design/study/gm_shift.spice): loads 128u/1u over 25 mV of rppd, gates on
+  the sense node, which the master's current xmi (gate vcmc) pulls below the outputs' CM
+  through the cell's own strings.
+- split (benches/design/study/gm_split.spice): long loads 16u/16u with their gates on the
+  master's line vcmc alone, and the cell's own CM held by a bulk-driven PMOS pair of the
+  input device's size, its wells on the sense node.
+
+The bench sets vbp where a replica pair of the input device gives the code's gmb, and an
+ideal master (a copy of the cell with free outputs) sets vcmc for its outputs' CM at
+vcmref. One cell then gives its loss and G_cm (AC at 1 Hz), the sense node's capacitance
+against its feed-forward capacitance (from the sense node's share of an output CM drive
+at 1 MHz), its output capacitance and its input-referred noise from 1 kHz to 1 MHz. A
+second copy has its inputs and its outputs swung by +/-0.1 V a side at 330 kHz, which
+gives the third harmonic of its output current and the lowest Vds of each current-path
+device (input devices and loads; the shift's current source xmi included). The ring is
+cells/biquad2.spice with the candidate's cells and the same vbp and vcmc, stepped by 0.2 uA of CM
+current into each output; the bench prints the CM's peak over its final value, the
+settling to within 5% of the step and a damping from the half-period decrement (1.0
+where the step has no undershoot). The codes are each corner's trimmed codes in the
+second cut's whole run, and code 7 at slow.
+
+The following table gives the three cells at the study's points (schematic, design_study
+at tt, slow and fast).
+
+| Cell | Point | Loss (gmb) | G_cm (gmb) | C_sense / C_ff | CM step peak / final | CM step settling (us) | HD3 (%) | Lowest Vds (mV) | vcmc (mV) | Current (uA) | Noise (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| present | tt, code 4 | 0.023 | 1.42 | 1.83 | 2.45 | 47 | 0.43 | 80 (xm4b) | 217 | 10.9 | 1016 |
+| present | slow, code 6 | 0.139 | 4.14 | 1.60 | 1.53 | 78 | 1.20 | 144 (xm4b) | 305 | 13.3 | 1079 |
+| present | slow 70 C, code 6 | 0.079 | 1.79 | 1.65 | 1.92 | 74 | 3.55 | 91 (xm4b) | 254 | 14.8 | 1106 |
+| present | slow, code 7 | 0.162 | 4.66 | 1.61 | 1.53 | 78 | 1.57 | 146 (xm4b) | 314 | 14.6 | 1084 |
+| present | fast, code 3 | 0.037 | 1.86 | 2.03 | 2.34 | 25 | 0.38 | 15 (xm4b) | 115 | 9.4 | 977 |
+| present | fast 0.57 V, code 3 | 0.042 | 1.54 | 1.98 | 2.46 | 29 | 1.58 | 20 (xm4b) | 137 | 10.2 | 1051 |
+| shift | tt, code 4 | 0.210 | 3.39 | 1.31 | 1.00 | 21 | 0.43 | 175 (xmi) | 211 | 11.3 | 1209 |
+| shift | slow, code 6 | 0.216 | 5.68 | 1.04 | 1.17 | 53 | 1.27 | 156 (xm4) | 178 | 13.8 | 1134 |
+| shift | slow 70 C, code 6 | 0.263 | 3.69 | 1.15 | 1.00 | 22 | 4.21 | 151 (xm4) | 189 | 15.4 | 1305 |
+| shift | slow, code 7 | 0.217 | 6.29 | 1.03 | 1.27 | 65 | 1.65 | 153 (xm4) | 156 | 15.2 | 1105 |
+| shift | fast, code 3 | 0.183 | 1.49 | 1.67 | 1.00 | 22 | 0.11 | 84 (xmi) | 235 | 9.8 | 1211 |
+| shift | fast 0.57 V, code 3 | 0.222 | 2.05 | 1.59 | 1.00 | 23 | 1.29 | 89 (xmi) | 181 | 10.6 | 1303 |
+| split | tt, code 4 | 0.169 | 1.25 | 1.79 | 2.05 | 44 | 4.90 | 200 (xm2) | 416 | 21.2 | 1358 |
+| split | slow, code 6 | 0.219 | 1.31 | 1.49 | 1.50 | 77 | 11.06 | 185 (xm2) | 471 | 26.0 | 1355 |
+| split | slow 70 C, code 6 | 0.681 | 1.67 | 1.55 | 1.33 | 61 | 127.04 | 185 (xm2) | 501 | 28.6 | 3328 |
+| split | slow, code 7 | 0.244 | 1.33 | 1.49 | 1.48 | 77 | 15.15 | 185 (xm2) | 484 | 28.6 | 1367 |
+| split | fast, code 3 | 0.121 | 1.04 | 2.18 | 2.24 | 18 | 1.71 | 230 (xm2) | 365 | 18.1 | 1318 |
+| split | fast 0.57 V, code 3 | 0.226 | 1.20 | 2.10 | 1.99 | 26 | 12.81 | 185 (xm2) | 378 | 19.6 | 1531 |
+
+The ring in the table is biquad2 as the filter now builds it, with 436 fF feed-forward
+capacitors in its cells (section 7.1), while the cell's own columns are at 150 fF. The
+CM step reads the sense network as well as the loop gain. Where the loads' gates take
+only a share of the outputs' CM at high frequency, the first response is set by that
+share and the rest follows with the strings' time constant. The same bench on the second
+cut's biquad2 (150 fF in every cell, an earlier run of design_study) gave the present
+cell a step that peaked at 2.8-6.2 times its final value and settled in 17-71 us, with a
+damping of 0.35 at tt, and the shift cell one that settled in 2-14 us at tt and fast.
+With 436 fF neither cell's step undershoots (peaks of 1.5-2.5 and 1.0-1.3). The settling
+to 5% of the step, 0.6 mV here, then takes 21-78 us, because the strings' time constant
+grows with the feed-forward capacitance. At slow the strings are some hundreds of MOhm at
+ss 0 C.
+
+- present misses the loss rule at slow (0.139 gmb at code 6 and 0.162 at code 7 against
+  0.03 for Gm3) and the headroom rule at fast (xm4b down to 15-20 mV of Vds at the
+  negative peak, HD3 1.58% at 0.57 V).
+- shift meets the headroom rule on its loads (at least 151 mV of Vds). Its short loads,
+  though, lose 0.18-0.26 gmb, because 25 mV of degeneration multiplies their output
+  resistance by less than two, and its noise is 1.11-1.31 mV against 0.98-1.11 mV (the
+  short loads' flicker noise). At fast its current source xmi keeps only 84-89 mV,
+  because the loads then need their gates at about 0.06-0.09 V.
+- split misses every rule. The sense pair doubles the current and the noise, and the
+  loads on a common line leave each cell's CM to a G_cm of 1.0-1.7 gmb. With 150 fF in
+  biquad2 its ring grew at fast (a damping of -0.07).
+
+The shift's window is the limit of the gate-side direction at 0.57 V. A current source
+on the sense node needs about 0.1 V (3.5 kT/q at 70 C), and the sense node sits at the
+outputs' CM, 0.285 V at 0.57 V, less the shift. Loads of W/L 128 at l=1u need their
+gates at 0.223 V at ss 0 C and 0.062-0.066 V at ff 70 C to sink the side current
+(scratch DC sweep of one load at the replica's current), a spread of 160 mV, to which
+code 7's 18% more current at slow adds an estimated 5 mV. Any fixed degeneration adds to
+the slow end. With 30u of rppd (about 40 mV) under 128u/0.5u loads the slow corner needs
+its gates 28 mV above the sense node, where a downward shift cannot reach. Longer loads
+cut the loss but not enough for Gm3: 48u/4u over 25 mV of rppd lost 0.053-0.100 gmb
+(scratch, the shift cell at tt, fast and 70 C) with 0.77 pF of gate a side, five times
+C_ff, and still no slow solution.
+
+Three further trials on the present cell (scratch copies of the study's decks) bound the
+next step.
+
+- The ring is the Gm3-Gm4 CM loop, not one node's. By hand estimate, a single node with
+  the present sense is overdamped (DC G_cm 1.42 gmb, C_sense 1.83 C_ff, and a strings'
+  time constant of some 40 us at tt for an estimated 100 MOhm a string). Above a few
+  kHz, though, each node's CM conductance falls to its high-frequency share, about G_cm
+  C_ff / (C_ff + C_sense), near 0.5 gmb at tt. The two inverting CM stages of a section
+  then close a loop gain of about gmb^2 / (G_A G_B), which the same estimate puts near
+  0.8 with three cells on node A and one on node B. The rule C_sense at most 2 C_ff is
+  therefore not enough. Node B's high-frequency CM conductance must itself be above gmb.
+- M3b/M4b at 64u/0.5u with 14u MIMs as C_ff (about 300 fF) brought C_sense to 0.81 C_ff
+  at tt, and the CM step's peak from 6.2 to 2.5 times its final value. At slow, where M5
+  keeps under 60 mV, the short loads' loss rose to 0.395 gmb (0.445 at code 7), with
+  1.59 mV of noise, and each output's capacitance grew by about 100 fF.
+- The master's correction does not mark the slow corner. A 4u/2u device on vcmc carries
+  520 / 458 / 320 nA at tt / slow / fast (470-511 nA at the other points), because the
+  error amplifier's diode makes vcmc follow the NMOS threshold. A cancellation scaled by
+  that current cannot follow the slow corner's extra loss (0.11 gmb).
+
+No candidate is taken, and the filter keeps the present cell. The study goes on with
+cells of two kinds: node A's cells (Gm1, Gm2, Gm4), whose outputs swing about a quarter
+of node B's, with cascoded loads under the shifted gates, and a Gm3 of its own. The input
+pair's gds alone moves from 0.020 to 0.042 gmb between fast and slow 70 C (scratch
+operating points of the shift cell), so Gm3's cancellation must follow the input device,
+not a fixed width.
+
+### 7.1 biquad2's feed-forward capacitors
+
+biquad2's four cells take 436 fF feed-forward capacitors (gm with cff=17u) in place of
+150 fF, and its MIMs give up what the cells gain (node A 13.31 um squares from 27.29 um,
+node B 15.85 um from 20.99 um), so each node's differential capacitance stays. The trim
+search reads 0.98985 MHz at tt against 0.98976 MHz before, and biquad2's fitted Q 1.2783
+against 1.2782 (design_fits at tt, biquad1 extracted). biquad1 is drawn with 150 fF and
+keeps it, because its nodes have no MIM left to give up.
+
+Row cm_settle (startup, biquad1 extracted) reads as the following table gives. The
+14u column is a scratch copy of the same change at 294 fF. 17u is the largest that node
+A's MIM allows, 268 fF a side being left.
+
+| Point | 150 fF | 294 fF | 436 fF |
+|---|---|---|---|
+| tt | 100 us, unsettled | 39.6 us | 28.8 us |
+| tt, 0.57 V | 66.0 us | 23.0 us | 23.5 us |
+| slow | 17.2 us | not run | 25.0 us |
+| fast | 33.9 us | not run | 18.3 us |
+| fast, 0.57 V | 58.0 us | not run | 23.6 us |
+
+At tt the outputs' CM now swings +3.7, -4.4 and +1.7 mV about its final value at 30, 38
+and 46 us, against +23, -32 and +40 mV before. The rest of the ring is biquad1's, whose
+node B swings -4.6 and -5.1 mV at 34 and 38 us (a scratch copy of startup that saves
+the section nodes). At slow the larger capacitors slow the sense node through the
+strings, and cm_settle rises from 17.2 to 25.0 us.
+
+With the ring damped, the command benches' power-up (benches/lpfbench.py, benches/ac.sp)
+runs 120 us in place of 400 us, four times cm_settle's 30 us. Every point of cutoff at
+tt, slow and fast passed its operating-point check with 120 us (a scratch copy), and
+cutoff's user time fell to 702 / 1054 / 669 s at tt / slow / fast.
+
+## 8 Node capacitance
+
+The design bench design_nodes (benches/design/nodes.py) splits the total capacitance of
+each filter node a side by its source. It runs the whole filter at code 4, not the
+trimmed code, at the corner's supply and temperature, with biquad1 from its **extracted
+layout** and the other cells on their schematics. The figures in this section are from
+`signoff sim signoff/lpf.toml design_nodes --corner C` at tt, slow and fast, and the
+split is taken at 1 MHz, near each section's fo.
+
+The parts are read as follows.
+
+- The MIMs to ground and the feed-forward MIMs take each cap_cmim's capacitance in the
+  operating point, which is the area and edge terms of the corner's cap model.
+- A device counts with each terminal on the node. The terminal takes its PSP
+  operating-point capacitances to the device's other terminals (the intrinsic cbb, cbg,
+  cbs, cbd and their kin), its gate overlap (cgsol, cgdol) and its source or drain
+  junction (cjs, cjd). The gate-to-well overlap has no operating-point variable and is
+  left out.
+- A capacitance to the node's partner counts twice, because the partner swings opposite.
+  Any other net counts once. The sense node is a ground for differential signals, so the
+  feed-forward MIM counts at its full value.
+- Input wells are every PMOS whose well is the node, counted whole. These are the input
+  devices, M7/M8 and, in the drawn biquad1, the dummies in the input devices' wells.
+  Gm2's input device has its drain on its own well's node and counts here too.
+- Drains are the drains of the input devices, M7/M8 and the loads. Sense and hold are
+  the hold's transmission gates and the sense strings.
+- The strings' inner nodes follow the node at low frequency through some tens of MOhm.
+  The bench therefore reads each string, and biquad1's damping resistor, from a copy in
+  the same run whose ends follow the real nets.
+- Wiring is the extracted capacitors on the node for biquad1, a coupling to the partner
+  counted twice and any other once, and the cparasitic wire loads for biquad2. The
+  extracted capacitors are fixed values and do not follow the corner, while the
+  cparasitic loads do.
+
+The check is an AC run that drives the pair with +1 and -1 A while the other three pairs
+are held to ground by 1 mF each. The capacitance a side is Im(2 / (vp - vn)) / (2 pi f).
+The sum of the parts lies within 0.2% of it on biquad1 and within 0.8% on biquad2 at tt
+and slow, and 0.7-1.7% under it at fast. At 100 kHz each node reads 3-8% more (biquad1's
+node A 2.731 pF against 2.560 pF at tt), because the strings' inner nodes follow the node
+there. The sum agrees as closely at 100 kHz.
+
+Each part a side at tt is given in the following table, in fF. Devices are the wells,
+drains and sense together.
+
+| Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
+|---|---|---|---|---|
+| MIM to ground | 136 | 136 | 268 | 379 |
+| Input wells | 1046 | 793 | 484 | 261 |
+| of which dummies | 570 | 285 | - | - |
+| Drains | 302 | 105 | 282 | 98 |
+| Sense and hold | 170 | 57 | 182 | 61 |
+| Feed-forward MIM | 455 | 152 | 1309 | 436 |
+| Cells' own | 1973 | 1106 | 2256 | 856 |
+| Wiring | 445 | 182 | 25 | 15 |
+| Damping resistor | 10 | - | - | - |
+| Load | - | - | - | 250 |
+| Total | 2564 | 1425 | 2549 | 1501 |
+| AC check, 1 MHz | 2560 | 1424 | 2568 | 1507 |
+| Design value | 1080 | 3700 | 2610 | 1530 |
+| Total against design (%) | +137.4 | -61.5 | -2.3 | -1.9 |
+| MIM to ground (%) | 5.3 | 9.6 | 10.5 | 25.3 |
+| MIM with feed-forward (%) | 23.1 | 20.2 | 61.8 | 54.3 |
+| Devices (%) | 59.2 | 67.0 | 37.2 | 28.0 |
+
+The same split at slow (ss, 0 C, 0.57 V, cap wcs) is given in the following table.
+
+| Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
+|---|---|---|---|---|
+| MIM to ground | 150 | 150 | 294 | 417 |
+| Input wells | 1007 | 762 | 463 | 250 |
+| of which dummies | 551 | 276 | - | - |
+| Drains | 304 | 105 | 282 | 99 |
+| Sense and hold | 129 | 43 | 141 | 47 |
+| Feed-forward MIM | 500 | 167 | 1439 | 480 |
+| Cells' own | 1940 | 1077 | 2325 | 875 |
+| Wiring | 445 | 182 | 28 | 16 |
+| Damping resistor | 10 | - | - | - |
+| Load | - | - | - | 250 |
+| Total | 2544 | 1409 | 2647 | 1558 |
+| AC check, 1 MHz | 2540 | 1408 | 2661 | 1563 |
+| Design value | 1080 | 3700 | 2610 | 1530 |
+| Total against design (%) | +135.6 | -61.9 | +1.4 | +1.8 |
+| MIM to ground (%) | 5.9 | 10.6 | 11.1 | 26.8 |
+| MIM with feed-forward (%) | 25.5 | 22.5 | 65.5 | 57.5 |
+| Devices (%) | 56.6 | 64.6 | 33.5 | 25.4 |
+
+The same split at fast (ff, 70 C, 0.66 V, cap bcs) is given in the following table.
+
+| Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
+|---|---|---|---|---|
+| MIM to ground | 123 | 123 | 241 | 342 |
+| Input wells | 1123 | 855 | 523 | 282 |
+| of which dummies | 609 | 305 | - | - |
+| Drains | 306 | 106 | 287 | 100 |
+| Sense and hold | 202 | 68 | 214 | 71 |
+| Feed-forward MIM | 410 | 137 | 1179 | 393 |
+| Cells' own | 2041 | 1165 | 2203 | 847 |
+| Wiring | 445 | 182 | 22 | 14 |
+| Damping resistor | 10 | - | - | - |
+| Load | - | - | - | 250 |
+| Total | 2618 | 1470 | 2467 | 1452 |
+| AC check, 1 MHz | 2647 | 1479 | 2511 | 1467 |
+| Design value | 1080 | 3700 | 2610 | 1530 |
+| Total against design (%) | +142.4 | -60.3 | -5.5 | -5.1 |
+| MIM to ground (%) | 4.7 | 8.4 | 9.8 | 23.5 |
+| MIM with feed-forward (%) | 20.3 | 17.7 | 57.6 | 50.6 |
+| Devices (%) | 62.3 | 70.0 | 41.5 | 31.3 |
+
+- biquad1's node A stands well above 1.08 pF by design, because the damping resistor
+  takes part of the damping (cells/biquad1.spice), and its node B well under 3.70 pF. The
+  section's fo follows sqrt(C1 C2), which is 1.911 pF at tt against 2.000 pF designed.
+- In the drawn biquad1 each input device's wells also hold four 5u/5u dummies (d = g =
+  s = vdd) of 71 fF each at tt. They add 570 fF to node A and 285 fF to node B, more
+  than the wells of the drawn input devices beside them.
+- In the extracted biquad1, an carries 49-54 fF more than ap, and m1n 18 fF more than
+  m1p.
+- The n-well's own junction to the substrate is not measured. Neither the kit's MOS
+  model nor Magic's SG13G2 extraction rules carry it, so these figures and every
+  simulation of the filter leave it out. Each input device in biquad1 is drawn in two
+  n-wells of 23.5 x 7.1 um, 333 um2 with 122 um of edge together.
+
+Only 5-6% of biquad1's node A and 8-11% of its node B is MIM to ground, or 18-26% with
+the feed-forward MIMs. On biquad2, whose cells take 436 fF feed-forward capacitors
+(section 7.1), the MIM to ground is 10-27% of each node, or 51-66% with the feed-forward
+MIMs. The rest is the cells' own device capacitance (57-70% of
+biquad1's nodes and 25-42% of biquad2's), biquad1's wiring (12-18%) and the 0.25 pF
+load. The cutoff follows gmb / (2 pi sqrt(C1 C2)), with gmb held to 1/R of the bias's
+rppd string, but its C is a kit passive for only about a fifth of biquad1's and between
+a half and two thirds of biquad2's. Over the corners biquad2's sqrt(C1 C2) follows the
+MIM corner (1.956 / 2.031 / 1.893 pF at tt / slow / fast). biquad1's moves the other way
+(1.911 / 1.893 / 1.962 pF), because from tt to fast its wells and sense devices grow by
+7% and 19% while its MIMs shrink by 10%. The corners change process, supply and
+temperature together, so this bench does not separate them. The trim search takes out
+only the part present at 0.6 V and 27 C.
+
+## 9 Open
 
 - The loss rule at slow (section 4) and the CM ring gain at tt (0.165 against 1/9).
 - The master loop's crossover at slow is 1/5.2 of tt's (90.5 against 474 kHz, whole
@@ -227,7 +513,7 @@ run. The row stays open (signoff/pending).
 - The hold's release time follows the bias's start-up, and a bias that overshoots
   releases it early.
 
-## 8 Runs
+## 10 Runs
 
 Every figure on this page is from the **schematic** (cells/gm.spice, cells/cmfb.spice)
 in ngspice with the kit's models, with junction areas from w and ng, through
@@ -236,3 +522,9 @@ come from the whole run `signoff run signoff/lpf.toml` of this cut, whose table 
 doc/results/lpf.table.md. The design-bench figures were run on the final cells with
 `signoff sim signoff/lpf.toml design_gm --corner tt` (and slow, fast,
 `--corner fast --at vdd=0.57` and `--corner slow --at vdd=0.6`).
+Section 7's table is from `signoff sim signoff/lpf.toml design_study --corner C` at tt,
+slow and fast (every point of a corner in one run), on the schematic. Its scratch
+figures come from copies of the study's cell deck and from DC sweeps of one load, which
+are not kept.
+Section 8's figures are from `signoff sim signoff/lpf.toml design_nodes --corner C` at tt,
+slow and fast, with biquad1 extracted.
