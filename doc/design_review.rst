@@ -31,15 +31,15 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        loads of every cell carry the whole side current
      - G_cm/gmb 1.42 / 3.33 / 1.88 and ring gain 0.165 / 0.030 / 0.094 (design_gm,
        sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). With 436 fF
-       feed-forward capacitors in biquad2's cells, row cm_settle reads 28.8 / 25.0 /
-       18.3 us (startup, ext)
+       feed-forward capacitors in biquad2's cells, row cm_settle reads 23.2 / 25.0 /
+       15.6 us (startup, ext)
      - open at tt, where the ring gain is over 1/9 and biquad1 still rings by about
        5 mV (dr1_cm_ring)
    * - DR2
      - A weak-inversion pair misses the THD row
      - high
      - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
-     - HD3 0.256 / 0.216 / 0.329% (design_gm, sch). Row thd 0.33 / 0.63 / 0.91% (ext)
+     - HD3 0.256 / 0.216 / 0.329% (design_gm, sch). Row thd 0.42 / 0.55 / 0.98% (ext)
      - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR3
      - Trim switches without gate drive, and steps that are not geometric
@@ -49,7 +49,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        a code, and no switch in a current path (sources switched at their gates, sinks
        at their sources)
      - Steps 4.4-6.0% in gmb (design_bias, sch). Row trim_step 7.19 / 6.33 / 7.69%
-       (ext). Row bias_pm 68.7 / 69.1 / 67.1 deg (ext)
+       (ext). Row bias_pm 69.7 / 70.2 / 69.6 deg (ext)
      - answered
    * - DR4
      - Node losses move the cutoff by more than the trim follows
@@ -124,7 +124,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The cells' power-up hold (16u gates, which conduct at ss 0 C 0.57 V), the
        master's capacitor split, the bias's current-limited start-up, and a zero in the
        bias loop (2.4 pF with 470 kOhm on g1) that takes the tail from its crossover
-     - Row startup 17.1 / 17.5 / 15.1 us, and 16.9 us at fast 0.57 V (ext). At slow
+     - Row startup 17.2 / 17.7 / 15.1 us, and 17.8 us at fast 0.57 V (ext). At slow
        0 C, 15 us after the ramp, vcmc is 2.2 mV and the outputs' CM 2.3 mV from final
        (startup at slow, ext)
      - start-up met. The CM tail rule is open at slow by 0.2 mV (dr13_cm_tail)
@@ -139,14 +139,14 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - THD misses at tt and fast
      - high
      - As DR2
-     - Row thd 0.33 / 0.63 / 0.91% (ext). Row thd_fast_low_supply 1.73% (ext)
+     - Row thd 0.42 / 0.55 / 0.98% (ext). Row thd_fast_low_supply 1.85% (ext)
      - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR16
      - The bias's matching
      - high
      - Replicas of 200 um2 each (20u/10u) at the cells' current density, 324 um2
        mirror units and a 1.2 uA buffer tail
-     - Row bias_mismatch 0.0145 against 0.015 (sch). Row lv_yield 40 of 40 at 0 C and
+     - Row bias_mismatch 0.01498 against 0.015 (sch). Row lv_yield 40 of 40 at 0 C and
        39 of 40 at 70 C (ext)
      - answered
    * - DR17
@@ -173,7 +173,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - THD, replicas and power could not all hold
      - high
      - 20u/10u replicas and the bias at 9.8 uA
-     - Row power 64.8 uW at tt (ext). Row thd 0.33 / 0.63 / 0.91% (ext)
+     - Row power 64.8 uW at tt (ext). Row thd 0.42 / 0.55 / 0.98% (ext)
      - power met. THD met at the corners and open at fast 70 C 0.57 V
    * - DR21
      - The cutoff budget did not close
@@ -187,7 +187,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - high
      - As DR16
      - Row lv_yield 40 of 40 at 0 C and 39 of 40 at 70 C (ext). Row bias_mismatch
-       0.0145 against 0.015 (sch)
+       0.01498 against 0.015 (sch)
      - answered
    * - DR23
      - The sense could not meet both its loss and a 15 us tail
@@ -226,7 +226,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        damping at least 0.5, and a project row for the outputs' CM within 5 mV by 30 us
      - design_study (sch), biquad2's CM step: with 150 fF in its cells the present cell
        peaked at 2.8-6.2 times its final value (damping 0.35 at tt), and with 436 fF it
-       peaks at 1.5-2.5 times without undershoot. Row cm_settle 28.8 / 25.0 / 18.3 us
+       peaks at 1.5-2.5 times without undershoot. Row cm_settle 23.2 / 25.0 / 15.6 us
        (startup, ext), against 100 (unsettled) / 17.2 / 33.9 us with 150 fF
      - met in biquad2. Open in biquad1, drawn with 150 fF (dr27_cm_ring_phase)
    * - DR28
@@ -259,7 +259,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The bias loop had no mismatch budget
      - high
      - The project's row bias_mismatch at 1.5%
-     - Row bias_mismatch 0.0145 against 0.015 (sch)
+     - Row bias_mismatch 0.01498 against 0.015 (sch)
      - answered
    * - Case 3
      - The master regulating the load gates, not the output CM
@@ -279,8 +279,8 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - Fast process, 70 C and 0.57 V held by no corner
      - medium
      - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
-     - thd_fast_low_supply 1.73%, startup_fast_low_supply 16.9 us,
-       cmfb_pm_fast_low_supply 56.0 deg and bias_pm_fast_low_supply 64.1 deg (ext)
+     - thd_fast_low_supply 1.85%, startup_fast_low_supply 17.8 us,
+       cmfb_pm_fast_low_supply 56.1 deg and bias_pm_fast_low_supply 66.2 deg (ext)
      - rows built. THD is open there
    * - N1
      - biquad1's node A cannot hold its cells. With two damping cells the extracted
@@ -309,7 +309,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        40 us) when the sense node is not held
      - medium
      - The power-up hold
-     - startup 17.1 / 17.5 / 15.1 us, and 16.9 us at fast 0.57 V (ext)
+     - startup 17.2 / 17.7 / 15.1 us, and 17.8 us at fast 0.57 V (ext)
      - answered, with a CM error of 1.5 mV at the end of startup at fast (ext)
    * - N4
      - A 1.15 gmb input cell lifts slow's DC gain but runs the output into its headroom
@@ -354,7 +354,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - biquad2's cells take 436 fF feed-forward capacitors, which damp the ring, and the
        power-up of the command benches and of ac runs 120 us, four times row
        cm_settle's 30 us
-     - Row cm_settle 28.8 / 25.0 / 18.3 us (startup, ext). Every cutoff point at every
+     - Row cm_settle 23.2 / 25.0 / 15.6 us (startup, ext). Every cutoff point at every
        corner passes its check with 120 us (cutoff, ext)
      - answered
    * - N8

@@ -348,22 +348,36 @@ against 1.2782 (design_fits at tt, biquad1 extracted). biquad1 is drawn with 150
 keeps it, because its nodes have no MIM left to give up.
 
 Row cm_settle (startup, biquad1 extracted) reads as the following table gives. The
-14u column is a scratch copy of the same change at 294 fF. 17u is the largest that node
-A's MIM allows, 268 fF a side being left.
+first three columns are scratch copies on the bias with its rhigh loop zero (doc/blocks/
+bias.md, section 10), 294 fF being the same change at a smaller size. The last is the
+whole run, with the bias's present loop zero. 17u is the largest size that node A's MIM
+allows, 268 fF a side being left.
 
-| Point | 150 fF | 294 fF | 436 fF |
-|---|---|---|---|
-| tt | 100 us, unsettled | 39.6 us | 28.8 us |
-| tt, 0.57 V | 66.0 us | 23.0 us | 23.5 us |
-| slow | 17.2 us | not run | 25.0 us |
-| fast | 33.9 us | not run | 18.3 us |
-| fast, 0.57 V | 58.0 us | not run | 23.6 us |
+| Point | 150 fF | 294 fF | 436 fF | 436 fF, whole run |
+|---|---|---|---|---|
+| tt | 100 us, unsettled | 39.6 us | 28.8 us | 23.2 us |
+| tt, 0.57 V | 66.0 us | 23.0 us | 23.5 us | not run |
+| slow | 17.2 us | not run | 25.0 us | 25.0 us |
+| fast | 33.9 us | not run | 18.3 us | 15.6 us |
+| fast, 0.57 V | 58.0 us | not run | 23.6 us | 24.4 us |
 
 At tt the outputs' CM now swings +3.7, -4.4 and +1.7 mV about its final value at 30, 38
 and 46 us, against +23, -32 and +40 mV before. The rest of the ring is biquad1's, whose
 node B swings -4.6 and -5.1 mV at 34 and 38 us (a scratch copy of startup that saves
 the section nodes). At slow the larger capacitors slow the sense node through the
 strings, and cm_settle rises from 17.2 to 25.0 us.
+
+The larger capacitors cost linearity. With 436 fF the sense node passes a larger share
+of the cells' second harmonic, which is CM in a pseudo-differential cell, to the loads'
+gates (about 60% against 35% at 660 kHz, from the capacitance ratio). The likely path to
+the third harmonic is that mixing: the loads' gates move at 2f while each side's
+degeneration node moves with the signal at f. It was not isolated further. In scratch
+copies of thd with the tone started at 60 us and read from 80 us (settled), the filter's
+THD reads 0.43-0.45% at tt against 0.18-0.20% with 150 fF, and 0.98% at fast against
+0.92%. Gm3's capacitors carry most of it: with 436 fF in Gm1, Gm2 and Gm4 alone THD at
+tt read 0.30% (the row's window), but cm_settle 40.6 us. Row thd reads 0.42 / 0.55 /
+0.98% in the whole run (0.33 / 0.63 / 0.91% before), within its 1% at every corner, and
+thd_fast_low_supply 1.85% (1.73% before).
 
 With the ring damped, the command benches' power-up (benches/lpfbench.py, benches/ac.sp)
 runs 120 us in place of 400 us, four times cm_settle's 30 us. Every point of cutoff at
