@@ -4,14 +4,15 @@
 .subckt biquad2 inp inn outp outn vbp vcmc vdd vss
 
 * ---- transconductors
-* 436 fF feed-forward capacitors: with 150 fF the outputs' CM rang at about 60 kHz for
-* over 100 us after power-up at tt (the nodes' MIMs give up what they gain)
+* feed-forward capacitors of 436 fF on node A's cells and 296 fF on Gm3: with 150 fF the
+* outputs' CM rang at about 60 kHz for over 100 us after power-up at tt; Gm3's are smaller
+* because its outputs' swing turns them into THD (the nodes' MIMs give up what they gain)
 * Gm1, input
 x1 inp  inn  ap   an   vbp vcmc vdd vss gm cff=17u
 * Gm2, damping
 x2 an   ap   ap   an   vbp vcmc vdd vss gm cff=17u
 * Gm3, A to B
-x3 ap   an   outp outn vbp vcmc vdd vss gm cff=17u
+x3 ap   an   outp outn vbp vcmc vdd vss gm cff=14u
 * Gm4, B back to A (DC gain Gm1 / Gm4)
 x4 outn outp ap   an   vbp vcmc vdd vss gm cff=17u
 
@@ -20,11 +21,11 @@ x4 outn outp ap   an   vbp vcmc vdd vss gm cff=17u
 * The MIM parts are what the cells' own capacitance leaves (bulk inputs, drains,
 * feed-forward capacitors and, on B, the 0.25 pF load of the next stage), fitted in situ
 * by design_biquad at tt with cff=10u, then less the larger feed-forward capacitors
-* (285 fF a cell: three on A, one on B).
+* (285 fF a cell on A, three cells, and 145 fF on B).
 xc1p ap vss cap_cmim w=13.31u l=13.31u
 xc1n an vss cap_cmim w=13.31u l=13.31u
-xc2p outp vss cap_cmim w=15.85u l=15.85u
-xc2n outn vss cap_cmim w=15.85u l=15.85u
+xc2p outp vss cap_cmim w=18.56u l=18.56u
+xc2n outn vss cap_cmim w=18.56u l=18.56u
 
 * ---- wire loads, the cells' outputs included
 xwap ap   vss cparasitic c=25f

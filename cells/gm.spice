@@ -57,7 +57,7 @@ xip h dn vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 * feed-forward, 150 fF a side at cff=10u. The sense node's gates take C_ff / (C_ff +
 * C_sense) of the outputs' CM above a few kHz, and that share of G_cm must hold the
-* section's CM loop (two inverting stages): biquad2 takes cff=17u (436 fF).
+* section's CM loop (two inverting stages): biquad2 takes cff=17u (436 fF) and 14u.
 xcfp outp sn cap_cmim w={cff} l={cff}
 xcfn outn sn cap_cmim w={cff} l={cff}
 .ends gm
