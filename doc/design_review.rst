@@ -30,16 +30,16 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - The master's correction moves the loads' current both ways (M3b on M5), and the
        loads of every cell carry the whole side current
      - G_cm/gmb 1.42 / 3.33 / 1.88 and ring gain 0.165 / 0.030 / 0.094 (design_gm,
-       sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). With 436 fF
-       feed-forward capacitors in biquad2's cells, row cm_settle reads 23.2 / 25.0 /
-       15.6 us (startup, ext)
+       sch). Node CM errors at most 4.2 / 6.8 / 2.2 mV (tran, ext). With larger
+       feed-forward capacitors in biquad2's cells, row cm_settle reads 22.2 / 17.3 /
+       15.0 us (startup, ext)
      - open at tt, where the ring gain is over 1/9 and biquad1 still rings by about
        5 mV (dr1_cm_ring)
    * - DR2
      - A weak-inversion pair misses the THD row
      - high
      - Inputs 20u/5u at about 5.2 uA a side (gmb/I about 2.4 /V)
-     - HD3 0.256 / 0.216 / 0.329% (design_gm, sch). Row thd 0.42 / 0.55 / 0.98% (ext)
+     - HD3 0.256 / 0.216 / 0.329% (design_gm, sch). Row thd 0.38 / 0.58 / 0.96% (ext)
      - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR3
      - Trim switches without gate drive, and steps that are not geometric
@@ -139,7 +139,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - THD misses at tt and fast
      - high
      - As DR2
-     - Row thd 0.42 / 0.55 / 0.98% (ext). Row thd_fast_low_supply 1.85% (ext)
+     - Row thd 0.38 / 0.58 / 0.96% (ext). Row thd_fast_low_supply 1.83% (ext)
      - open at fast, 70 C, 0.57 V (thd_fast_low_supply)
    * - DR16
      - The bias's matching
@@ -173,7 +173,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - THD, replicas and power could not all hold
      - high
      - 20u/10u replicas and the bias at 9.8 uA
-     - Row power 64.8 uW at tt (ext). Row thd 0.42 / 0.55 / 0.98% (ext)
+     - Row power 64.8 uW at tt (ext). Row thd 0.38 / 0.58 / 0.96% (ext)
      - power met. THD met at the corners and open at fast 70 C 0.57 V
    * - DR21
      - The cutoff budget did not close
@@ -225,8 +225,8 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - Plan: the sense node's own capacitance at most about twice C_ff, the CM loop's
        damping at least 0.5, and a project row for the outputs' CM within 5 mV by 30 us
      - design_study (sch), biquad2's CM step: with 150 fF in its cells the present cell
-       peaked at 2.8-6.2 times its final value (damping 0.35 at tt), and with 436 fF it
-       peaks at 1.5-2.5 times without undershoot. Row cm_settle 23.2 / 25.0 / 15.6 us
+       peaked at 2.8-6.2 times its final value (damping 0.35 at tt), and with the
+       built 436 fF and 296 fF it does not undershoot. Row cm_settle 22.2 / 17.3 / 15.0 us
        (startup, ext), against 100 (unsettled) / 17.2 / 33.9 us with 150 fF
      - met in biquad2. Open in biquad1, drawn with 150 fF (dr27_cm_ring_phase)
    * - DR28
@@ -234,7 +234,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - medium
      - Plan: each section's fo and Q fitted in situ at each corner's trimmed code
      - design_fits (ext): biquad1 fo +4.0 / +25.6 / +11.1% of the filter's cutoff and
-       Q +1.7 / +5.2 / -4.1%, biquad2 fo +2.1 / +12.3 / +14.2% and Q -2.2 / -24.3 / -7.8%
+       Q +1.7 / +5.2 / -4.1%, biquad2 fo +2.0 / +12.3 / +14.2% and Q -2.2 / -24.3 / -7.8%
      - open (dr28_section_q)
    * - DR29
      - Forward body bias and a triode divider fail on arithmetic, and the gate-side
@@ -279,7 +279,7 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - Fast process, 70 C and 0.57 V held by no corner
      - medium
      - The project's rows at fast, 0.57 V for thd, startup, cmfb_pm and bias_pm
-     - thd_fast_low_supply 1.85%, startup_fast_low_supply 17.8 us,
+     - thd_fast_low_supply 1.83%, startup_fast_low_supply 17.8 us,
        cmfb_pm_fast_low_supply 56.1 deg and bias_pm_fast_low_supply 66.2 deg (ext)
      - rows built. THD is open there
    * - N1
@@ -351,10 +351,10 @@ column is the finding's entry in signoff/pending. The runs are named in section 
        fast 0.57 V, so the operating-point check at the end of a 200 us power-up passed
        or failed on the ring's phase
      - medium
-     - biquad2's cells take 436 fF feed-forward capacitors, which damp the ring, and the
+     - biquad2's cells take larger feed-forward capacitors, which damp the ring, and the
        power-up of the command benches and of ac runs 120 us, four times row
        cm_settle's 30 us
-     - Row cm_settle 23.2 / 25.0 / 15.6 us (startup, ext). Every cutoff point at every
+     - Row cm_settle 22.2 / 17.3 / 15.0 us (startup, ext). Every cutoff point at every
        corner passes its check with 120 us (cutoff, ext)
      - answered
    * - N8

@@ -66,14 +66,14 @@ value over the points that the row holds.
 | Cutoff at code 4 | same points | 0.918-1.026 | 0.828-0.931 | 0.992-1.138 | reported | MHz |
 | DC gain | code 4 | -0.71 | -2.75 | -1.16 | -1.5 to 1.5 | dB |
 | DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.58 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
-| THD, 0.4 Vpp differential, 330 kHz | | 0.42 | 0.55 | 0.98 | 1 | % |
-| THD, as above | fast, 70 C, 0.57 V | | | 1.85 | 1 | % |
+| THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.58 | 0.96 | 1 | % |
+| THD, as above | fast, 70 C, 0.57 V | | | 1.83 | 1 | % |
 | Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 50.8 | at least 40 | dB |
 | Input-referred noise, 1 kHz-1 MHz | .noise estimate | 893 | | | 1000 | uV rms |
 | Power, idle | 0.6 V, 27 C | 64.8 | | | 80 | uW |
-| Bias start-up from a 10 us ramp | to 2% of final current | 17.2 | 17.7 | 15.1 | 20 | us |
+| Bias start-up from a 10 us ramp | to 2% of final current | 17.1 | 17.7 | 15.1 | 20 | us |
 | Bias start-up, as above | fast, 70 C, 0.57 V | | | 17.8 | 20 | us |
-| Outputs settled after power-up | each within 5 mV of final | 23.2 | 25.0 | 15.6 | 30 | us |
+| Outputs settled after power-up | each within 5 mV of final | 22.2 | 17.3 | 15.0 | 30 | us |
 | Master CMFB phase margin | | 61.5 | 86.5 | 55.6 | at least 50 | deg |
 | Master CMFB phase margin | fast, 70 C, 0.57 V | | | 56.1 | at least 50 | deg |
 | Bias loop phase margin | | 69.7 | 70.2 | 69.6 | at least 50 | deg |
@@ -83,7 +83,7 @@ value over the points that the row holds.
 | Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.3 | 46.6 | at least 48 (stretch) | dB |
 
 The DC gain at slow (-2.75 dB at code 4, down to -3.58 dB after trim at 0 C and 0.57 V)
-and the THD at fast, 70 C, 0.57 V (1.85%) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
+and the THD at fast, 70 C, 0.57 V (1.83%) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
 and fast). Section 12 lists them.
 
 ## 5 Trim
@@ -117,10 +117,10 @@ and rises again toward 1 MHz as the filter's own gain falls.
 
 ## 8 Linearity
 
-The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.42 / 0.55 / 0.98% at
+The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.58 / 0.96% at
 tt / slow / fast (section 4). The model's THD against the input amplitude at 330 kHz is
 plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the transistors'
-0.42 / 0.55 / 0.98%, because it holds only each cell's input cubic term from a DC sweep
+0.38 / 0.58 / 0.96%, because it holds only each cell's input cubic term from a DC sweep
 and none of the outputs' swing, which the transistors add at slow and fast. Its
 amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 
@@ -224,12 +224,13 @@ signoff/pending with its attempts.
 |---|---|---|
 | DC gain at slow (code 4) | -2.75 dB | -1.5 to 1.5 dB |
 | DC gain after trim at slow, 4 of 9 points | -3.58 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
-| THD at fast, 70 C, 0.57 V | 1.85% | 1% |
+| THD at fast, 70 C, 0.57 V | 1.83% | 1% |
 | biquad1's pole at slow, extracted block | 1.110 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
 | Cutoff within 6% (stretch) | 0.918 MHz at 70 C | 0.94-1.06 MHz |
 
-biquad2's cells carry 436 fF feed-forward capacitors, which damp the sections' common-mode
-ring after power-up (each output within 5 mV of its final value by 23.2 / 25.0 / 15.6 us).
-biquad1, drawn with 150 fF, still rings by about 5 mV at tt between 30 and 40 us. The
-larger capacitors raised the THD from 0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).
+biquad2's cells carry larger feed-forward capacitors (436 fF on node A's cells, 296 fF on
+Gm3), which damp the sections' common-mode ring after power-up: each output is within
+5 mV of its final value by 22.2 / 17.3 / 15.0 us. biquad1, drawn with 150 fF, still
+rings by a few mV at tt between 30 and 40 us. The larger capacitors raised the THD from
+0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).

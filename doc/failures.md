@@ -98,13 +98,15 @@
   no row held until cm_settle. Above a few kHz a cell's sense node passes only
   C_ff / (C_ff + C_sense) of the outputs' CM to the loads, and the two inverting
   CM stages of biquad2 closed a loop gain near one there. Fixed in biquad2 by
-  436 fF feed-forward capacitors (gm with cff=17u), with its MIMs smaller by the
-  same amount: cm_settle reads 23.2 / 25.0 / 15.6 us. 294 fF gave 39.6 us at tt.
-  biquad1, drawn with 150 fF, still rings by about 5 mV (dr1_cm_ring). The
-  power-up of the command benches and of ac then went back from 400 to 120 us.
-  The fix costs THD: 0.42 / 0.55 / 0.98% against 0.33 / 0.63 / 0.91%, and
-  0.43-0.45% against 0.18-0.20% at tt once settled (doc/blocks/gm.md, section
-  7.1). Seen in startup and thd at tt, slow and fast.
+  larger feed-forward capacitors, 436 fF on node A's cells and 296 fF on Gm3,
+  with its MIMs smaller by the same amount: cm_settle reads 22.2 / 17.3 / 15.0
+  us. 294 fF on every cell gave 39.6 us at tt. biquad1, drawn with 150 fF, still
+  rings by a few mV (dr1_cm_ring). The power-up of the command benches and of ac
+  then went back from 400 to 120 us. The fix costs THD, Gm3's capacitors most:
+  436 fF on every cell read 0.42 / 0.55 / 0.98% against 0.33 / 0.63 / 0.91%
+  (0.43-0.45% against 0.18-0.20% at tt once settled), and the built sizes read
+  0.38 / 0.58 / 0.96% (doc/blocks/gm.md, section 7.1). Seen in startup and thd at
+  tt, slow and fast.
 - **A mismatch sample whose cutoff could not be measured voided row lv_yield.**
   In the whole run with biquad1's MIMs centred (not kept), sample 29 at slow
   70 C had a passband that dipped from -1.97 dB at 20 kHz to -2.50 dB at 40 kHz

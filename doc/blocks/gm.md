@@ -255,36 +255,37 @@ at tt, slow and fast).
 
 | Cell | Point | Loss (gmb) | G_cm (gmb) | C_sense / C_ff | CM step peak / final | CM step settling (us) | HD3 (%) | Lowest Vds (mV) | vcmc (mV) | Current (uA) | Noise (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| present | tt, code 4 | 0.023 | 1.42 | 1.83 | 2.45 | 47 | 0.43 | 80 (xm4b) | 217 | 10.9 | 1016 |
-| present | slow, code 6 | 0.139 | 4.14 | 1.60 | 1.53 | 78 | 1.20 | 144 (xm4b) | 305 | 13.3 | 1079 |
-| present | slow 70 C, code 6 | 0.079 | 1.79 | 1.65 | 1.92 | 74 | 3.55 | 91 (xm4b) | 254 | 14.8 | 1106 |
-| present | slow, code 7 | 0.162 | 4.66 | 1.61 | 1.53 | 78 | 1.57 | 146 (xm4b) | 314 | 14.6 | 1084 |
-| present | fast, code 3 | 0.037 | 1.86 | 2.03 | 2.34 | 25 | 0.38 | 15 (xm4b) | 115 | 9.4 | 977 |
-| present | fast 0.57 V, code 3 | 0.042 | 1.54 | 1.98 | 2.46 | 29 | 1.58 | 20 (xm4b) | 137 | 10.2 | 1051 |
-| shift | tt, code 4 | 0.210 | 3.39 | 1.31 | 1.00 | 21 | 0.43 | 175 (xmi) | 211 | 11.3 | 1209 |
-| shift | slow, code 6 | 0.216 | 5.68 | 1.04 | 1.17 | 53 | 1.27 | 156 (xm4) | 178 | 13.8 | 1134 |
-| shift | slow 70 C, code 6 | 0.263 | 3.69 | 1.15 | 1.00 | 22 | 4.21 | 151 (xm4) | 189 | 15.4 | 1305 |
-| shift | slow, code 7 | 0.217 | 6.29 | 1.03 | 1.27 | 65 | 1.65 | 153 (xm4) | 156 | 15.2 | 1105 |
-| shift | fast, code 3 | 0.183 | 1.49 | 1.67 | 1.00 | 22 | 0.11 | 84 (xmi) | 235 | 9.8 | 1211 |
-| shift | fast 0.57 V, code 3 | 0.222 | 2.05 | 1.59 | 1.00 | 23 | 1.29 | 89 (xmi) | 181 | 10.6 | 1303 |
-| split | tt, code 4 | 0.169 | 1.25 | 1.79 | 2.05 | 44 | 4.90 | 200 (xm2) | 416 | 21.2 | 1358 |
-| split | slow, code 6 | 0.219 | 1.31 | 1.49 | 1.50 | 77 | 11.06 | 185 (xm2) | 471 | 26.0 | 1355 |
-| split | slow 70 C, code 6 | 0.681 | 1.67 | 1.55 | 1.33 | 61 | 127.04 | 185 (xm2) | 501 | 28.6 | 3328 |
-| split | slow, code 7 | 0.244 | 1.33 | 1.49 | 1.48 | 77 | 15.15 | 185 (xm2) | 484 | 28.6 | 1367 |
-| split | fast, code 3 | 0.121 | 1.04 | 2.18 | 2.24 | 18 | 1.71 | 230 (xm2) | 365 | 18.1 | 1318 |
-| split | fast 0.57 V, code 3 | 0.226 | 1.20 | 2.10 | 1.99 | 26 | 12.81 | 185 (xm2) | 378 | 19.6 | 1531 |
+| present | tt, code 4 | 0.023 | 1.42 | 1.83 | 3.08 | 32 | 0.43 | 80 (xm4b) | 217 | 10.9 | 1016 |
+| present | slow, code 6 | 0.139 | 4.14 | 1.60 | 1.86 | 79 | 1.20 | 144 (xm4b) | 305 | 13.3 | 1079 |
+| present | slow 70 C, code 6 | 0.079 | 1.79 | 1.65 | 2.37 | 68 | 3.55 | 91 (xm4b) | 254 | 14.8 | 1106 |
+| present | slow, code 7 | 0.162 | 4.66 | 1.61 | 1.86 | 79 | 1.57 | 146 (xm4b) | 314 | 14.6 | 1084 |
+| present | fast, code 3 | 0.037 | 1.86 | 2.03 | 2.87 | 17 | 0.38 | 15 (xm4b) | 115 | 9.4 | 977 |
+| present | fast 0.57 V, code 3 | 0.042 | 1.54 | 1.98 | 3.04 | 19 | 1.58 | 20 (xm4b) | 137 | 10.2 | 1051 |
+| shift | tt, code 4 | 0.210 | 3.39 | 1.31 | 1.00 | 2 | 0.43 | 175 (xmi) | 211 | 11.3 | 1209 |
+| shift | slow, code 6 | 0.216 | 5.68 | 1.04 | 1.33 | 63 | 1.27 | 156 (xm4) | 178 | 13.8 | 1134 |
+| shift | slow 70 C, code 6 | 0.263 | 3.69 | 1.15 | 1.04 | 1 | 4.21 | 151 (xm4) | 189 | 15.4 | 1305 |
+| shift | slow, code 7 | 0.217 | 6.29 | 1.03 | 1.47 | 69 | 1.65 | 153 (xm4) | 156 | 15.2 | 1105 |
+| shift | fast, code 3 | 0.183 | 1.49 | 1.67 | 1.00 | 15 | 0.11 | 84 (xmi) | 235 | 9.8 | 1211 |
+| shift | fast 0.57 V, code 3 | 0.222 | 2.05 | 1.59 | 1.00 | 15 | 1.29 | 89 (xmi) | 181 | 10.6 | 1303 |
+| split | tt, code 4 | 0.169 | 1.25 | 1.79 | 2.49 | 32 | 4.90 | 200 (xm2) | 416 | 21.2 | 1358 |
+| split | slow, code 6 | 0.219 | 1.31 | 1.49 | 1.82 | 80 | 11.06 | 185 (xm2) | 471 | 26.0 | 1355 |
+| split | slow 70 C, code 6 | 0.681 | 1.67 | 1.55 | 1.48 | 60 | 127.04 | 185 (xm2) | 501 | 28.6 | 3328 |
+| split | slow, code 7 | 0.244 | 1.33 | 1.49 | 1.78 | 79 | 15.15 | 185 (xm2) | 484 | 28.6 | 1367 |
+| split | fast, code 3 | 0.121 | 1.04 | 2.18 | 2.85 | 16 | 1.71 | 230 (xm2) | 365 | 18.1 | 1318 |
+| split | fast 0.57 V, code 3 | 0.226 | 1.20 | 2.10 | 2.40 | 18 | 12.81 | 185 (xm2) | 378 | 19.6 | 1531 |
 
 The ring in the table is biquad2 as the filter now builds it, with 436 fF feed-forward
-capacitors in its cells (section 7.1), while the cell's own columns are at 150 fF. The
+capacitors in node A's cells and 296 fF in Gm3 (section 7.1), while the cell's own
+columns are at 150 fF. The
 CM step reads the sense network as well as the loop gain. Where the loads' gates take
 only a share of the outputs' CM at high frequency, the first response is set by that
 share and the rest follows with the strings' time constant. The same bench on the second
 cut's biquad2 (150 fF in every cell, an earlier run of design_study) gave the present
 cell a step that peaked at 2.8-6.2 times its final value and settled in 17-71 us, with a
 damping of 0.35 at tt, and the shift cell one that settled in 2-14 us at tt and fast.
-With 436 fF neither cell's step undershoots (peaks of 1.5-2.5 and 1.0-1.3). The settling
-to 5% of the step, 0.6 mV here, then takes 21-78 us, because the strings' time constant
-grows with the feed-forward capacitance. At slow the strings are some hundreds of MOhm at
+With the built capacitors neither cell's step undershoots (peaks of 1.9-3.1 and 1.0-1.5).
+The settling to 5% of the step, 0.6 mV here, then takes 17-79 us for the present cell,
+because the strings' time constant grows with the feed-forward capacitance. At slow the strings are some hundreds of MOhm at
 ss 0 C.
 
 - present misses the loss rule at slow (0.139 gmb at code 6 and 0.162 at code 7 against
@@ -340,49 +341,53 @@ not a fixed width.
 
 ### 7.1 biquad2's feed-forward capacitors
 
-biquad2's four cells take 436 fF feed-forward capacitors (gm with cff=17u) in place of
-150 fF, and its MIMs give up what the cells gain (node A 13.31 um squares from 27.29 um,
-node B 15.85 um from 20.99 um), so each node's differential capacitance stays. The trim
-search reads 0.98985 MHz at tt against 0.98976 MHz before, and biquad2's fitted Q 1.2783
-against 1.2782 (design_fits at tt, biquad1 extracted). biquad1 is drawn with 150 fF and
-keeps it, because its nodes have no MIM left to give up.
+biquad2's node A cells (Gm1, Gm2, Gm4) take 436 fF feed-forward capacitors (gm with
+cff=17u) and its Gm3 296 fF (cff=14u), in place of 150 fF. Its MIMs give up what the
+cells gain (node A 13.31 um squares from 27.29 um, node B 18.56 um from 20.99 um), so each
+node's differential capacitance stays. With 436 fF on every cell the trim search read
+0.98985 MHz at tt against 0.98976 MHz before, and biquad2's fitted Q 1.2783 against
+1.2782 (design_fits at tt, biquad1 extracted). biquad1 is drawn with 150 fF and keeps it,
+because its nodes have no MIM left to give up. 17u is the largest size that biquad2's
+node A allows, 268 fF a side of MIM being left.
 
-Row cm_settle (startup, biquad1 extracted) reads as the following table gives. The
-first three columns are scratch copies on the bias with its rhigh loop zero (doc/blocks/
-bias.md, section 10), 294 fF being the same change at a smaller size. The last is the
-whole run, with the bias's present loop zero. 17u is the largest size that node A's MIM
-allows, 268 fF a side being left.
+Row cm_settle (startup, biquad1 extracted) and row thd read as the following table
+gives for the sizes tried. The columns marked rhigh are scratch copies on the bias with
+its rhigh loop zero (doc/blocks/bias.md, section 10), and the others have the bias's
+present loop zero. "A" is node A's three cells and "B" is Gm3.
 
-| Point | 150 fF | 294 fF | 436 fF | 436 fF, whole run |
-|---|---|---|---|---|
-| tt | 100 us, unsettled | 39.6 us | 28.8 us | 23.2 us |
-| tt, 0.57 V | 66.0 us | 23.0 us | 23.5 us | not run |
-| slow | 17.2 us | not run | 25.0 us | 25.0 us |
-| fast | 33.9 us | not run | 18.3 us | 15.6 us |
-| fast, 0.57 V | 58.0 us | not run | 23.6 us | 24.4 us |
+| Feed-forward a cell | cm_settle tt | tt, 0.57 V | slow | fast | fast, 0.57 V | thd tt / slow / fast |
+|---|---|---|---|---|---|---|
+| 150 fF, second cut | 100 us, unsettled | 66.0 us | 17.2 us | 33.9 us | 58.0 us | 0.33 / 0.63 / 0.91% |
+| 294 fF, A and B, rhigh | 39.6 us | 23.0 us | not run | not run | not run | not run |
+| 294 fF, B only, rhigh | 48.4 us | 32.7 us | not run | 24.6 us | 24.0 us | not run |
+| 436 fF, A and B, rhigh | 28.8 us | 23.5 us | 25.0 us | 18.3 us | 23.6 us | not run |
+| 436 fF, A and B (whole run) | 23.2 us | not run | 25.0 us | 15.6 us | 24.4 us | 0.42 / 0.55 / 0.98% |
+| 436 fF on A, 150 fF on B | 40.6 us | 38.8 us | not run | 20.0 us | 20.3 us | 0.30% at tt |
+| 436 fF on A, 218 fF on B | 39.8 us | 15.5 us | not run | 14.2 us | 22.2 us | 0.34%, fast 0.94% |
+| 436 fF on A, 296 fF on B (whole run) | 22.2 us | 20.5 us (scratch) | 17.3 us | 15.0 us | 23.1 us | 0.38 / 0.58 / 0.96% |
 
-At tt the outputs' CM now swings +3.7, -4.4 and +1.7 mV about its final value at 30, 38
-and 46 us, against +23, -32 and +40 mV before. The rest of the ring is biquad1's, whose
-node B swings -4.6 and -5.1 mV at 34 and 38 us (a scratch copy of startup that saves
-the section nodes). At slow the larger capacitors slow the sense node through the
-strings, and cm_settle rises from 17.2 to 25.0 us.
+The last row is built. At tt its startup shows the outputs' CM 7.9 mV peak to peak
+between 30 and 40 us and 0.6 mV after 60 us, against 73 mV swings to past 60 us with
+150 fF. The rest of the ring is biquad1's, whose node B swung -4.6 and -5.1 mV at 34 and
+38 us in a scratch copy of startup that saves the section nodes (436 fF on every cell of
+biquad2, rhigh). Under the tran bench's tones at tt the outputs' CM moves 11.9 mV peak to
+peak between 30 and 40 us and 5.6 mV between 40 and 60 us.
 
-The larger capacitors cost linearity. With 436 fF the sense node passes a larger share
-of the cells' second harmonic, which is CM in a pseudo-differential cell, to the loads'
-gates (about 60% against 35% at 660 kHz, from the capacitance ratio). The likely path to
-the third harmonic is that mixing: the loads' gates move at 2f while each side's
-degeneration node moves with the signal at f. It was not isolated further. In scratch
-copies of thd with the tone started at 60 us and read from 80 us (settled), the filter's
-THD reads 0.43-0.45% at tt against 0.18-0.20% with 150 fF, and 0.98% at fast against
-0.92%. Gm3's capacitors carry most of it: with 436 fF in Gm1, Gm2 and Gm4 alone THD at
-tt read 0.30% (the row's window), but cm_settle 40.6 us. Row thd reads 0.42 / 0.55 /
-0.98% in the whole run (0.33 / 0.63 / 0.91% before), within its 1% at every corner, and
-thd_fast_low_supply 1.85% (1.73% before).
+The larger capacitors cost linearity, Gm3's most. The sense node passes a larger share of
+the cells' second harmonic, which is CM in a pseudo-differential cell, to the loads'
+gates (about 60% against 35% at 660 kHz with 436 fF, from the capacitance ratio). The
+likely path to the third harmonic is that the loads' gates then move at 2f while each
+side's degeneration node moves with the signal at f. It was not isolated further. In
+scratch copies of thd with the tone started at 60 us and read from 80 us (settled), the
+filter with 436 fF on every cell read 0.43-0.45% at tt against 0.18-0.20% with 150 fF,
+and 0.98% at fast against 0.92%. Row thd holds 1% at every corner with the built sizes,
+and thd_fast_low_supply reads 1.83% (1.73% with 150 fF).
 
 With the ring damped, the command benches' power-up (benches/lpfbench.py, benches/ac.sp)
-runs 120 us in place of 400 us, four times cm_settle's 30 us. Every point of cutoff at
-tt, slow and fast passed its operating-point check with 120 us (a scratch copy), and
-cutoff's user time fell to 702 / 1054 / 669 s at tt / slow / fast.
+runs 120 us in place of 400 us, more than four times cm_settle's 30 us. Every cutoff
+point at tt, slow and fast passes its operating-point check with it. The whole CI's
+user time fell from 18,071 s (301 core-minutes, 44.6 min on 8 cores, the second cut)
+to 11,600 s (193 core-minutes, 29.2 min).
 
 ## 8 Node capacitance
 
@@ -430,13 +435,13 @@ drains and sense together.
 
 | Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
 |---|---|---|---|---|
-| MIM to ground | 136 | 136 | 268 | 379 |
+| MIM to ground | 136 | 136 | 268 | 520 |
 | Input wells | 1046 | 793 | 484 | 261 |
 | of which dummies | 570 | 285 | - | - |
 | Drains | 302 | 105 | 282 | 98 |
 | Sense and hold | 170 | 57 | 182 | 61 |
-| Feed-forward MIM | 455 | 152 | 1309 | 436 |
-| Cells' own | 1973 | 1106 | 2256 | 856 |
+| Feed-forward MIM | 455 | 152 | 1309 | 296 |
+| Cells' own | 1973 | 1106 | 2256 | 716 |
 | Wiring | 445 | 182 | 25 | 15 |
 | Damping resistor | 10 | - | - | - |
 | Load | - | - | - | 250 |
@@ -444,29 +449,29 @@ drains and sense together.
 | AC check, 1 MHz | 2560 | 1424 | 2568 | 1507 |
 | Design value | 1080 | 3700 | 2610 | 1530 |
 | Total against design (%) | +137.4 | -61.5 | -2.3 | -1.9 |
-| MIM to ground (%) | 5.3 | 9.6 | 10.5 | 25.3 |
-| MIM with feed-forward (%) | 23.1 | 20.2 | 61.8 | 54.3 |
+| MIM to ground (%) | 5.3 | 9.6 | 10.5 | 34.6 |
+| MIM with feed-forward (%) | 23.1 | 20.2 | 61.8 | 54.4 |
 | Devices (%) | 59.2 | 67.0 | 37.2 | 28.0 |
 
 The same split at slow (ss, 0 C, 0.57 V, cap wcs) is given in the following table.
 
 | Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
 |---|---|---|---|---|
-| MIM to ground | 150 | 150 | 294 | 417 |
+| MIM to ground | 150 | 150 | 294 | 571 |
 | Input wells | 1007 | 762 | 463 | 250 |
 | of which dummies | 551 | 276 | - | - |
 | Drains | 304 | 105 | 282 | 99 |
 | Sense and hold | 129 | 43 | 141 | 47 |
-| Feed-forward MIM | 500 | 167 | 1439 | 480 |
-| Cells' own | 1940 | 1077 | 2325 | 875 |
+| Feed-forward MIM | 500 | 167 | 1439 | 326 |
+| Cells' own | 1940 | 1077 | 2325 | 721 |
 | Wiring | 445 | 182 | 28 | 16 |
 | Damping resistor | 10 | - | - | - |
 | Load | - | - | - | 250 |
-| Total | 2544 | 1409 | 2647 | 1558 |
-| AC check, 1 MHz | 2540 | 1408 | 2661 | 1563 |
+| Total | 2544 | 1409 | 2647 | 1559 |
+| AC check, 1 MHz | 2540 | 1408 | 2661 | 1564 |
 | Design value | 1080 | 3700 | 2610 | 1530 |
-| Total against design (%) | +135.6 | -61.9 | +1.4 | +1.8 |
-| MIM to ground (%) | 5.9 | 10.6 | 11.1 | 26.8 |
+| Total against design (%) | +135.6 | -61.9 | +1.4 | +1.9 |
+| MIM to ground (%) | 5.9 | 10.6 | 11.1 | 36.7 |
 | MIM with feed-forward (%) | 25.5 | 22.5 | 65.5 | 57.5 |
 | Devices (%) | 56.6 | 64.6 | 33.5 | 25.4 |
 
@@ -474,13 +479,13 @@ The same split at fast (ff, 70 C, 0.66 V, cap bcs) is given in the following tab
 
 | Part (fF a side) | biquad1 A (xbq1.ap) | biquad1 B (m1p) | biquad2 A (xbq2.ap) | biquad2 B (outp) |
 |---|---|---|---|---|
-| MIM to ground | 123 | 123 | 241 | 342 |
+| MIM to ground | 123 | 123 | 241 | 468 |
 | Input wells | 1123 | 855 | 523 | 282 |
 | of which dummies | 609 | 305 | - | - |
 | Drains | 306 | 106 | 287 | 100 |
 | Sense and hold | 202 | 68 | 214 | 71 |
-| Feed-forward MIM | 410 | 137 | 1179 | 393 |
-| Cells' own | 2041 | 1165 | 2203 | 847 |
+| Feed-forward MIM | 410 | 137 | 1179 | 267 |
+| Cells' own | 2041 | 1165 | 2203 | 721 |
 | Wiring | 445 | 182 | 22 | 14 |
 | Damping resistor | 10 | - | - | - |
 | Load | - | - | - | 250 |
@@ -488,7 +493,7 @@ The same split at fast (ff, 70 C, 0.66 V, cap bcs) is given in the following tab
 | AC check, 1 MHz | 2647 | 1479 | 2511 | 1467 |
 | Design value | 1080 | 3700 | 2610 | 1530 |
 | Total against design (%) | +142.4 | -60.3 | -5.5 | -5.1 |
-| MIM to ground (%) | 4.7 | 8.4 | 9.8 | 23.5 |
+| MIM to ground (%) | 4.7 | 8.4 | 9.8 | 32.2 |
 | MIM with feed-forward (%) | 20.3 | 17.7 | 57.6 | 50.6 |
 | Devices (%) | 62.3 | 70.0 | 41.5 | 31.3 |
 
@@ -506,9 +511,9 @@ The same split at fast (ff, 70 C, 0.66 V, cap bcs) is given in the following tab
   n-wells of 23.5 x 7.1 um, 333 um2 with 122 um of edge together.
 
 Only 5-6% of biquad1's node A and 8-11% of its node B is MIM to ground, or 18-26% with
-the feed-forward MIMs. On biquad2, whose cells take 436 fF feed-forward capacitors
-(section 7.1), the MIM to ground is 10-27% of each node, or 51-66% with the feed-forward
-MIMs. The rest is the cells' own device capacitance (57-70% of
+the feed-forward MIMs. On biquad2, whose cells take 436 fF and 296 fF feed-forward
+capacitors (section 7.1), the MIM to ground is 10-11% of node A and 32-37% of node B, or
+51-66% with the feed-forward MIMs. The rest is the cells' own device capacitance (57-70% of
 biquad1's nodes and 25-42% of biquad2's), biquad1's wiring (12-18%) and the 0.25 pF
 load. The cutoff follows gmb / (2 pi sqrt(C1 C2)), with gmb held to 1/R of the bias's
 rppd string, but its C is a kit passive for only about a fifth of biquad1's and between
