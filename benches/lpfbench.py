@@ -75,19 +75,24 @@ def plain_header(header: str) -> str:
                      else ln for ln in header.splitlines()) + "\n"
 
 
-def nominal_header(header: str) -> str:
-    """The run's header without mismatch, at 0.6 V and 27 C: the trim search's circuit."""
+def header_at(header: str, vdd: float, temp: float) -> str:
+    """The run's header without mismatch, at the given supply and temperature."""
     out, n_temp, n_vdd = [], 0, 0
     for line in plain_header(header).splitlines():
         low = line.strip().lower()
         if low.startswith(".temp"):
-            line, n_temp = f".temp {TRIM_TEMP:g}", n_temp + 1
+            line, n_temp = f".temp {temp:g}", n_temp + 1
         elif re.match(r"\.param\s+vdd\s*=", low):
-            line, n_vdd = f".param vdd={TRIM_VDD:g}", n_vdd + 1
+            line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
         out.append(line)
     if n_temp != 1 or n_vdd != 1:
         raise BenchError(f"header has {n_temp} .temp and {n_vdd} vdd lines, expected one each")
     return "\n".join(out) + "\n"
+
+
+def nominal_header(header: str) -> str:
+    """The trim search's circuit: no mismatch, 0.6 V and 27 C."""
+    return header_at(header, TRIM_VDD, TRIM_TEMP)
 
 
 def deck_text(title: str, header: str, netlist: Path, body: str) -> str:

@@ -32,18 +32,6 @@ CANDIDATES = {
 }
 
 
-def point_header(header, vdd, temp):
-    out = []
-    for line in lb.plain_header(header).splitlines():
-        low = line.strip().lower()
-        if low.startswith(".temp"):
-            line = f".temp {temp:g}"
-        elif re.match(r"\.param\s+vdd\s*=", low):
-            line = f".param vdd={vdd:g}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def netlist_gm(netlist: Path) -> str:
     m = re.search(r"^\.subckt\s+gm\s.*?^\.ends\b[^\n]*", netlist.read_text(), re.M | re.S | re.I)
     if not m:
@@ -147,7 +135,7 @@ def cell_deck(env, cand, vdd, temp, code):
     body = CELL_BODY.format(vdd=f"{vdd:g}", swing=SWING_V, tone=TONE_HZ, gmb=GMB_S * GMB_RATIO[code],
                             step=f"{step:.4g}", stop=f"{PERIODS / TONE_HZ:.4g}",
                             saves=" ".join(saves))
-    return (f"* study cell {cand}\n{point_header(env.header, vdd, temp)}\n"
+    return (f"* study cell {cand}\n{lb.header_at(env.header, vdd, temp)}\n"
             f"{cell_text(env, cand)}\n{body}\n.end\n")
 
 
@@ -194,7 +182,7 @@ RING_STEP_A = 0.2e-6
 def ring_deck(env, cand, vdd, temp, vbp, vcmc):
     body = RING_BODY.format(vbp=f"{vbp:.6g}", vcmc=f"{vcmc:.6g}", istep=f"{RING_STEP_A:g}")
     biquad2 = (lb.ROOT / "cells" / "biquad2.spice").read_text()
-    return (f"* study ring {cand}\n{point_header(env.header, vdd, temp)}\n"
+    return (f"* study ring {cand}\n{lb.header_at(env.header, vdd, temp)}\n"
             f"{cell_text(env, cand)}\n{biquad2}\n{body}\n.end\n")
 
 
