@@ -7,7 +7,7 @@ lpf design review table
 
 The following table holds every finding of the plan's reviews (DR1-DR29), the five
 cases of the plan's second review (Case 1-5) and the findings of the runs of this cut
-(N1-N13). Each row gives the failing case, its severity, the fix or the reason for none,
+(N1-N14). Each row gives the failing case, its severity, the fix or the reason for none,
 the row or run that covers it with its figure, and the status. A figure marked sch is
 from the schematic, and one marked ext is from the extracted layout of biquad1. Figures
 at the three corners are written tt / slow / fast. A name in parentheses in the status
@@ -412,6 +412,12 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - bias_pm 69.7 / 70.2 / 69.6 deg and start-up 17.15 / 17.68 / 15.09 us (bias and
        startup, sch bias, ext biquad1); design_bias_mc 1.498% against 1.5%
      - answered
+   * - N14
+     - THD over 1% at 70 C, 0.57 V on every process and at fast, 70 C, 0.6 V
+     - high
+     - None kept (doc/failures.md, section 2.4)
+     - thd (ext): 1.38 / 1.53 / 1.45%
+     - open (thd_typical_low_supply, thd_slow_hot, thd_fast_mid_supply)
 
 2 Runs
 ======

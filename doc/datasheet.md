@@ -68,6 +68,8 @@ value over the points that the row holds.
 | DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.58 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
 | THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.58 | 0.96 | 1 | % |
 | THD, as above | fast, 70 C, 0.57 V | | | 1.83 | 1 | % |
+| THD, as above | 70 C, 0.57 V | 1.38 | 1.53 | | 1 | % |
+| THD, as above | fast, 70 C, 0.6 V | | | 1.45 | 1 | % |
 | Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 50.8 | at least 40 | dB |
 | Input-referred noise, 1 kHz-1 MHz | .noise estimate | 893 | | | 1000 | uV rms |
 | Power, idle | 0.6 V, 27 C | 64.8 | | | 80 | uW |
@@ -83,7 +85,8 @@ value over the points that the row holds.
 | Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.3 | 46.6 | at least 48 (stretch) | dB |
 
 The DC gain at slow (-2.75 dB at code 4, down to -3.58 dB after trim at 0 C and 0.57 V)
-and the THD at fast, 70 C, 0.57 V (1.83%) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
+and the THD at 70 C with 0.57 V (1.38 / 1.53 / 1.83% at tt / slow / fast) and at fast,
+70 C, 0.6 V (1.45%) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
 and fast). Section 12 lists them.
 
 ## 5 Trim
@@ -118,8 +121,13 @@ and rises again toward 1 MHz as the filter's own gain falls.
 ## 8 Linearity
 
 The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.58 / 0.96% at
-tt / slow / fast (section 4). The model's THD against the input amplitude at 330 kHz is
-plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the transistors'
+tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.38 / 1.53 / 1.83%, over the
+limit on every process, and 1.45% at fast, 70 C, 0.6 V: the outputs' swing takes the
+input devices' drains towards triode and M3b into triode at the negative peaks, and
+their margin shrinks as the supply falls and kT/q grows. At tt, 70 C, 0.57 V the THD is
+0.26% at 0.2 Vpp and 0.67% at 0.3 Vpp (scratch copies of the thd bench with the tone's
+amplitude changed, biquad1 extracted). The model's THD against the input amplitude at
+330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the transistors'
 0.38 / 0.58 / 0.96%, because it holds only each cell's input cubic term from a DC sweep
 and none of the outputs' swing, which the transistors add at slow and fast. Its
 amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
@@ -224,7 +232,8 @@ signoff/pending with its attempts.
 |---|---|---|
 | DC gain at slow (code 4) | -2.75 dB | -1.5 to 1.5 dB |
 | DC gain after trim at slow, 4 of 9 points | -3.58 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
-| THD at fast, 70 C, 0.57 V | 1.83% | 1% |
+| THD at 70 C, 0.57 V: tt / slow / fast | 1.38% / 1.53% / 1.83% | 1% |
+| THD at fast, 70 C, 0.6 V | 1.45% | 1% |
 | biquad1's pole at slow, extracted block | 1.110 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
 | Cutoff within 6% (stretch) | 0.918 MHz at 70 C | 0.94-1.06 MHz |

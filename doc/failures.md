@@ -338,6 +338,61 @@
   value, but at slow, where M5 keeps under 60 mV, the loss rose to 0.395 gmb. Not taken.
   Seen in a scratch copy of design_study at tt, slow and fast.
 
+### 2.4 THD at 70 C and the low supply
+
+- **THD over 1% at 70 C and 0.57 V on every process.** The thd bench held the
+  three corners and fast at 70 C, 0.57 V only, so tt and slow at 70 C, 0.57 V
+  (1.38% and 1.53%) and fast at 70 C, 0.6 V (1.45%) were run by no bench. The
+  THD grows faster than the square of the amplitude (tt, 70 C, 0.57 V: 0.26% at
+  0.2 Vpp and 0.67% at 0.3 Vpp in scratch copies of thd, 1.38% at 0.4 Vpp): it is the outputs' swing term of section 2.2,
+  whose input drains and M3b lose their saturation margin as kT/q grows. Rows
+  thd_typical_low_supply, thd_slow_hot and thd_fast_mid_supply now hold the
+  three points. No fix is kept. Seen in thd at those points, extracted.
+- **Lower-inversion inputs that lost row thd at tt (attempt 1).** Inputs 28u/4u
+  (W/L 7) with every PMOS on vbp scaled to keep its ratio (bias replicas 35u/10u,
+  string sources 17.5u/20u, M7/M8 1.12u/4u, xdp, the master's xr) and M3b/M4b
+  at 64u/1u met every hot point (0.75 / 0.72 / 0.83 / 0.83% at tt 70 C 0.57 V,
+  slow 70 C 0.57 V, fast 0.6 V, fast 0.57 V; fast corner 0.86%), but row thd at
+  tt read 1.21%: third harmonic, with the outputs' CM 24 mV high under the tone
+  and 6.0 mV of it at twice the tone. The pair's curvature grows as its
+  inversion level falls, so each cell puts more CM current at 2f on its outputs,
+  and that CM moves the next cells' gmb. Seen in thd at tt, extracted.
+- **The same inputs with 128u/1u loads, whose CM oscillated (attempt 2).** THD
+  met every point: 0.59 / 0.44 / 0.55% at the corners and 0.71 / 0.32 / 0.75 /
+  0.91% at the four hot points, though its tt run held the output's fundamental
+  at 0.172 V peak (0.20 V in the other runs at tt) with 3.5 mV of CM at the tone. The cells' loss fell to 0.011 / 0.043 / 0.030
+  gmb and their current to 7.9 uA (from 10.9 uA). But G_cm/gmb fell to 1.31 at
+  tt, and after the hold's release the filter's CM went into a relaxation
+  oscillation at tt (every node pair between 0.15 and 0.49 V, nodes A against
+  nodes B, period about 22 us, both sections). The wider replicas also made the
+  bias loop ring at slow (vbp 0.088 V at 12 us against 0.1315 V final), which
+  settled in 31.8 us. Not kept. Seen in startup at tt (extracted) and slow (sch),
+  thd at seven points (extracted), design_gm.
+- **Damping attempt 2's CM loop cost row thd at tt (attempt 3).** Each change
+  that damped the CM loop raised the 2f CM and the THD at tt: half the sense
+  string, 2.19% (1.25% third harmonic, and 1.79% second harmonic from the
+  extraction's vdd junction, ext_vdd_junction, which landed on biquad1's outn in
+  that layout); biquad1's feed-forward capacitors at 436 fF, 1.35% (start-up
+  27.5 us, outputs settled 32.1 us); at 254 fF, 1.33% (26.0 us, 47.1 us); 436 fF
+  on every cell and the master, 1.42% (bias at slow 30.2 us). The loads' gates
+  behind 30 MOhm of string, away from the feed-forward node, left the outputs'
+  CM 63-66 mV low at 100 us. 24u/4u inputs read 1.68% (64u/1u loads) and 2.06%
+  (128u/1u loads, the CM 33 mV high after power-up) at tt, each with the
+  junction on biquad1's outp. 64u/0.5u loads raised the loss at slow to 0.156
+  gmb. Not kept. Seen in thd and startup at tt, extracted, and design_gm.
+- **Smaller corrected loads with the present inputs.** M3b/M4b at 64u/1u raise
+  M3b's Vgs, and so its Vds, by about 17 mV. THD read 1.29 / 1.52% at tt / slow,
+  70 C, 0.57 V, and 1.39 / 1.05% at fast 0.57 / 0.6 V, against 1.38 / 1.53 /
+  1.83 / 1.45%; row thd at tt rose to 0.58%, and the loss at slow to 0.174 gmb
+  (M5 keeps less under M3b). Not kept. Seen in thd at five points, extracted,
+  and design_gm at slow.
+- **What the attempts leave.** A lower inversion level takes the swing term out
+  but raises gmb per unit current: the loads' G_cm/gmb falls, and the bulk
+  drive's curvature, which makes CM at 2f and turns it into third harmonic in
+  the next cells, rises. The filter needs a CM sense that holds G_cm at high
+  frequency without the loads' gate capacitance, and a bias loop set again for
+  the wider replicas, before these rows can be met.
+
 ## 3 The constant-gmb bias
 
 ### 3.1 First cut

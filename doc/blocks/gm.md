@@ -215,9 +215,13 @@ figures are from thd at fast 0.57 V with biquad1 extracted.
   alone settled at 27.1 us at tt and 42.8 us at slow with the 4.1 pF g1 network. The
   filter's thd, noise, ac, cutoff, startup and yield were not run on it.
 
-None is taken. Attempt 3 is the way on. The trim's reach and the bias's start-up must be
-set again for its lower-inversion replicas, and then every row of the filter must be
-run. The row stays open (signoff/pending).
+None is taken. The same term sets the THD at 70 C and 0.57 V on every process and at
+fast, 70 C, 0.6 V (rows thd_typical_low_supply, thd_slow_hot and thd_fast_mid_supply,
+section 4 of the datasheet). Lower-inversion inputs in the whole filter, with biquad2's
+larger feed-forward capacitors, met every THD point with 128u/1u loads, but the
+sections' CM then oscillated after power-up at tt, and each change that damped it took
+row thd at tt to 1.33-2.19% (doc/failures.md, section 2.4). The rows stay open
+(signoff/pending).
 
 ## 7 Load topologies for the third cut
 

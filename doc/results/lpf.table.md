@@ -17,6 +17,9 @@
 | Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91812 | MHz | fast temp=70 vdd=0.57 | 0.91812 | 1.0608 | missed on the schematic (stretch) |
 | Cutoff at the mid trim code (code 4), reported | no limit | 1.0147 | MHz | tt temp=0 vdd=0.57 | 0.82773 | 1.1377 | measured on the schematic (stretch) |
 | THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.8346 | % | fast vdd=0.57 | 1.8346 | 1.8346 | missed on the schematic |
+| THD as row thd, at typical process, 70 C, 0.57 V | at most 1 | 1.3844 | % | tt temp=70 vdd=0.57 | 1.3844 | 1.3844 | missed on the schematic |
+| THD as row thd, at slow process, 70 C, 0.57 V | at most 1 | 1.5327 | % | slow temp=70 vdd=0.57 | 1.5327 | 1.5327 | missed on the schematic |
+| THD as row thd, at fast process, 70 C, 0.6 V | at most 1 | 1.4479 | % | fast vdd=0.6 | 1.4479 | 1.4479 | missed on the schematic |
 | Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 17.79 | us | fast vdd=0.57 | 17.79 | 17.79 | met on the schematic |
 | Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 56.061 | deg | fast vdd=0.57 | 56.061 | 56.061 | met on the schematic |
 | Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 66.245 | deg | fast vdd=0.57 | 66.245 | 66.245 | met on the schematic |
