@@ -86,8 +86,8 @@ value over the points that the row holds.
 
 The DC gain at slow (-2.75 dB at code 4, down to -3.58 dB after trim at 0 C and 0.57 V)
 and the THD at 70 C with 0.57 V (1.38 / 1.53 / 1.83% at tt / slow / fast) and at fast,
-70 C, 0.6 V (1.45%) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at 70 C (0.918 MHz at tt
-and fast). Section 12 lists them.
+70 C, 0.6 V (1.45%) miss their limits, and the cutoff misses the stretch window of
+0.94-1.06 MHz at 70 C (0.918 MHz at tt and fast). Section 12 lists them.
 
 ## 5 Trim
 
@@ -127,10 +127,10 @@ input devices' drains towards triode and M3b into triode at the negative peaks, 
 their margin shrinks as the supply falls and kT/q grows. At tt, 70 C, 0.57 V the THD is
 0.26% at 0.2 Vpp and 0.67% at 0.3 Vpp (scratch copies of the thd bench with the tone's
 amplitude changed, biquad1 extracted). The model's THD against the input amplitude at
-330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the transistors'
-0.38 / 0.58 / 0.96%, because it holds only each cell's input cubic term from a DC sweep
-and none of the outputs' swing, which the transistors add at slow and fast. Its
-amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
+330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the
+transistors' 0.38 / 0.58 / 0.96%, because it holds only each cell's input cubic term
+from a DC sweep and none of the outputs' swing, which the transistors add at slow and
+fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 
 ![THD against amplitude, model](plots/thd_amplitude.png)
 
