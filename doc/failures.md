@@ -374,10 +374,11 @@
   extraction's vdd junction, ext_vdd_junction, which landed on biquad1's outn in
   that layout); biquad1's feed-forward capacitors at 436 fF, 1.35% (start-up
   27.5 us, outputs settled 32.1 us); at 254 fF, 1.33% (26.0 us, 47.1 us); 436 fF
-  on every cell and the master, 1.42% (bias at slow 30.2 us). The loads' gates
-  behind 30 MOhm of string, away from the feed-forward node, left the outputs'
-  CM 63-66 mV low at 100 us. 24u/4u inputs read 1.68% (64u/1u loads) and 2.06%
-  (128u/1u loads, the CM 33 mV high after power-up) at tt, each with the
+  on every cell and the master, 1.42% (bias at slow 30.2 us). The corrected
+  loads' gates behind two more string devices (0.15u/50u, gate vdd), away from
+  the feed-forward node, left the outputs' CM 63-66 mV low at 50-60 us at tt and
+  slow. 24u/4u inputs read 1.68% (64u/1u loads) and 2.06%
+  (128u/1u loads, the CM 33 mV high at 50-60 us in startup) at tt, each with the
   junction on biquad1's outp. 64u/0.5u loads raised the loss at slow to 0.156
   gmb. Not kept. Seen in thd and startup at tt, extracted, and design_gm.
 - **Smaller corrected loads with the present inputs.** M3b/M4b at 64u/1u raise
