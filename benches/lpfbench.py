@@ -2,9 +2,12 @@
 # lpfbench.py  shared driver of the filter's command benches
 # ---------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -134,6 +137,69 @@ def run_ngspice(deck: Path) -> str:
     return text
 
 
+# ---- decks shared by the points of one run
+# Every point of a corner runs the same trim search, and every mismatch sample the same
+# nominal deck. A deck whose text and included files match one already run under the
+# run's spec folder takes that run's raw files and log; the first point to reach it runs
+# it while the others wait on its lock.
+SHARED_DIR = "shared_runs"
+
+
+def deck_key(deck: Path) -> str:
+    """The deck's text without its comment lines (the header names the point), each
+    .include line replaced by its file's content hash. Without the kit's mismatch or
+    statistical libraries a deck draws no random numbers, so its seed is left out too
+    (the mismatch samples' nominal decks differ only in it)."""
+    lines = [ln for ln in deck.read_text().splitlines() if not ln.lstrip().startswith("*")]
+    if not any(re.match(r"\s*\.lib\s+\S+\s+\S*_(mismatch|stat)\b", ln, re.I) for ln in lines):
+        lines = [re.sub(r"\bseed\s*=\s*\S+", "", ln, flags=re.I)
+                 if ln.lstrip().lower().startswith(".option") else ln for ln in lines]
+    h = hashlib.sha256()
+    for line in lines:
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = Path(m.group(1))
+            inc = inc if inc.is_absolute() else deck.parent / inc
+            line = ".include sha256 " + hashlib.sha256(inc.read_bytes()).hexdigest()
+        h.update(line.encode() + b"\n")
+    return h.hexdigest()
+
+
+def run_shared(deck: Path) -> str:
+    """run_ngspice, or the outputs of the same deck run by another point of this run.
+    Only a deck in a point folder of a spec folder (spec/BENCH/POINT) is shared."""
+    spec = deck.parent.parent.parent
+    if spec.name != "spec":
+        return run_ngspice(deck)
+    shared = spec / SHARED_DIR
+    shared.mkdir(exist_ok=True)
+    key = deck_key(deck)
+    store = shared / key
+    logs = [deck.with_suffix(".log"), deck.with_suffix(".err")]
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = store / "outputs"
+        if done.is_file():
+            names = done.read_text().split()
+            for name in names:
+                shutil.copyfile(store / name, deck.parent / name)
+            deck.with_suffix(".shared").write_text(
+                f"outputs and log from {SHARED_DIR}/{key}, the same deck run by another point\n")
+            return deck.with_suffix(".log").read_text(errors="replace")
+        before = {p.name: p.stat().st_mtime_ns for p in deck.parent.glob("*.raw")}
+        text = run_ngspice(deck)
+        made = [p for p in deck.parent.glob("*.raw")
+                if before.get(p.name) != p.stat().st_mtime_ns]
+        tmp = shared / f"{key}.tmp"
+        shutil.rmtree(tmp, ignore_errors=True)
+        tmp.mkdir()
+        for p in made + logs:
+            shutil.copyfile(p, tmp / p.name)
+        (tmp / "outputs").write_text("\n".join(p.name for p in made + logs) + "\n")
+        tmp.rename(store)
+        return text
+
+
 def temps_of(log: str):
     return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)]
 
@@ -187,7 +253,7 @@ end
     deck = env.dir / f"{tag}_{codes[0]}.sp"
     deck.write_text(deck_text("trim search on the nominal circuit", nominal_header(env.header),
                               env.netlist, body))
-    log = run_ngspice(deck)
+    log = run_shared(deck)
     temps = temps_of(log)
     if len(temps) != 2 * len(codes) or any(abs(t - TRIM_TEMP) > 1e-6 for t in temps):
         raise BenchError(f"trim search did not run at {TRIM_TEMP} C: {temps}")
@@ -317,7 +383,7 @@ def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, ti
         deck.write_text(deck_text(title + (", fine steps" if fine else ""), header,
                                   env.netlist, at_code_body(code, tag, analysis, fine)))
         try:
-            return run_ngspice(deck)
+            return run_shared(deck)
         except BenchError as err:
             if fine or "timestep too small" not in str(err).lower():
                 raise

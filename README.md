@@ -158,7 +158,9 @@ Exceptions:
   capacitance (`wiring.py`); GDS and extraction stay in build/.
 - `benches/`: plain ngspice decks (ac, tran, startup, cmfb, bias) and command benches
   (cutoff, thd, noise, yield, bq1, model: these run the trim search, DR8), with the shared
-  fixture `benches/fixture.inc` and driver `benches/lpfbench.py`; `benches/design/`:
+  fixture `benches/fixture.inc` and driver `benches/lpfbench.py` (the points of one run
+  share each trim search and nominal deck that they would run alike, in
+  `build/signoff/NAME/spec/shared_runs/`); `benches/design/`:
   design benches that no row names; `benches/crossings.toml`: the crossings of
   `make crossings` (not CI).
 - `model/`: the real-number SystemVerilog model (`gm.sv`, `biquad.sv`, `lpf.sv`) and its
