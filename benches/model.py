@@ -83,8 +83,16 @@ alterparam code=%(code)d
 reset
 %(optran)sop
 write probe_op.raw v(xdut.vbp) v(xdut.vcmc)
-dc vid -%(vid)g %(vid)g 0.01
-write probe_in.raw i(vgop) i(vgon) v(xdut.vbp) v(xdut.vcmc)
+* each half from 0, where the sweep's first point solves as the op above did; the
+* negative half sweeps vid up with the drive's halves swapped
+dc vid 0 %(vid)g 0.01
+write probe_inp.raw i(vgop) i(vgon) v(xdut.vbp) v(xdut.vcmc)
+alter egp gain=-0.5
+alter egn gain=0.5
+dc vid 0 %(vid)g 0.01
+write probe_inn.raw i(vgop) i(vgon) v(xdut.vbp) v(xdut.vcmc)
+alter egp gain=0.5
+alter egn gain=-0.5
 dc vod -%(vod)g %(vod)g 0.005
 write probe_out.raw i(vgop) i(vgon) v(xdut.vbp) v(xdut.vcmc)
 ac dec 20 100k 10Meg
@@ -100,7 +108,7 @@ def probe_cell(env, code, end):
     deck.write_text(lb.deck_text("model: one gm cell, DC sweeps", env.header, env.netlist, body))
     lb.run_ngspice(deck)
     sweeps = {}
-    for name in ("op", "in", "out"):
+    for name in ("op", "inp", "inn", "out"):
         r = lb.read_raw(env.dir / f"probe_{name}.raw")
         for node in ("xdut.vbp", "xdut.vcmc"):
             far = np.max(np.abs(r.v(node).real - end[node]))
@@ -108,7 +116,10 @@ def probe_cell(env, code, end):
                 raise lb.BenchError(f"probe_{name}: {node} is {1e3 * far:.1f} mV from the "
                                     "filter's power-up")
         sweeps[name] = r
-    vid, i_in = differential_current(sweeps["in"])
+    vid_p, i_p = differential_current(sweeps["inp"])
+    vid_n, i_n = differential_current(sweeps["inn"])
+    vid = np.concatenate([-vid_n[:0:-1], vid_p])
+    i_in = np.concatenate([i_n[:0:-1], i_p])
     vod, i_out = differential_current(sweeps["out"])
     gmb = slope_at_zero(vid, i_in)
     go = -slope_at_zero(vod, i_out)

@@ -2,6 +2,8 @@
 # startup_post.py  bias and output settling after the ramp, idle power
 # ---------------------------------------------------------------------------
 
+import argparse
+
 import numpy as np
 
 import lpfbench as lb
@@ -39,18 +41,20 @@ def final_of(t, v, window):
     return float(np.mean(v[win])), float(np.ptp(v[win]))
 
 
-def post(folder):
+def post(folder, ramp=0.0):
+    """Figures of a run whose last supply ramp starts at ramp seconds; times count from it."""
     r = lb.read_raw(folder / "startup.raw")
-    t = r.x.real
+    keep = r.x.real >= ramp
+    t = r.x.real[keep] - ramp
     # The IP's supply current stands for the bias, because every current in the filter
     # is a copy of the bias's.
-    idd = -r.v("i(vddip)").real
+    idd = -r.v("i(vddip)").real[keep]
     win = (t >= T_FINAL[0]) & (t <= T_FINAL[1])
     if win.sum() < 10:
         raise lb.BenchError("the start-up run is shorter than its final window")
     cm_settle = 0.0
     for node in ("outp", "outn"):
-        v = r.v(node).real
+        v = r.v(node).real[keep]
         final_v, moving = final_of(t, v, T_CM_FINAL)
         # An output still moving in its final window has no final value to settle to, so
         # the run's length is printed.
@@ -62,10 +66,10 @@ def post(folder):
         else:
             cm_settle = max(cm_settle, t_within(t, v, final_v, CM_TOL_V))
     final = float(np.mean(idd[win]))
-    vdd = float(np.mean(r.v("vdd").real[win]))
-    vocm = float(np.mean(0.5 * (r.v("outp") + r.v("outn")).real[win]))
-    vref = float(np.mean(r.v("vcmref").real[win]))
-    ipin = float(np.mean(r.v("i(vrefpin)").real[win]))
+    vdd = float(np.mean(r.v("vdd").real[keep][win]))
+    vocm = float(np.mean(0.5 * (r.v("outp") + r.v("outn")).real[keep][win]))
+    vref = float(np.mean(r.v("vcmref").real[keep][win]))
+    ipin = float(np.mean(r.v("i(vrefpin)").real[keep][win]))
     ts = t_settle(t, idd, final)
     # A dead or latched bias settles too, so the final current and output CM must also
     # be near their design values, or the run's length is printed for both (DR9).
@@ -86,4 +90,8 @@ def post(folder):
 
 
 if __name__ == "__main__":
-    lb.main(post, post=True)
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--ramp-us", type=float, default=0.0,
+                    help="start of the supply ramp that the figures count from")
+    args = ap.parse_args()
+    lb.main(lambda folder: post(folder, args.ramp_us * 1e-6), post=True)

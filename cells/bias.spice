@@ -70,19 +70,21 @@ xpd2 g1 pd vdd vdd sg13_lv_pmos w=80u l=5u ng=8
 * ==== g1 and the vbp follower ====
 * g1 rises when gmb is above its target. Its MIM to vdd, through xrz, sets the dominant
 * pole and holds the input devices' |Vgs| through supply steps.
-* 2.4 pF: at 4.1 pF the loop crossed over at 46-66 kHz, and its tail held start-up at fast
-* 0.57 V to 23.9 us; 2.4 pF without xrz overshot by 38% at slow
-xcg vdd gz cap_cmim w=40u l=40u
-* loop zero xrz*, about 520 kOhm at tt, 725 kOhm at slow and 375 kOhm at fast, by the
-* 75-108 kHz crossover. An rppd alone moves 10% over the corners, and start-up at slow then
+* 2.0 pF: 2.4 pF crossed over at 54 kHz at slow 70 C 0.57 V, where start-up took 22.6 us;
+* 1.3-1.7 pF left under 50 deg at fast 0 C 0.66 V, where the PMOS mirror's pole (pd) limits
+* the margin
+xcg vdd gz cap_cmim w=36.5u l=36.5u
+* loop zero xrz*, about 490 kOhm at tt, 650 kOhm at slow and 370 kOhm at fast, by the
+* 105-119 kHz crossover. An rppd alone moves 10% over the corners, and start-up at slow then
 * took 19.3 us. xrzn, from vdd in weak inversion, adds the rise at slow, and xrzr2 bounds it
-* where g1 sits higher (840 kOhm at code 0, slow). xrzp, from vss, keeps g1 at gz on the
-* ramp, where xrzn is off.
+* where g1 sits higher. xrzp, from vss, keeps g1 at gz on the ramp, where xrzn is off.
+* xrzr2 at 600u bounds the zero where xrzn is off at slow 0 C 0.66 V: at 1083u the loop
+* read 47.5 deg there and rang at 330 kHz after power-up.
 * At 600 kOhm at fast the detector did not engage at 0.57 V: xnao's leakage through the zero
 * held g1 under vdd on the ramp. The rppd lie over an nwell at vdd for the same reason: with
 * their 0.1 fF/um to vss, gz fell behind vdd on the ramp and start-up there took 23.2 us.
 xrzr1 gz z1 vdd rppd w=0.5u l=689u
-xrzr2 z1 g1 vdd rppd w=0.5u l=1083u
+xrzr2 z1 g1 vdd rppd w=0.5u l=600u
 xrzn z1 vdd g1 vss sg13_lv_nmos w=0.5u l=1u ng=1
 xrzp z1 vss g1 vdd sg13_lv_pmos w=1.2u l=1u ng=1
 * vbp sits near 0 V at slow with the upper codes, where no sink on vbp keeps its output
@@ -91,7 +93,11 @@ xf vdd g1 vbp vss sg13_lv_nmos w=20u l=2u ng=2
 * The follower's sink and the buffer's tail take a current that does not follow vbp: a sink
 * mirrored from na raised the current as vbp fell, and the follower lost vbp to it. xfr is
 * enabled by the detector (sd low), so the zero-current state has no sink on vbp.
-xfr nf sd vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+* xrf sets the current from vdd - Vgs(xfd): a 1u/10u PMOS source alone gave 2.2 times the
+* current at 0.66 V that it gave at 0.57 V, and the loop's crossover followed it (75 to
+* 199 kHz at slow 0 C).
+xfr nfr sd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xrf nfr nf vss rppd w=0.5u l=2300u
 xfd nf nf vss vss sg13_lv_nmos w=8u l=8u ng=1
 xfs vbp nf vss vss sg13_lv_nmos w=16u l=8u ng=2
 
@@ -245,8 +251,9 @@ xgd72 en7 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * (the leftover, 0.3% at fast) then lifts su during the ramp.
 xdp su vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
 xdq su kb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
-* W/L 1, a quarter of IA: leaks 2 nA at fast with na at 0 V (10u/1u leaked 20 nA)
-xdn su na vss vss sg13_lv_nmos w=2u l=2u ng=1
+* W/L 1.5; W/L 1 leaked 2 nA at fast with na at 0 V (10u/1u 20 nA). At W/L 1 it released
+* later at 0.66 V, and the current overshot 1.3 times (start-up 21.1 us at slow 0 C 0.66 V)
+xdn su na vss vss sg13_lv_nmos w=3u l=2u ng=1
 * 37 fF on kb: without it power-up transients at slow 0 C stopped on a time step too
 * small, with kb the fastest node just before the stop
 xckb kb vss cap_cmim w=5u l=5u

@@ -40,7 +40,7 @@ xs7 sq2  vdd sq3 vss sg13_lv_nmos w=0.15u l=50u
 xs8 sq3  vdd sn  vss sg13_lv_nmos w=0.15u l=50u
 
 * ---- power-up hold
-* Until about 10 us after the bias has started, the gates xh1-xh4 tie sn to the outputs:
+* Until some 15 us after the bias has started, the gates xh1-xh4 tie sn to the outputs:
 * the strings alone (hundreds of MOhm at ss 0 C) left sn, and the filter's CM, on a tail of
 * some 100 us. The PMOS halves pass the outputs' overshoot near vdd at power-up. xdp's
 * current follows the bias, so the delay is about the same at every corner.
@@ -50,10 +50,19 @@ xh1 outp h  sn vss sg13_lv_nmos w=16u l=0.13u
 xh2 outn h  sn vss sg13_lv_nmos w=16u l=0.13u
 xh3 outp dn sn vdd sg13_lv_pmos w=16u l=0.13u
 xh4 outn dn sn vdd sg13_lv_pmos w=16u l=0.13u
-xdp dn vbp vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
+* l=15u: at l=10u the hold released before the master had brought the outputs' CM to
+* vcmref at 0.66 V, and the CM crept up on the sense strings (start-up 27 us at slow 0 C)
+xdp dn vbp vdd vdd sg13_lv_pmos w=0.3u l=15u ng=1
 xcd dn vss cap_cmim w=18u l=18u
-xin h dn vss vss sg13_lv_nmos w=0.5u l=0.5u
-xip h dn vdd vdd sg13_lv_pmos w=1u l=0.5u
+* weak and long: 0.17 uA at most while dn crosses over at fast 70 C 0.66 V; 0.5u/0.5u and
+* 1u/0.5u drew 1.25 uA a cell, 8% of the filter's current for some 2 us. Its threshold
+* sits above dn's leftover after a power cycle.
+xin h dn vss vss sg13_lv_nmos w=0.15u l=8u
+xip h dn vdd vdd sg13_lv_pmos w=1u l=2u
+* re-arms the hold after a power cycle: on only while dn is above vdd, so it drains xcd as
+* the supply falls (dn kept 0.29 V through 20 us at 0 V without it, and the hold did not
+* re-arm). An NMOS diode to vdd instead leaked into dn at fast 70 C and cut the hold short.
+xdr vss vdd dn vdd sg13_lv_pmos w=16u l=0.13u
 
 * feed-forward, 150 fF a side at cff=10u. The sense node's gates take C_ff / (C_ff +
 * C_sense) of the outputs' CM above a few kHz, and that share of G_cm must hold the

@@ -36,9 +36,10 @@ set gm_devices {
     {H2  nmos 16   0.13 1 outn h   sn  vss}
     {H3  pmos 16   0.13 1 outp dn  sn  vdd}
     {H4  pmos 16   0.13 1 outn dn  sn  vdd}
-    {HDP pmos 0.3  10 1  dn   vbp  vdd vdd}
-    {HIN nmos 0.5  0.5 1 h    dn   vss vss}
-    {HIP pmos 1    0.5 1 h    dn   vdd vdd}
+    {HDP pmos 0.3  15 1  dn   vbp  vdd vdd}
+    {HIN nmos 0.15 8  1  h    dn   vss vss}
+    {HIP pmos 1    2  1  h    dn   vdd vdd}
+    {HDR pmos 16   0.13 1 vss  vdd  dn  vdd}
 }
 
 # gm capacitors: name top bottom w l
@@ -54,12 +55,15 @@ set gm_caps {
 # mirror images for the pairs. halves: half of A then half of B, each in
 # its own ring (and n-well); +dummies adds a tied-off gate at both ends of
 # each half. one: a device. cap: a capacitor.
+# HDR stands beside CD: there the extraction gives the whole vdd p-diffusion
+# (ext_vdd_junction) to a dummy in x1's wells, on inp; at the row's end it
+# went to x4's, on biquad1's outn, and THD at tt read 1.59%.
 set gm_rows {
     {{one S4} | {one S8}}
     {{one S3} | {one S7}}
     {{one S2} | {one S6}}
     {{one S1} | {one S5}}
-    {{one HIN} {one HIP} {one H1} {one H3} {cap CFP} | {cap CFN} {cap CD} {one H4} {one H2} {one HDP}}
+    {{one HIN} {one HIP} {one H1} {one H3} {cap CFP} | {cap CFN} {one HDR} {cap CD} {one H4} {one H2} {one HDP}}
     {{one M5} {one M3a} {halves M3b M4b} | {halves M4b M3b} {one M4a} {one M6}}
     {{halves M1 M2 +dummies} {one M7} | {one M8} {halves M2 M1 +dummies}}
 }

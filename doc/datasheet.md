@@ -62,32 +62,40 @@ value over the points that the row holds.
 
 | Parameter | Condition | tt | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Cutoff (-3 dB) after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | 0.918-1.026 | 0.938-1.060 | 0.918-1.061 | 0.90-1.10 | MHz |
-| Cutoff at code 4 | same points | 0.918-1.026 | 0.828-0.931 | 0.992-1.138 | reported | MHz |
-| DC gain | code 4 | -0.71 | -2.75 | -1.16 | -1.5 to 1.5 | dB |
-| DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.58 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
-| THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.58 | 0.96 | 1 | % |
-| THD, as above | fast, 70 C, 0.57 V | | | 1.83 | 1 | % |
-| THD, as above | 70 C, 0.57 V | 1.38 | 1.53 | | 1 | % |
-| THD, as above | fast, 70 C, 0.6 V | | | 1.45 | 1 | % |
-| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 50.8 | at least 40 | dB |
-| Input-referred noise, 1 kHz-1 MHz | .noise estimate | 893 | | | 1000 | uV rms |
-| Power, idle | 0.6 V, 27 C | 64.8 | | | 80 | uW |
-| Bias start-up from a 10 us ramp | to 2% of final current | 17.1 | 17.7 | 15.1 | 20 | us |
-| Bias start-up, as above | fast, 70 C, 0.57 V | | | 17.8 | 20 | us |
-| Outputs settled after power-up | each within 5 mV of final | 22.2 | 17.3 | 15.0 | 30 | us |
-| Master CMFB phase margin | | 61.5 | 86.5 | 55.6 | at least 50 | deg |
+| Cutoff (-3 dB) after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | 0.922-1.027 | 0.946-1.060 | 0.919-1.060 | 0.90-1.10 | MHz |
+| Cutoff at code 4 | same points | 0.922-1.027 | 0.834-0.931 | 0.993-1.137 | reported | MHz |
+| DC gain | code 4 | -0.71 | -2.78 | -1.16 | -1.5 to 1.5 | dB |
+| DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.62 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
+| THD, 0.4 Vpp differential, 330 kHz | | 0.40 | 0.57 | 0.95 | 1 | % |
+| THD, as above | fast, 70 C, 0.57 V | | | 1.82 | 1 | % |
+| THD, as above | 70 C, 0.57 V | 1.34 | 1.56 | | 1 | % |
+| THD, as above | fast, 70 C, 0.6 V | | | 1.44 | 1 | % |
+| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.0 | 51.0 | at least 40 | dB |
+| Input-referred noise, 1 kHz-1 MHz | .noise estimate | 892 | | | 1000 | uV rms |
+| Power, idle | 0.6 V, 27 C | 65.1 | | | 80 | uW |
+| Bias start-up from a 10 us ramp | to 2% of final current | 14.6 | 19.3 | 15.7 | 20 | us |
+| Bias start-up, as above | fast, 70 C, 0.57 V | | | 17.9 | 20 | us |
+| Bias start-up, as above | 27 C, 0.57 V | | 18.3 | | 20 | us |
+| Bias start-up, as above | 70 C, 0.6 V | | 17.6 | | 20 | us |
+| Bias start-up, as above | 0 C, 0.66 V | | 19.7 | | 20 | us |
+| Bias start-up, as above | 70 C, 0.57 V | | 19.4 | | 20 | us |
+| Bias start-up, as above | second ramp, after 20 us at 0 V | | 24.7 | | 20 | us |
+| Outputs settled after power-up | each within 5 mV of final | 15.3 | 19.1 | 16.0 | 30 | us |
+| Master CMFB phase margin | | 61.4 | 87.3 | 56.0 | at least 50 | deg |
 | Master CMFB phase margin | fast, 70 C, 0.57 V | | | 56.1 | at least 50 | deg |
-| Bias loop phase margin | | 69.7 | 70.2 | 69.6 | at least 50 | deg |
-| Bias loop phase margin | fast, 70 C, 0.57 V | | | 66.2 | at least 50 | deg |
+| Bias loop phase margin | | 61.7 | 68.4 | 57.6 | at least 50 | deg |
+| Bias loop phase margin | fast, 70 C, 0.57 V | | | 58.7 | at least 50 | deg |
 | Model cutoff against transistors | same code and point | 0.11 | 0.20 | 0.01 | 3 | % |
-| Model cutoff after trim | corner's own point | 0.991 | 0.949 | 0.931 | 0.90-1.10 | MHz |
-| Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.3 | 46.6 | at least 48 (stretch) | dB |
+| Model cutoff after trim | corner's own point | 0.992 | 0.953 | 0.926 | 0.90-1.10 | MHz |
+| Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.4 | 46.6 | at least 48 (stretch) | dB |
 
-The DC gain at slow (-2.75 dB at code 4, down to -3.58 dB after trim at 0 C and 0.57 V)
-and the THD at 70 C with 0.57 V (1.38 / 1.53 / 1.83% at tt / slow / fast) and at fast,
-70 C, 0.6 V (1.45%) miss their limits, and the cutoff misses the stretch window of
-0.94-1.06 MHz at 70 C (0.918 MHz at tt and fast). Section 12 lists them.
+The DC gain at slow (-2.78 dB at code 4, down to -3.62 dB after trim at 0 C and 0.57 V),
+the THD at 70 C with 0.57 V (1.34 / 1.56 / 1.82% at tt / slow / fast) and at fast,
+70 C, 0.6 V (1.44%), and the start-up on the second ramp after 20 us at 0 V (24.7 us at
+slow) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at
+70 C (0.922 MHz at tt, 0.919 MHz at fast). Section 12 lists them. The slow column's
+start-up rows other than the corner's hold slow process at the supply and temperature
+given.
 
 ## 5 Trim
 
@@ -95,7 +103,7 @@ The three pins t2 t1 t0 select one of eight taps of the bias's rppd string (code
 nominal). The code that centres each process corner is found on the nominal circuit at
 0.6 V and 27 C and then applied at every supply and temperature point. The cutoff of the
 nominal circuit at every code is plotted below (whole run, cutoff bench). The largest
-step between adjacent codes is 7.19 / 6.33 / 7.69% at tt / slow / fast against a limit
+step between adjacent codes is 7.19 / 6.30 / 7.70% at tt / slow / fast against a limit
 of 8%. The trimmed codes are 4 / 6 / 3.
 
 ![Cutoff against trim code](plots/trim_codes.png)
@@ -104,14 +112,14 @@ of 8%. The trimmed codes are 4 / 6 / 3.
 
 In 40 fixed-seed mismatch samples at slow and 0.57 V, every sample at 0 C and 39 of 40
 at 70 C keep the output common mode within 50 mV of vcmref and the cutoff within 5% of
-the nominal circuit at the same code (limit 38 of 40). The one miss at 70 C reads +6.16%.
+the nominal circuit at the same code (limit 38 of 40). The one miss at 70 C reads +6.39%.
 The bias cell's own share, gmb sigma over mean in 40 samples at slow and 0.57 V, is
-1.498% against the project's budget of 1.5%.
+1.407% against the project's budget of 1.5%.
 
 ## 7 Noise
 
 The input-referred noise density at tt (code 4, 0.6 V, 27 C) is plotted below. It
-integrates to 893 uV rms over 1 kHz-1 MHz. It is ngspice's .noise estimate of the whole
+integrates to 892 uV rms over 1 kHz-1 MHz. It is ngspice's .noise estimate of the whole
 filter with its bench driver, whose two 10 kOhm source resistors add about 18 uV rms. The
 density falls from about 4.0 uV/sqrt(Hz) at 1 kHz to about 0.8 uV/sqrt(Hz) near 200 kHz,
 and rises again toward 1 MHz as the filter's own gain falls.
@@ -120,15 +128,15 @@ and rises again toward 1 MHz as the filter's own gain falls.
 
 ## 8 Linearity
 
-The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.58 / 0.96% at
-tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.38 / 1.53 / 1.83%, over the
-limit on every process, and 1.45% at fast, 70 C, 0.6 V: the outputs' swing takes the
+The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.40 / 0.57 / 0.95% at
+tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.34 / 1.56 / 1.82%, over the
+limit on every process, and 1.44% at fast, 70 C, 0.6 V: the outputs' swing takes the
 input devices' drains towards triode and M3b into triode at the negative peaks, and
 their margin shrinks as the supply falls and kT/q grows. At tt, 70 C, 0.57 V the THD is
 0.26% at 0.2 Vpp and 0.67% at 0.3 Vpp (scratch copies of the thd bench with the tone's
-amplitude changed, biquad1 extracted). The model's THD against the input amplitude at
+amplitude changed, biquad1 extracted, on the cut before this one's start-up changes). The model's THD against the input amplitude at
 330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the
-transistors' 0.38 / 0.58 / 0.96%, because it holds only each cell's input cubic term
+transistors' 0.40 / 0.57 / 0.95%, because it holds only each cell's input cubic term
 from a DC sweep and none of the outputs' swing, which the transistors add at slow and
 fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 
@@ -139,7 +147,8 @@ fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 The output load is part of biquad2's output node, so the cutoff falls as the load
 grows. The cutoff at each corner's trim code and own point against the load a side is
 given in the following table (design bench design_load, `make design`, extracted
-biquad1). The rows hold at 0.25 pF. Read linearly between the table's points, a load above about
+biquad1, run on the cut before this one's start-up changes, whose cutoffs after trim
+read within 0.9% of this cut's at every point). The rows hold at 0.25 pF. Read linearly between the table's points, a load above about
 0.36 pF (fast), 0.41 pF (slow) or 0.53 pF (tt) a side takes the cutoff at the corner's
 own point below 0.9 MHz.
 
@@ -156,10 +165,10 @@ own point below 0.9 MHz.
 
 biquad1 (four gm cells, the damping resistor and the four MIM capacitors) is drawn by
 a Magic Tcl script from the kit's device generators (layout/biquad1.tcl, `make layout`).
-It is 561.3 x 185.2 um (1.038e5 um2). In the whole run `signoff run
+It is 577.6 x 185.2 um (1.066e5 um2). In the whole run `signoff run
 signoff/biquad1.toml` it passes the kit's DRC decks (main and maximal, LU.b included) and
 LVS, and its planted dropped via is caught by LVS. Its pole after trim, from the
-extracted block, is 0.976 / 1.110 / 0.938 MHz at tt / slow / fast against 0.90-1.10 MHz,
+extracted block, is 0.977 / 1.116 / 0.935 MHz at tt / slow / fast against 0.90-1.10 MHz,
 so slow misses (section 12). gm, cmfb, bias and biquad2 are not drawn yet.
 
 ![biquad1 layout](plots/biquad1_layout.png)
@@ -230,16 +239,23 @@ signoff/pending with its attempts.
 
 | Item | Figure | Limit |
 |---|---|---|
-| DC gain at slow (code 4) | -2.75 dB | -1.5 to 1.5 dB |
-| DC gain after trim at slow, 4 of 9 points | -3.58 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
-| THD at 70 C, 0.57 V: tt / slow / fast | 1.38% / 1.53% / 1.83% | 1% |
-| THD at fast, 70 C, 0.6 V | 1.45% | 1% |
-| biquad1's pole at slow, extracted block | 1.110 MHz | 0.90-1.10 MHz |
+| DC gain at slow (code 4) | -2.78 dB | -1.5 to 1.5 dB |
+| DC gain after trim at slow, 4 of 9 points | -3.62 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
+| THD at 70 C, 0.57 V: tt / slow / fast | 1.34% / 1.56% / 1.82% | 1% |
+| THD at fast, 70 C, 0.6 V | 1.44% | 1% |
+| Start-up on the second ramp after 20 us at 0 V, slow | 24.7 us | 20 us |
+| biquad1's pole at slow, extracted block | 1.116 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
-| Cutoff within 6% (stretch) | 0.918 MHz at 70 C | 0.94-1.06 MHz |
+| Cutoff within 6% (stretch) | 0.919 MHz at fast, 70 C, 0.57 V | 0.94-1.06 MHz |
 
 biquad2's cells carry larger feed-forward capacitors (436 fF on node A's cells, 296 fF on
 Gm3), which damp the sections' common-mode ring after power-up: each output is within
-5 mV of its final value by 22.2 / 17.3 / 15.0 us. biquad1, drawn with 150 fF, still
-rings by a few mV at tt between 30 and 40 us. The larger capacitors raised the THD from
+5 mV of its final value by 15.3 / 19.1 / 16.0 us. biquad1, drawn with 150 fF, still
+rings at tt: the outputs' CM moves 2.3 mV peak to peak between 30 and 40 us. At fast
+0.57 V below 70 C, a crossing that row cm_settle does not hold, the outputs ring for
+longer: within 5 mV by 49.8 us at 0 C and 38.7 us at 27 C (scratch copies of startup,
+biquad1 extracted; signoff/pending, cm_settle_fast_low_supply). Start-up at slow 0 C
+0.6 V, a crossing that no row holds, reads 20.3 us in the same scratch runs. After a
+power cycle the hold arms again, but from 0.17 V on its delay node, and the bias's
+detector latch keeps 0.15 V, so start-up on the second ramp misses by 4.7 us. The larger capacitors raised the THD from
 0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).

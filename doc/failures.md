@@ -521,6 +521,69 @@
   at slow code 0 pm_deg fell to 55.1 (66.7 with the rhigh). Fixed by a second rppd in
   parallel with the MOS pair. Seen in a scratch copy of bias at code 0.
 
+### 3.4 Start-up at slow over supply and temperature, and after a power cycle
+
+- **A hold that did not re-arm after a power cycle.** Through 20 us at 0 V the gm
+  cells' delay node dn kept 0.29 V, where xdp's drain junction to its well stops
+  conducting. On the second ramp h stayed low, the sense nodes were not tied to the
+  outputs, and the outputs' CM crept back on the sense strings: row
+  startup_power_cycle read 38.0 us at the slow corner. An NMOS diode from dn to vdd
+  (8u/0.13u) took dn to 0.19 V, but its leakage with the supply up charged dn at fast
+  70 C, the hold released 2.5 us early and the filter's CM rang. Fixed by xdr, a PMOS
+  from dn to vss with its gate at vdd, which conducts only while dn is above vdd. dn
+  then keeps 0.17 V and the hold arms again, and the row reads 24.7 us (whole run). It
+  still misses: the bias's detector latch keeps charge too (kb about 0.15 V), the bias
+  settles some 2 us later than at the first ramp, and the hold, starting from 0.17 V,
+  releases some 5 us early. Attempts on the miss, besides the NMOS diode: xdr at
+  64u/0.13u took dn to 0.14 V and gained 0.3 us; xdn at half width read 24.1 us with
+  the previous cut's follower sink, and the filter's CM rang at fast (section 3.4, the
+  last entry, attempt 2). Seen in startup_cycle at slow.
+- **A bias loop whose crossover followed the supply.** The follower's sink current
+  came from a 1u/10u PMOS with its gate at 0 V, 2.2 times larger at 0.66 V than at
+  0.57 V at slow 0 C. The follower's pole followed it, and so did the zero, whose
+  weak-inversion NMOS has vdd - g1 across it: at slow 0 C 0.66 V the zero read
+  808 kOhm (725 kOhm at 0.57 V), the loop crossed over at 199 kHz with 47.5 deg (bias
+  bench, against 75 kHz and 70.2 deg at 0.57 V), and vbp rang at 330 kHz after
+  power-up (27.2 us). At 70 C the loop crossed over at 54 kHz, and the current came up
+  from 65% of its final value with a time constant of some 3 us (22.6 us at slow 70 C
+  0.57 V, 20.3 us at 0.6 V). Fixed by an rppd source for that current (xrf,
+  0.5u/2300u, vdd - Vgs(xfd) across it), xrzr2 at 0.5u/600u and xcg at 2.0 pF: over
+  the 27 crossings of the three processes bias_pm reads 51.7-70.0 deg and the
+  crossover 72-161 kHz (bias bench, scratch sweep), and bias_mismatch 1.41%
+  (design_bias_mc at slow). Seen in bias and startup at slow.
+- **A hold released before the master had settled.** At 0.66 V vcmc stood 30-40 mV
+  over its final value for some 5 us after the bias started, the hold's
+  diode-connected loads held the outputs' CM 50 mV under vcmref, and the hold released
+  at 17 us with the sense nodes there. The CM came back on the strings over some
+  20 us, and the filter's current with it (25.4 us at slow 0 C 0.66 V and 21.9 us at
+  tt 0 C 0.66 V with xrzr2 at 600u, scratch, biquad1 schematic). Fixed by xdp at
+  0.3u/15u, which releases the hold some 5 us later. dn then crossed the inverter's
+  threshold more slowly, and the inverter (0.5u/0.5u, 1u/0.5u) drew 1.25 uA a cell for
+  some 2 us, 8% of the filter's current at fast (19.5 us at fast). Fixed by a weak
+  inverter (0.15u/8u, 1u/2u, 0.17 uA at most), whose threshold also sits above dn's
+  leftover after a power cycle. Seen in startup at slow, tt and fast.
+- **A late release at 0.66 V.** With the fixes above, start-up at slow 0 C 0.66 V read
+  21.1 us: the detector, whose pull-ups conduct more as the supply rises, released
+  late, and the bias's current overshot to 1.3 times its final value, since xnao pulls
+  g1 down as soon as IA flows while IB's share reaches g1 only through xnbo, pd and
+  xpd2. Fixed by the detector's pull-down xdn at 3u/2u (W/L 1.5): 19.7 us there, and
+  19.3 us at the slow corner (whole run). Attempts not kept, each run at the slow
+  crossings, tt and fast (scratch copies of startup, biquad1 schematic or extracted):
+  1. A fixed zero (rppd, 200-500 kOhm) with four to eight times the follower's current
+     and xcg at 1.3-1.6 pF. bias_pm read 59-77 deg and the crossover 77-195 kHz, but
+     start-up read 25.3 us at the slow corner (the current overshot to 1.9 times its
+     final value) and 29.3-29.7 us at fast, where the hold released early and the
+     filter's CM rang. With the previous cut's follower sink and a fixed 500 kOhm zero
+     it read 19.7 us at the slow corner, 22.1 us at slow 70 C 0.57 V and 25.0 us at
+     slow 0 C 0.66 V.
+  2. xdn at half width, with the previous cut's follower sink: it released later,
+     15.3 us at slow 27 C 0.57 V and 21.4 us at slow 70 C 0.57 V, but 27.3 us at slow
+     0 C 0.66 V and 26.4-28.3 us at fast (CM ring).
+  3. A second start-up pull on gz (0.15u/14u or 0.3u/14u), or a switch across the zero
+     while sd is high with xsu2 two or four times stronger: 25.3-28.1 us at slow 0 C
+     0.66 V and 21.8-23.1 us at the slow corner. A PMOS mirror at half size (40u/5u)
+     lifted bias_pm by 7-14 deg but read bias_mismatch 1.65% against 1.5%.
+
 ## 4 The layout of biquad1
 
 - **Errors of the layout script.** The errors were a guard ring against the
@@ -546,6 +609,16 @@
   larger (12.17 and 10.54 um) took that cutoff to 0.897 MHz
   (doc/blocks/biquad1_layout.md, section 7). Seen in the signoff run of both
   configurations and in cutoff at tt, slow and fast.
+
+- **A new device that moved the vdd junction artefact onto a section output.** The
+  extraction gives the whole vdd p-diffusion of biquad1 (about 280 um2, 3 mm of edge)
+  to one input dummy, whose well is a signal node (signoff/pending,
+  ext_vdd_junction). With the hold's xdr drawn at the end of its row, that dummy sat
+  in x4's wells, on biquad1's outn: in the whole run THD at tt read 1.59% against
+  0.38%, the cutoff at code 4 fell by about 8% at tt, and trim_step read 9.4%. Fixed
+  by drawing xdr beside CD, where the diffusion goes to a dummy in x1's wells, on
+  inp, as before; at seven other places in its row it went to ap or outn. Seen in the
+  whole signoff run and in `signoff extract`.
 
 ## 5 The model and its bench (model/, benches/model.py)
 

@@ -30,10 +30,13 @@ transmission-gate tree, and unselected gates are pulled to vdd. The sinks are sw
 at their sources, and the diode and the comparison sinks carry the same switch, always
 on.
 
-The comparison is made at g1, a high-impedance node with a 2.4 pF MIM to vdd (the
+The comparison is made at g1, a high-impedance node with a 2.0 pF MIM to vdd (the
 dominant pole) in series with the loop zero, the devices named xrz* (section 10), of
-about 520 kOhm at tt. The zero they add, at about 83 kHz (slow) to 197 kHz (fast), lies
-by the loop's 75-108 kHz crossover. An NMOS follower (xf) carries g1 down to vbp.
+about 490 kOhm at tt. The zero they add, at about 123 kHz (slow) to 216 kHz (fast), lies
+by the loop's 105-119 kHz crossover at the corners. An NMOS follower (xf) carries g1 down
+to vbp. Its sink (xfs) mirrors a current that an rppd (xrf, 0.5u/2300u) sets from
+vdd - Vgs(xfd), so that the follower's pole, and the zero's MOS part, move little with
+the supply (section 11).
 
 - The buffer is a gate-driven NMOS pair (32u/8u) with a PMOS mirror, in unity gain,
   driving the string's centre. It absorbs the difference between the string's source
@@ -270,9 +273,12 @@ runs 400 us instead of 200 us (doc/failures.md).
 
 ## 8 Open
 
-- Start-up meets the row at every corner with 2.5 us to spare at slow (section 7). At
-  the crossings of doc/crossings.md (ss with bcs passives, ff with wcs, ss hot) start-up
-  still misses (signoff/pending, crossings_startup).
+- Start-up meets row startup at every corner and at the slow crossings that the
+  project's rows hold, with 0.3 us to spare at slow 0 C 0.66 V (section 11). After a
+  short power cycle it misses (row startup_power_cycle, 24.7 us), and at slow 0 C
+  0.6 V, which no row holds, it reads 20.3 us. The crossings of doc/crossings.md (ss
+  with bcs passives, ff with wcs) were run on the cut before section 11's changes
+  (signoff/pending, crossings_startup).
 - The detector latch (su, kb) carries 37 fF on kb. Without it, power-up transients at
   slow stopped on a time step, with kb the fastest node just before the stop. One of the
   80 yield runs of this cut (sample 10 at 70 C) still stopped, and it ran through when
@@ -292,7 +298,7 @@ benches and on which cut.
 
 The loop zero is built from rppd and MOS devices only. Its first form, a 0.5u/160u rhigh,
 lay outside the specification's device set. The rppd xrzr1 (0.5u/689u, 350 kOhm at tt)
-runs from gz to z1. From z1 to g1, the rppd xrzr2 (0.5u/1083u, 550 kOhm) lies in parallel
+runs from gz to z1. From z1 to g1, the rppd xrzr2 (0.5u/600u, 305 kOhm) lies in parallel
 with two MOS devices. xrzn is an NMOS of 0.5u/1u with its gate at vdd, in weak inversion
 at 0.25 to 0.32 V, which gives the zero its rise at slow. xrzr2 bounds that rise where g1
 sits higher, as at code 0. xrzp is a PMOS of 1.2u/1u with its gate at vss and its well at
@@ -301,8 +307,13 @@ and xrzn off, it keeps g1 at gz. Both rppd lie over an nwell tied to vdd, so tha
 capacitance (about 0.1 fF per um) does not hold gz under vdd on the ramp. Their bodies
 take 886 um2, against the 1600 um2 of xcg. The layout is not drawn.
 
-The network's resistance is given in the following table, from an operating point of the
-network alone with g1 held at the cell's own value. The values at codes 0 and 7 move g1
+With xrzr2 at 0.5u/600u the network reads 490 / 649 / 369 kOhm at tt / slow / fast,
+code 4, and 659 kOhm at slow 0 C 0.66 V, from an AC run of the network alone with g1
+held at the cell's own value (0.309 / 0.266 / 0.397 V, from the bias bench's operating
+point). The following table is of the previous cut, with xrzr2 at 0.5u/1083u and the
+PMOS-fed follower: there xrzn turned off as the supply rose, and at slow 0 C 0.66 V the
+network read 808 kOhm (g1 0.394 V). The network's resistance is given in the table from an
+operating point of the network alone with g1 held at the cell's own value. The values at codes 0 and 7 move g1
 by vbp's shift at those codes, 25 mV.
 
 | Point | g1 (V) | Network (kOhm) | rhigh 0.5u/160u (kOhm) |
@@ -347,3 +358,38 @@ of the bias and startup decks, on the filter's netlist before its present biquad
 pm_deg 66.1 at slow and start-up 19.3 us at slow and 16.2 us at fast. With the rppd's
 third terminal at vss, an earlier sizing of the network took 23.2 us at fast 0.57 V, and
 the detector did not engage. Sections 2 to 7 give the figures of the cut with the rhigh.
+
+## 11 Start-up over supply and temperature
+
+Row startup and the project's rows at slow 27 C 0.57 V, 70 C 0.6 V, 0 C 0.66 V and
+70 C 0.57 V, and after a short power cycle, read as follows in the whole run
+(`signoff run signoff/lpf.toml`, bias on its schematic, biquad1 extracted). The
+previous cut's figures are from scratch runs of the same bench on that cut.
+
+| Point | This cut (us) | Previous cut (us) |
+|---|---|---|
+| tt / slow / fast corners | 14.6 / 19.3 / 15.7 | 17.1 / 17.7 / 15.1 |
+| fast 70 C 0.57 V | 17.9 | 17.8 |
+| slow 27 C 0.57 V | 18.3 | 19.9 |
+| slow 70 C 0.6 V | 17.6 | 20.4 |
+| slow 0 C 0.66 V | 19.7 | 27.2 |
+| slow 70 C 0.57 V | 19.4 | 22.6 |
+| slow corner, second ramp after 20 us at 0 V | 24.7 | 38.0 |
+
+Three changes of the cell make the difference, besides the gm cells' hold (doc/blocks/
+gm.md, section 1):
+
+- The follower's sink (xfs, through xfd) takes a current that xrf, an rppd of
+  0.5u/2300u, sets from vdd - Vgs(xfd). The previous 1u/10u PMOS source gave 2.2 times
+  the current at 0.66 V that it gave at 0.57 V at slow 0 C; the follower's pole and the
+  zero's weak-inversion NMOS, whose Vgs is vdd - g1, followed it, and the loop crossed
+  over at 199 kHz with 47.5 deg there.
+- xrzr2 at 0.5u/600u and xcg at 2.0 pF: over the 27 crossings of the three processes
+  bias_pm reads 51.7-70.0 deg and the crossover 72-161 kHz (bench bias, scratch sweep
+  with `--at`), against 47.5-77.3 deg and 54-199 kHz before. In the whole run bias_pm
+  reads 61.7 / 68.4 / 57.6 deg, and 58.7 deg at fast 70 C 0.57 V.
+- The detector's pull-down xdn at 3u/2u: at 2u/2u it released later at 0.66 V, and the
+  current overshot to 1.3 times its final value (21.1 us at slow 0 C 0.66 V).
+
+design_bias_mc at slow, 0.57 V reads 1.407% (row bias_mismatch). Power at tt is
+65.1 uW. The attempts that were not kept are in doc/failures.md, section 3.4.

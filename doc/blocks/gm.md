@@ -31,9 +31,16 @@ Two devices are new in this cut.
 - M7 and M8 (0.8u/5u), each in its own n-well, have their wells cross-coupled to the
   outputs. They give about -0.06 gmb differentially and +0.06 gmb for common mode, which
   takes out the static part of the drains' conductance.
-- The power-up hold (xh1-xh4, xdp, xcd, xin, xip) ties sn to both outputs through
-  transmission gates until some 10 us after the bias has started. xdp, a PMOS at vbp,
-  charges xcd (0.5 pF), so the release follows the bias's current. Without the hold,
+- The power-up hold (xh1-xh4, xdp, xcd, xin, xip, xdr) ties sn to both outputs through
+  transmission gates until some 15 us after the bias has started. xdp, a PMOS at vbp
+  (0.3u/15u), charges xcd (0.5 pF), so the release follows the bias's current. With
+  0.3u/10u the hold released before the master had brought the outputs' CM to vcmref at
+  0.66 V, and the CM then crept up on the sense strings. The inverter that drives h is
+  weak and long (0.15u/8u, 1u/2u): while dn crosses over it draws at most 0.17 uA a cell
+  at fast 70 C 0.66 V, against 1.25 uA with 0.5u/0.5u and 1u/0.5u, which raised the
+  filter's supply current by 8% for some 2 us (DC sweep of the inverter alone). xdr, a PMOS from dn to vss with its gate at vdd, conducts only
+  while dn is above vdd, so it drains xcd as the supply falls and the hold arms again
+  after a power cycle (dn keeps about 0.17 V after 20 us at 0 V, 0.29 V without it). Without the hold,
   the strings alone (hundreds of MOhm at ss 0 C) left sn, and with it the filter's CM,
   on a tail of some 100 us. The gates are 16u/0.13u, because at ss 0 C 0.57 V each half
   has only about 0.27 V of gate drive. With 2u gates the outputs' CM stood 90 mV high
@@ -375,7 +382,11 @@ between 30 and 40 us and 0.6 mV after 60 us, against 73 mV swings to past 60 us 
 150 fF. The rest of the ring is biquad1's, whose node B swung -4.6 and -5.1 mV at 34 and
 38 us in a scratch copy of startup that saves the section nodes (436 fF on every cell of
 biquad2, rhigh). Under the tran bench's tones at tt the outputs' CM moves 11.9 mV peak to
-peak between 30 and 40 us and 5.6 mV between 40 and 60 us.
+peak between 30 and 40 us and 5.6 mV between 40 and 60 us. These figures are of the
+cut before the hold's later release (doc/failures.md, section 3.4). With it, the whole
+run reads row cm_settle 15.3 / 19.1 / 16.0 us, the outputs' CM 2.3 mV peak to peak
+between 30 and 40 us in startup at tt, and 4.0 and 4.5 mV between 30 and 40 us and
+40 and 60 us under tran's tones.
 
 The larger capacitors cost linearity, Gm3's most. The sense node passes a larger share of
 the cells' second harmonic, which is CM in a pseudo-differential cell, to the loads'
