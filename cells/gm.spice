@@ -51,7 +51,7 @@ xh2 outn h  sn vss sg13_lv_nmos w=16u l=0.13u
 xh3 outp dn sn vdd sg13_lv_pmos w=16u l=0.13u
 xh4 outn dn sn vdd sg13_lv_pmos w=16u l=0.13u
 * l=15u: at l=10u the hold released before the master had brought the outputs' CM to
-* vcmref at 0.66 V, and the CM crept up on the sense strings (start-up 27 us at slow 0 C)
+* vcmref at 0.66 V, and the CM crept up on the sense strings (25.4 us at slow 0 C 0.66 V)
 xdp dn vbp vdd vdd sg13_lv_pmos w=0.3u l=15u ng=1
 xcd dn vss cap_cmim w=18u l=18u
 * weak and long: 0.17 uA at most while dn crosses over at fast 70 C 0.66 V; 0.5u/0.5u and
