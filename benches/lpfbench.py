@@ -98,11 +98,14 @@ def nominal_header(header: str) -> str:
     return header_at(header, TRIM_VDD, TRIM_TEMP)
 
 
-def deck_text(title: str, header: str, netlist: Path, body: str) -> str:
+def deck_text(title: str, header: str, netlist: Path, body: str, lpf=None) -> str:
+    """A deck of the filter in the fixture; lpf, when given, is the text of a subckt lpf
+    that the deck holds in place of cells/lpf.spice."""
+    top = lpf if lpf is not None else f".include {ROOT / 'cells' / 'lpf.spice'}\n"
     return (
         f"* {title}\n{header}\n"
         f".include {netlist}\n"
-        f".include {ROOT / 'cells' / 'lpf.spice'}\n"
+        f"{top}"
         f".include {ROOT / 'benches' / 'fixture.inc'}\n"
         f"{body}\n.end\n"
     )
@@ -375,13 +378,14 @@ reset
 """
 
 
-def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, title: str):
-    """Writes and runs <tag>.sp (at_code_body); a run that stopped on a time step is run
-    again with fine steps, and a second stop raises."""
+def run_at_code(env: RunEnv, header: str, code: int, tag: str, analysis: str, title: str,
+                lpf=None):
+    """Writes and runs <tag>.sp (at_code_body; lpf as for deck_text); a run that stopped on
+    a time step is run again with fine steps, and a second stop raises."""
     deck = env.dir / f"{tag}.sp"
     for fine in (False, True):
         deck.write_text(deck_text(title + (", fine steps" if fine else ""), header,
-                                  env.netlist, at_code_body(code, tag, analysis, fine)))
+                                  env.netlist, at_code_body(code, tag, analysis, fine), lpf))
         try:
             return run_shared(deck)
         except BenchError as err:

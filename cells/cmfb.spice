@@ -2,9 +2,9 @@
 * cmfb.spice  master transconductor and common-mode error amplifier
 ******************************************************************************
 .subckt cmfb vcmref vbp vcmc vdd vss
-* two parts, so that benches/cmfb.sp breaks the loop between the very same parts
 xmaster vcmref vbp vcmc mop mon vdd vss cmfb_master
-xea mop mon vcmref vcmc vdd vss cmfb_ea
+* e and g tied: bench cmfb opens the loop between them, at M11's gate
+xea mop mon vcmref e e vcmc vdd vss cmfb_ea
 .ends cmfb
 
 * ---- master
@@ -39,7 +39,7 @@ xwln mon vss cparasitic c=5f
 * M5/M6 directly had to swing vcmc from 0.47 V at slow to 0.14 V at fast, past both ends
 * of its range. Output CM high: more current in M6a/M6b, e falls, M11 feeds M10 more,
 * vcmc rises, less degeneration under the loads, the loads sink more, output CM back down.
-.subckt cmfb_ea mop mon vcmref vcmc vdd vss
+.subckt cmfb_ea mop mon vcmref e g vcmc vdd vss
 * inputs: four equal devices, W/L 1/64, about 40 nA each at tt at Vgs = vdd/2: a low
 * transconductance keeps Cc on-chip; long for gain and matching; each its own instance
 xm6a e mop vss vss sg13_lv_nmos w=0.25u l=16u
@@ -50,20 +50,21 @@ xm7b d7 vcmref vss vss sg13_lv_nmos w=0.25u l=16u
 * systematic offset), long for output resistance
 xm8 d7 d7 vdd vdd sg13_lv_pmos w=16u l=4u
 xm9 e d7 vdd vdd sg13_lv_pmos w=16u l=4u
-* dominant pole at e: 4.8 pF in series with 80 kOhm of rppd (w=1u l=314u), the zero at
-* about 410 kHz, above the crossover, gives back the phase that the bias's own vbp takes
-* from the loop. Half the capacitor returns to vdd and half to vss, so that at power-up e
-* starts near mid-supply and vcmc near its final value. All to vdd held vcmc low through
-* the ramp and the outputs' CM at the rail, and e then slewed down at the first stage's
-* few nA at ss 0 C (start-up 27 us). All to vss ran vcmc to the other rail.
+* dominant pole at e: 4.8 pF in series with 120 kOhm of rppd (w=1u l=470u). The zero at
+* about 270 kHz gives back the phase that vbp takes from the loop: the cells' output CM
+* reaches vbp through their input devices' gate-drain capacitance, and vbp returns it into
+* the master's inputs. Half the capacitor returns to vdd and half to vss, so that at
+* power-up e starts near mid-supply and vcmc near its final value. All to vdd held vcmc low
+* through the ramp and the outputs' CM at the rail, and e then slewed down at the first
+* stage's few nA at ss 0 C (start-up 27 us). All to vss ran vcmc to the other rail.
 xcc ez vdd cap_cmim w=40u l=40u
 xcc2 ez vss cap_cmim w=40u l=40u
-xrz e ez vss rppd w=1u l=314u
+xrz e ez vss rppd w=1u l=470u
 * second stage: M11 W/L 48 (24 fingers of 4u; one 48u finger read a 0.15 V higher
 * threshold) delivers the slow corner's current with e above the first stage's floor
 * (e 0.22 V at slow, 0.32 V at tt, 0.49 V at fast); M10 W/L 2, a quarter of a cell's M5: its 1/gm
 * against the 20 gates on vcmc is the loop's third pole
-xm11 vcmc e vdd vdd sg13_lv_pmos w=96u l=2u ng=24
+xm11 vcmc g vdd vdd sg13_lv_pmos w=96u l=2u ng=24
 xm10 vcmc vcmc vss vss sg13_lv_nmos w=4u l=2u
 xwd7 d7 vss cparasitic c=5f
 xwe e vss cparasitic c=5f

@@ -59,45 +59,48 @@ The rows of signoff/lpf.toml are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91875 | MHz | fast temp=70 vdd=0.57 | 0.91875 | 1.0604 | met on the schematic |
+| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91874 | MHz | fast temp=70 vdd=0.57 | 0.91874 | 1.0604 | met on the schematic |
 | DC gain | at least -1.5, at most 1.5 | -2.779 | dB | slow | -2.779 | -0.70766 | missed on the schematic |
-| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.95275 | % | fast | 0.39872 | 0.95275 | met on the schematic |
+| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.95456 | % | fast | 0.38339 | 0.95456 | met on the schematic |
 | Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.33 | uV | tt | 892.33 | 892.33 | met on the schematic |
 | Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 | 0.975 |  | slow temp=70 vdd=0.57, mean of 40 samples | 0.975 | 1 | met on the schematic |
-| Phase margin of the master common-mode feedback loop | at least 50 | 56.017 | deg | fast | 56.017 | 87.284 | met on the schematic |
-| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 19.272 | us | slow | 14.59 | 19.272 | met on the schematic |
-| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 65.083 | uW | tt | 65.083 | 65.083 | met on the schematic |
-| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19707 | % | slow | 0.0091919 | 0.19707 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.678 | dB | tt | 53.678 | 53.678 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.958 | dB | fast | 50.958 | 53.958 | met on the schematic |
+| Phase margin of the master common-mode feedback loop | at least 50 | 59.361 | deg | fast | 59.361 | 90.716 | met on the schematic |
+| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 18.631 | us | slow | 14.69 | 18.631 | met on the schematic |
+| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 65.084 | uW | tt | 65.084 | 65.084 | met on the schematic |
+| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19708 | % | slow | 0.0091722 | 0.19708 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.676 | dB | tt | 53.676 | 53.676 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.958 | dB | fast | 50.958 | 54.177 | met on the schematic |
 | Phase margin of the constant-gm bias loop | at least 50 | 57.603 | deg | fast | 57.603 | 68.354 | met on the schematic |
 | Dynamic range at 1% THD, on the model | at least 48 | 46.557 | dB | fast | 46.557 | 49.361 | missed on the schematic (stretch) |
-| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91875 | MHz | fast temp=70 vdd=0.57 | 0.91875 | 1.0604 | missed on the schematic (stretch) |
+| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91874 | MHz | fast temp=70 vdd=0.57 | 0.91874 | 1.0604 | missed on the schematic (stretch) |
 | Cutoff at the mid trim code (code 4), reported | no limit | 1.0174 | MHz | tt temp=0 vdd=0.57 | 0.83377 | 1.1374 | measured on the schematic (stretch) |
-| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.8242 | % | fast vdd=0.57 | 1.8242 | 1.8242 | missed on the schematic |
-| THD as row thd, at typical process, 70 C, 0.57 V | at most 1 | 1.3447 | % | tt temp=70 vdd=0.57 | 1.3447 | 1.3447 | missed on the schematic |
-| THD as row thd, at slow process, 70 C, 0.57 V | at most 1 | 1.5554 | % | slow temp=70 vdd=0.57 | 1.5554 | 1.5554 | missed on the schematic |
-| THD as row thd, at fast process, 70 C, 0.6 V | at most 1 | 1.4372 | % | fast vdd=0.6 | 1.4372 | 1.4372 | missed on the schematic |
-| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 17.921 | us | fast vdd=0.57 | 17.921 | 17.921 | met on the schematic |
-| Start-up as row startup, at slow process, 27 C, 0.57 V | at most 20 | 18.346 | us | slow temp=27 vdd=0.57 | 18.346 | 18.346 | met on the schematic |
-| Start-up as row startup, at slow process, 70 C, 0.6 V | at most 20 | 17.628 | us | slow temp=70 vdd=0.6 | 17.628 | 17.628 | met on the schematic |
-| Start-up as row startup, at slow process, 0 C, 0.66 V | at most 20 | 19.69 | us | slow temp=0 vdd=0.66 | 19.69 | 19.69 | met on the schematic |
-| Start-up as row startup, at slow process, 70 C, 0.57 V | at most 20 | 19.398 | us | slow temp=70 vdd=0.57 | 19.398 | 19.398 | met on the schematic |
-| Start-up as row startup after 50 us on, a 1 us fall and 20 us at 0 V, from the start of the second 10 us ramp, at the slow corner | at most 20 | 24.729 | us | slow | 24.729 | 24.729 | missed on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 56.066 | deg | fast vdd=0.57 | 56.066 | 56.066 | met on the schematic |
+| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.8287 | % | fast vdd=0.57 | 1.8287 | 1.8287 | missed on the schematic |
+| THD as row thd, at typical process, 70 C, 0.57 V | at most 1 | 1.358 | % | tt temp=70 vdd=0.57 | 1.358 | 1.358 | missed on the schematic |
+| THD as row thd, at slow process, 70 C, 0.57 V | at most 1 | 1.5644 | % | slow temp=70 vdd=0.57 | 1.5644 | 1.5644 | missed on the schematic |
+| THD as row thd, at fast process, 70 C, 0.6 V | at most 1 | 1.4396 | % | fast vdd=0.6 | 1.4396 | 1.4396 | missed on the schematic |
+| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 18.001 | us | fast vdd=0.57 | 18.001 | 18.001 | met on the schematic |
+| Start-up as row startup, at slow process, 27 C, 0.57 V | at most 20 | 18.143 | us | slow temp=27 vdd=0.57 | 18.143 | 18.143 | met on the schematic |
+| Start-up as row startup, at slow process, 70 C, 0.6 V | at most 20 | 17.588 | us | slow temp=70 vdd=0.6 | 17.588 | 17.588 | met on the schematic |
+| Start-up as row startup, at slow process, 0 C, 0.66 V | at most 20 | 19.14 | us | slow temp=0 vdd=0.66 | 19.14 | 19.14 | met on the schematic |
+| Start-up as row startup, at slow process, 70 C, 0.57 V | at most 20 | 19.438 | us | slow temp=70 vdd=0.57 | 19.438 | 19.438 | met on the schematic |
+| Start-up as row startup after 50 us on, a 1 us fall and 20 us at 0 V, from the start of the second 10 us ramp, at the slow corner | at most 20 | 24.469 | us | slow | 24.469 | 24.469 | missed on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 62.398 | deg | fast vdd=0.57 | 62.398 | 62.398 | met on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 27 C, 0.66 V | at least 50 | 62.171 | deg | fast temp=27 | 62.171 | 62.171 | met on the schematic |
+| Phase margin as row cmfb_pm, at slow process, 0 C, 0.66 V | at least 50 | 66.671 | deg | slow vdd=0.66 | 66.671 | 66.671 | met on the schematic |
 | Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 58.702 | deg | fast vdd=0.57 | 58.702 | 58.702 | met on the schematic |
 | The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.01407 |  | slow, sigma/mean of 40 samples | 0.01407 | 0.01407 | met on the schematic |
 | Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.7017 | % | fast | 6.2993 | 7.7017 | met on the schematic |
 | The model's cutoff after trim, at each corner's own supply and temperature | at least 0.9, at most 1.1 | 0.92593 | MHz | fast | 0.92593 | 0.99207 | met on the schematic |
 | DC gain at the trimmed code, every corner, over supply and temperature | at least -1.5, at most 1.5 | -3.6213 | dB | slow temp=0 vdd=0.57 | -3.6213 | -0.58578 | missed on the schematic |
-| Each output within 5 mV of its final value after power-up, from the start of the 10 us supply ramp | at most 30 | 19.072 | us | slow | 15.33 | 19.072 | met on the schematic |
+| Each output within 5 mV of its final value after power-up, from the start of the 10 us supply ramp | at most 30 | 15.741 | us | fast | 15.51 | 15.741 | met on the schematic |
 
 lv_yield passes 40 of 40 samples at slow 0 C and 39 of 40 at 70 C, where sample 21
 reads +6.39%. One of its runs stopped on a time step and passed when repeated with finer steps
 (doc/failures.md).
-The last seventeen rows are the project's own: four hold the crossing of fast process
+The last nineteen rows are the project's own: four hold the crossing of fast process
 and 70 C with the 0.57 V supply, three the THD at 70 C on tt and slow at 0.57 V and on
-fast at 0.6 V, four the start-up at slow process over supply and temperature, one the
+fast at 0.6 V, four the start-up at slow process over supply and temperature, two the
+master CMFB's phase margin at fast 27 C and at slow 0.66 V, one the
 start-up after a short power cycle, one the bias cell's share of the cutoff's mismatch, one the cutoff's largest
 trim step, one the model's own cutoff after trim, one the DC gain at the trimmed code
 and one the outputs' settling after power-up. The planted
@@ -162,8 +165,9 @@ Exceptions:
 - `layout/`: biquad1's Magic script (`biquad1.tcl`, `make layout`), the rppd marker
   step (`extblock.py`), the plot (`plot.py`, `make plots`) and a reader of the wiring
   capacitance (`wiring.py`); GDS and extraction stay in build/.
-- `benches/`: plain ngspice decks (ac, tran, startup, cmfb, bias) and command benches
-  (cutoff, thd, noise, yield, bq1, model: these run the trim search, DR8), with the shared
+- `benches/`: plain ngspice decks (ac, tran, startup, startup_cycle, bias) and command
+  benches (cutoff, thd, noise, yield, cmfb, bq1, model: these run the trim search, DR8;
+  cmfb opens the master's loop inside the whole filter), with the shared
   fixture `benches/fixture.inc` and driver `benches/lpfbench.py` (the points of one run
   share each trim search and nominal deck that they would run alike, in
   `build/signoff/NAME/spec/shared_runs/`); `benches/design/`:

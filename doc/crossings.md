@@ -20,7 +20,9 @@ here. The four crossings are given in the following table.
 The figures at each crossing are given in the following table, with a row limit in the
 last column where a figure has one. The bias and start-up rows are from the bias with
 the loop zero and the 20u/10u replicas (`signoff sim benches/crossings.toml startup
---corner C`, and bias). Every other figure is from the run of this cut before the
+--corner C`, and bias). The cmfb rows are from this cut's master, its loop opened inside
+the whole filter at each crossing's trim code (`signoff sim benches/crossings.toml cmfb
+--corner C`). Every other figure is from the run of this cut before the
 bias's trim taps were retuned and its detector latch was given its two capacitors
 (`make crossings`, outputs in build/crossings/), and it has not been run again since.
 biquad1 is extracted and the other cells are on their schematics. design_gm and
@@ -31,9 +33,9 @@ design_biquad run at code 4 (gmb 12.6 uS), not at a searched code.
 | design_gm net loss go/gmb | 0.104 | 0.039 | 0.026 | 0.055 | 0.06 (plan) |
 | design_gm CM ring gain | 0.030 | 0.094 | 0.079 | 0.148 | 1/9 (plan) |
 | design_gm HD3 (%) | 0.216 | 0.329 | 0.322 | 0.213 | 0.3 (plan) |
-| cmfb pm_deg | 85.2 | 64.0 | 54.2 | 72.4 | at least 50 |
-| cmfb pm_deg at 0.57 V | 85.2 | 63.3 | 51.8 | 72.4 | at least 50 |
-| cmfb ugf (kHz) | 75.6 | 231 | 673 | 240 | - |
+| cmfb pm_deg | 84.8 | 69.3 | 61.2 | 81.9 | at least 50 |
+| cmfb pm_deg at 0.57 V | 84.8 | 66.1 | 54.4 | 81.9 | at least 50 |
+| cmfb ugf (kHz) | 93.7 | 360 | 583 | 235 | - |
 | bias pm_deg | 58.4 | 81.6 | 59.3 | 70.9 | at least 50 |
 | design_biquad fc at code 4 (MHz) | 1.036 | 0.752 | 1.130 | 0.827 | trim's reach |
 | design_biquad q1 / q2 | 0.535 / 0.912 | 0.545 / 1.274 | 0.545 / 1.244 | 0.558 / 1.316 | 0.541 / 1.307 |

@@ -54,9 +54,9 @@ every combination of 0.57, 0.6 and 0.66 V with 0, 27 and 70 C at each corner.
 
 ## 4 Electrical characteristics
 
-The figures of the whole run are given in the following table. The cutoff, THD, noise
-and model rows run at each corner's trim code (tt 4, slow 6, fast 3), and the others at
-code 4. Every figure is from the filter with biquad1 extracted, except the model's rows,
+The figures of the whole run are given in the following table. The cutoff, THD, noise,
+model and master CMFB rows run at each corner's trim code (tt 4, slow 6, fast 3), and the
+others at code 4. Every figure is from the filter with biquad1 extracted, except the model's rows,
 which are from the model fitted to that filter. A range gives the least and the greatest
 value over the points that the row holds.
 
@@ -66,23 +66,25 @@ value over the points that the row holds.
 | Cutoff at code 4 | same points | 0.922-1.027 | 0.834-0.931 | 0.993-1.137 | reported | MHz |
 | DC gain | code 4 | -0.71 | -2.78 | -1.16 | -1.5 to 1.5 | dB |
 | DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.62 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
-| THD, 0.4 Vpp differential, 330 kHz | | 0.40 | 0.57 | 0.95 | 1 | % |
-| THD, as above | fast, 70 C, 0.57 V | | | 1.82 | 1 | % |
-| THD, as above | 70 C, 0.57 V | 1.34 | 1.56 | | 1 | % |
+| THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.65 | 0.95 | 1 | % |
+| THD, as above | fast, 70 C, 0.57 V | | | 1.83 | 1 | % |
+| THD, as above | 70 C, 0.57 V | 1.36 | 1.56 | | 1 | % |
 | THD, as above | fast, 70 C, 0.6 V | | | 1.44 | 1 | % |
-| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.0 | 51.0 | at least 40 | dB |
+| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 51.0 | at least 40 | dB |
 | Input-referred noise, 1 kHz-1 MHz | .noise estimate | 892 | | | 1000 | uV rms |
 | Power, idle | 0.6 V, 27 C | 65.1 | | | 80 | uW |
-| Bias start-up from a 10 us ramp | to 2% of final current | 14.6 | 19.3 | 15.7 | 20 | us |
-| Bias start-up, as above | fast, 70 C, 0.57 V | | | 17.9 | 20 | us |
-| Bias start-up, as above | 27 C, 0.57 V | | 18.3 | | 20 | us |
+| Bias start-up from a 10 us ramp | to 2% of final current | 14.7 | 18.6 | 15.7 | 20 | us |
+| Bias start-up, as above | fast, 70 C, 0.57 V | | | 18.0 | 20 | us |
+| Bias start-up, as above | 27 C, 0.57 V | | 18.1 | | 20 | us |
 | Bias start-up, as above | 70 C, 0.6 V | | 17.6 | | 20 | us |
-| Bias start-up, as above | 0 C, 0.66 V | | 19.7 | | 20 | us |
+| Bias start-up, as above | 0 C, 0.66 V | | 19.1 | | 20 | us |
 | Bias start-up, as above | 70 C, 0.57 V | | 19.4 | | 20 | us |
-| Bias start-up, as above | second ramp, after 20 us at 0 V | | 24.7 | | 20 | us |
-| Outputs settled after power-up | each within 5 mV of final | 15.3 | 19.1 | 16.0 | 30 | us |
-| Master CMFB phase margin | | 61.4 | 87.3 | 56.0 | at least 50 | deg |
-| Master CMFB phase margin | fast, 70 C, 0.57 V | | | 56.1 | at least 50 | deg |
+| Bias start-up, as above | second ramp, after 20 us at 0 V | | 24.5 | | 20 | us |
+| Outputs settled after power-up | each within 5 mV of final | 15.5 | 15.6 | 15.7 | 30 | us |
+| Master CMFB phase margin | in the filter | 68.7 | 90.7 | 59.4 | at least 50 | deg |
+| Master CMFB phase margin, as above | fast, 70 C, 0.57 V | | | 62.4 | at least 50 | deg |
+| Master CMFB phase margin, as above | fast, 27 C, 0.66 V | | | 62.2 | at least 50 | deg |
+| Master CMFB phase margin, as above | 0 C, 0.66 V | | 66.7 | | at least 50 | deg |
 | Bias loop phase margin | | 61.7 | 68.4 | 57.6 | at least 50 | deg |
 | Bias loop phase margin | fast, 70 C, 0.57 V | | | 58.7 | at least 50 | deg |
 | Model cutoff against transistors | same code and point | 0.11 | 0.20 | 0.01 | 3 | % |
@@ -90,12 +92,14 @@ value over the points that the row holds.
 | Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.4 | 46.6 | at least 48 (stretch) | dB |
 
 The DC gain at slow (-2.78 dB at code 4, down to -3.62 dB after trim at 0 C and 0.57 V),
-the THD at 70 C with 0.57 V (1.34 / 1.56 / 1.82% at tt / slow / fast) and at fast,
-70 C, 0.6 V (1.44%), and the start-up on the second ramp after 20 us at 0 V (24.7 us at
+the THD at 70 C with 0.57 V (1.36 / 1.56 / 1.83% at tt / slow / fast) and at fast,
+70 C, 0.6 V (1.44%), and the start-up on the second ramp after 20 us at 0 V (24.5 us at
 slow) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at
 70 C (0.922 MHz at tt, 0.919 MHz at fast). Section 12 lists them. The slow column's
-start-up rows other than the corner's hold slow process at the supply and temperature
-given.
+start-up and phase-margin rows other than the corner's hold slow process at the supply
+and temperature given. The master CMFB's phase margin is that of its loop inside the
+whole filter, opened at the gate of the error amplifier's second stage by voltage and
+current injection; its crossover is 481 / 74.6 / 345 kHz.
 
 ## 5 Trim
 
@@ -128,15 +132,16 @@ and rises again toward 1 MHz as the filter's own gain falls.
 
 ## 8 Linearity
 
-The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.40 / 0.57 / 0.95% at
-tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.34 / 1.56 / 1.82%, over the
+The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.65 / 0.95% at
+tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.36 / 1.56 / 1.83%, over the
 limit on every process, and 1.44% at fast, 70 C, 0.6 V: the outputs' swing takes the
 input devices' drains towards triode and M3b into triode at the negative peaks, and
 their margin shrinks as the supply falls and kT/q grows. At tt, 70 C, 0.57 V the THD is
 0.26% at 0.2 Vpp and 0.67% at 0.3 Vpp (scratch copies of the thd bench with the tone's
-amplitude changed, biquad1 extracted, on the cut before this one's start-up changes). The model's THD against the input amplitude at
+amplitude changed, biquad1 extracted, on the cut before the start-up changes of
+doc/failures.md, section 3.4). The model's THD against the input amplitude at
 330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the
-transistors' 0.40 / 0.57 / 0.95%, because it holds only each cell's input cubic term
+transistors' 0.38 / 0.65 / 0.95%, because it holds only each cell's input cubic term
 from a DC sweep and none of the outputs' swing, which the transistors add at slow and
 fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 
@@ -147,8 +152,8 @@ fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 The output load is part of biquad2's output node, so the cutoff falls as the load
 grows. The cutoff at each corner's trim code and own point against the load a side is
 given in the following table (design bench design_load, `make design`, extracted
-biquad1, run on the cut before this one's start-up changes, whose cutoffs after trim
-read within 0.9% of this cut's at every point). The rows hold at 0.25 pF. Read linearly between the table's points, a load above about
+biquad1, run on the cut before the start-up changes of doc/failures.md, section 3.4,
+whose cutoffs after trim read within 0.9% of this cut's at every point). The rows hold at 0.25 pF. Read linearly between the table's points, a load above about
 0.36 pF (fast), 0.41 pF (slow) or 0.53 pF (tt) a side takes the cutoff at the corner's
 own point below 0.9 MHz.
 
@@ -241,21 +246,24 @@ signoff/pending with its attempts.
 |---|---|---|
 | DC gain at slow (code 4) | -2.78 dB | -1.5 to 1.5 dB |
 | DC gain after trim at slow, 4 of 9 points | -3.62 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
-| THD at 70 C, 0.57 V: tt / slow / fast | 1.34% / 1.56% / 1.82% | 1% |
+| THD at 70 C, 0.57 V: tt / slow / fast | 1.36% / 1.56% / 1.83% | 1% |
 | THD at fast, 70 C, 0.6 V | 1.44% | 1% |
-| Start-up on the second ramp after 20 us at 0 V, slow | 24.7 us | 20 us |
+| Start-up on the second ramp after 20 us at 0 V, slow | 24.5 us | 20 us |
+| Start-up at tt, 70 C, 0.57 / 0.6 V (no row holds them; scratch runs) | 23.6 / 22.2 us | 20 us |
 | biquad1's pole at slow, extracted block | 1.116 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
 | Cutoff within 6% (stretch) | 0.919 MHz at fast, 70 C, 0.57 V | 0.94-1.06 MHz |
 
-biquad2's cells carry larger feed-forward capacitors (436 fF on node A's cells, 296 fF on
-Gm3), which damp the sections' common-mode ring after power-up: each output is within
-5 mV of its final value by 15.3 / 19.1 / 16.0 us. biquad1, drawn with 150 fF, still
-rings at tt: the outputs' CM moves 2.3 mV peak to peak between 30 and 40 us. At fast
+biquad2's cells carry larger feed-forward capacitors (436 fF on node A's cells, 296 fF
+on Gm3), which damp the sections' common-mode ring after power-up: each output is within
+5 mV of its final value by 15.5 / 15.6 / 15.7 us. biquad1, drawn with 150 fF, still
+rings at tt: the outputs' CM moves 2.2 mV peak to peak between 30 and 40 us. At fast
 0.57 V below 70 C, a crossing that row cm_settle does not hold, the outputs ring for
-longer: within 5 mV by 49.8 us at 0 C and 38.7 us at 27 C (scratch copies of startup,
-biquad1 extracted; signoff/pending, cm_settle_fast_low_supply). Start-up at slow 0 C
-0.6 V, a crossing that no row holds, reads 20.3 us in the same scratch runs. After a
-power cycle the hold arms again, but from 0.17 V on its delay node, and the bias's
-detector latch keeps 0.15 V, so start-up on the second ramp misses by 4.7 us. The larger capacitors raised the THD from
-0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).
+longer: within 5 mV by 49.9 us at 0 C and 38.7 us at 27 C (scratch copies of startup,
+biquad1 extracted; signoff/pending, cm_settle_fast_low_supply). Start-up at tt 70 C,
+crossings that no row holds, reads 23.6 us at 0.57 V and 22.2 us at 0.6 V in the same
+scratch runs: vbp falls from the end of the ramp to its final value on the bias
+follower's sink alone (signoff/pending, startup_typical_hot). After a power cycle the
+hold arms again, but from 0.17 V on its delay node, and the bias's detector latch keeps
+0.15 V, so start-up on the second ramp misses by 4.5 us. The larger capacitors raised
+the THD from 0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).

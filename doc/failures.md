@@ -237,10 +237,11 @@
 - **A loop bench on a searched vbp.** The bench set vbp by a dc search of a
   replica pair, a stiff source, while the bias cell's vbp is a loop of its own.
   On that loop the first-cut master read 5 degrees less at tt and 14 less at
-  fast (55.3 and 54.2 against 60.4 and 68.2). benches/cmfb.sp now instantiates
+  fast (55.3 and 54.2 against 60.4 and 68.2). benches/cmfb.sp then instantiated
   the bias cell (code 4, trim pins through 10 kOhm, vcmref from the fixture's
-  divider). The power-up check is 1 ms (slow's tail ends near 260-380 us) and
-  prints vcmc_settle_us. Seen in cmfb at tt, slow and fast.
+  divider), with a 1 ms power-up check (slow's tail ended near 260-380 us).
+  Section 2.5 gives the bench that replaced it. Seen in cmfb at tt, slow and
+  fast.
 
 ### 2.2 Second cut
 
@@ -393,6 +394,61 @@
   the next cells, rises. The filter needs a CM sense that holds G_cm at high
   frequency without the loads' gate capacitance, and a bias loop set again for
   the wider replicas, before these rows can be met.
+
+### 2.5 The master's phase margin inside the filter
+
+- **A loop bench that left out the filter.** benches/cmfb.sp opened the loop
+  at the master's vcmc pin and loaded vcmc with eight stand-in gm cells on 1 pF
+  a side, apart from the filter. In the filter, the sections' output CM reaches
+  vbp through the input devices' gate-drain capacitance, and vbp carries it
+  into the master's inputs, a path that opposes the master's own. Bench cmfb
+  now builds the whole filter as cells/lpf.spice wires it, at each corner's
+  trim code, and opens the loop at M11's gate (pin g of cmfb_ea), which every
+  path back to vcmc passes, by voltage and current injection. On the cut
+  before this one it read 49.4 deg at fast (0.66 V, 70 C), 53.8 deg at fast
+  27 C and 55.0 deg at tt 70 C 0.66 V, against 56.0 deg from the old bench at
+  fast. Rows cmfb_pm_fast_27c and cmfb_pm_slow_high_supply hold two more
+  crossings. The first cut of the bench stopped on the planted
+  swapped-input fault: the latched filter failed the trim search, so no number
+  was printed. Where the search fails, the bench now reads the loop at code 4,
+  and a loop gain under 1 or of the positive-feedback sign prints
+  pm_deg = -180 (DR7). Seen in cmfb at 27 points (three corners, 0.57 / 0.6 /
+  0.66 V, 0 / 27 / 70 C), biquad1 extracted.
+- **Filtering the master's vbp (attempt 1).** vbp through an rppd into the
+  master's gates, so that the cells' CM stays out of the master within the
+  loop's band. 500 kOhm read 61.9 deg at fast and at least 57.1 deg over the 27
+  points, but the master's lag at power-up moved start-up at slow 70 C 0.57 V to
+  20.24 us (19.40 us before) and on the power cycle's second ramp to 26.07 us
+  (24.73 us). 250 kOhm read 59.1 deg at fast with 19.72 us and 25.66 us, and
+  125 kOhm 54.4 deg at fast with 19.55 us. Not kept. Seen in cmfb and startup
+  (scratch copies, biquad1 extracted).
+- **A larger zero resistor alone (attempt 2).** xrz at 160 kOhm read 64.3 deg
+  at fast, but the first stage's gain above the zero doubled, and the crossover
+  at fast 0 C rose to 904 kHz, where the loop's higher poles left 43.4 deg at
+  0.57 V. Not kept. Seen in cmfb at 27 points.
+- **A larger zero with a larger capacitor (attempt 3).** xrz at 120 kOhm with
+  xcc and xcc2 at 45.6u (1.3 times) read at least 59.5 deg over the 27 points,
+  and at 42.9u at least 57.3 deg. Start-up at slow 0 C 0.66 V read 20.63 and
+  20.35 us (19.69 us before): there the filter's current runs along its 2% bound
+  from 19 to 21 us, and the small change in the outputs' CM recovery moved the
+  crossing by about 1 us. Not kept.
+  Seen in cmfb at 27 points and startup at slow.
+- **Kept: xrz at 120 kOhm (1u/470u), xcc and xcc2 unchanged.** The zero moves
+  from about 410 to 270 kHz. Over the 27 points the margin is at least 54.4 deg
+  (fast 0 C 0.57 V, 57.8 deg before), 59.4 deg at fast, 66.7 deg at slow 0 C
+  0.66 V. Start-up at slow reads 18.63 / 18.14 / 17.59 / 19.14 / 19.44 us at the
+  corner, 27 C, 70 C 0.6 V, 0 C 0.66 V and 70 C 0.57 V, and 24.47 us on the second
+  ramp (scratch copies). The whole run reads cmfb_pm 68.7 / 90.7 / 59.4 deg, 62.4 at
+  fast 0.57 V, 62.2 at fast 27 C and 66.7 at slow 0.66 V, and start-up 14.7 / 18.6 /
+  15.7 us. Row thd at slow moves from 0.57 to 0.65% (tt 0.40 to 0.38%), and the THD
+  misses at 70 C by at most 0.014 points. Twice the tone (660 kHz) lies above the zero,
+  where the loop's gain rose by half; no run has separated that from other causes.
+  Seen in the whole run, biquad1 extracted.
+- **A power-up in the ac deck that stopped on a time step.** With the new zero the
+  ac deck's power-up at tt stopped 9.1 us into the ramp ("timestep too small" at
+  vcmref_div) with 0.5 us steps, and row dc_gain lost its tt value. The command
+  benches repeat such a run with 0.1 us steps; a deck runs once, so ac.sp now takes
+  the fine steps. Seen in the whole run (ac at tt).
 
 ## 3 The constant-gmb bias
 

@@ -274,9 +274,12 @@ runs 400 us instead of 200 us (doc/failures.md).
 ## 8 Open
 
 - Start-up meets row startup at every corner and at the slow crossings that the
-  project's rows hold, with 0.3 us to spare at slow 0 C 0.66 V (section 11). After a
-  short power cycle it misses (row startup_power_cycle, 24.7 us), and at slow 0 C
-  0.6 V, which no row holds, it reads 20.3 us. The crossings of doc/crossings.md (ss
+  project's rows hold, with 0.6 us to spare at slow 70 C 0.57 V (section 11). After a
+  short power cycle it misses (row startup_power_cycle, 24.5 us). At slow 0 C 0.6 V,
+  which no row holds, it reads 19.8 us, and at tt 70 C, which no row holds either,
+  23.6 us at 0.57 V and 22.2 us at 0.6 V, as vbp falls to its final value on the
+  follower's sink alone (scratch copies of startup, signoff/pending,
+  startup_typical_hot). The crossings of doc/crossings.md (ss
   with bcs passives, ff with wcs) were run on the cut before section 11's changes
   (signoff/pending, crossings_startup).
 - The detector latch (su, kb) carries 37 fF on kb. Without it, power-up transients at
@@ -363,18 +366,20 @@ the detector did not engage. Sections 2 to 7 give the figures of the cut with th
 
 Row startup and the project's rows at slow 27 C 0.57 V, 70 C 0.6 V, 0 C 0.66 V and
 70 C 0.57 V, and after a short power cycle, read as follows in the whole run
-(`signoff run signoff/lpf.toml`, bias on its schematic, biquad1 extracted). The
-previous cut's figures are from scratch runs of the same bench on that cut.
+(`signoff run signoff/lpf.toml`, bias on its schematic, biquad1 extracted). The figures
+before this section's changes are from scratch runs of the same bench on that cell. The
+master's zero resistor (doc/failures.md, section 2.5) moved the whole run's figures by
+at most 0.65 us.
 
-| Point | This cut (us) | Previous cut (us) |
+| Point | Whole run (us) | Before this section's changes (us) |
 |---|---|---|
-| tt / slow / fast corners | 14.6 / 19.3 / 15.7 | 17.1 / 17.7 / 15.1 |
-| fast 70 C 0.57 V | 17.9 | 17.8 |
-| slow 27 C 0.57 V | 18.3 | 19.9 |
+| tt / slow / fast corners | 14.7 / 18.6 / 15.7 | 17.1 / 17.7 / 15.1 |
+| fast 70 C 0.57 V | 18.0 | 17.8 |
+| slow 27 C 0.57 V | 18.1 | 19.9 |
 | slow 70 C 0.6 V | 17.6 | 20.4 |
-| slow 0 C 0.66 V | 19.7 | 27.2 |
+| slow 0 C 0.66 V | 19.1 | 27.2 |
 | slow 70 C 0.57 V | 19.4 | 22.6 |
-| slow corner, second ramp after 20 us at 0 V | 24.7 | 38.0 |
+| slow corner, second ramp after 20 us at 0 V | 24.5 | 38.0 |
 
 Three changes of the cell make the difference, besides the gm cells' hold (doc/blocks/
 gm.md, section 1):
