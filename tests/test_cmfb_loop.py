@@ -2,13 +2,12 @@
 # test_cmfb_loop.py  the cmfb bench's loop gain, margin and opened filter
 # ---------------------------------------------------------------------------
 
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, ngspice
+from conftest import ROOT, simulate
 from meas import read
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -18,27 +17,11 @@ import lpfbench as lb  # noqa: E402
 
 def injected(tmp_path):
     """The two injections' AC runs of loop_break.cir: (f, Tv, Ti) as cmfb.bench forms them."""
-    deck = tmp_path / "loop.sp"
-    deck.write_text("\n".join([
-        "* loop_break: measurement test run",
-        f".include {CASES / 'loop_break.cir'}",
-        ".control",
-        "set num_threads=1",
-        "alter @vbrk[acmag] = 1",
-        "ac dec 20 1k 1g",
-        f"write {tmp_path / 'v.raw'} v(x) v(y)",
-        "alter @vbrk[acmag] = 0",
-        "alter @iinj[acmag] = 1",
-        "ac dec 20 1k 1g",
-        f"write {tmp_path / 'i.raw'} i(vbrk)",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    run = subprocess.run([ngspice(), "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    rv, ri = read(tmp_path / "v.raw"), read(tmp_path / "i.raw")
+    ac = "ac dec 20 1k 1g"
+    rv = read(simulate("loop_break", f"alter @vbrk[acmag] = 1\n{ac}", ["v(x)", "v(y)"],
+                       tmp_path, name="v"))
+    ri = read(simulate("loop_break", f"alter @iinj[acmag] = 1\n{ac}", ["i(vbrk)"],
+                       tmp_path, name="i"))
     iy = -ri.v("i(vbrk)")
     return rv.x.real, -rv.v("x") / rv.v("y"), (1.0 - iy) / iy
 
@@ -85,7 +68,7 @@ def test_margin_without_crossover():
 
 
 def test_opened_lpf_breaks_at_the_second_stage():
-    cells = "\n".join((ROOT / "cells" / c).read_text() for c in ("cmfb.spice",))
+    cells = (ROOT / "cells" / "cmfb.spice").read_text()
     text, e, g = cmfb.opened_lpf(cells, (ROOT / "cells" / "lpf.spice").read_text())
     lines = text.splitlines()
     assert f"vbrk {g} {e} dc 0 ac 0" in lines and f"iinj 0 {e} dc 0 ac 0" in lines
