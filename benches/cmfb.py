@@ -21,31 +21,6 @@ AC_LINE = "ac dec 40 100 100Meg"
 VCMC_TOL_V = 5e-3
 
 
-def subckts(text):
-    """{name: (pins, body lines)} of the .subckt blocks in a netlist, continuation lines
-    joined."""
-    lines = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    out, name = {}, None
-    for ln in lines:
-        words = ln.split()
-        if not words or ln.lstrip().startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            name = words[1].lower()
-            out[name] = ([w for w in words[2:] if "=" not in w], [])
-        elif key == ".ends":
-            name = None
-        elif name:
-            out[name][1].append(ln.strip())
-    return out
-
-
 def inlined(pins, body, actual, prefix):
     """A subckt's body written in the cell above: formal pins renamed to actual nodes,
     internal nodes and instances prefixed."""
@@ -53,13 +28,14 @@ def inlined(pins, body, actual, prefix):
         raise lb.BenchError(f"pin count {len(pins)} against {len(actual)} nodes")
     node = dict(zip(pins, actual))
     out = []
-    for ln in body:
-        words = ln.split()
-        if not words[0].lower().startswith("x"):
-            raise lb.BenchError(f"the cmfb cell holds a device line, not an instance: {ln}")
+    for words in body:
+        if not words[0].startswith("x"):
+            raise lb.BenchError(f"the cmfb cell holds a device line, not an instance: "
+                                f"{' '.join(words)}")
         args = words[1:-1]
         if any("=" in w for w in args):
-            raise lb.BenchError(f"an instance of the cmfb cell takes parameters: {ln}")
+            raise lb.BenchError(f"an instance of the cmfb cell takes parameters: "
+                                f"{' '.join(words)}")
         nodes = [node.get(a, prefix + a) for a in args]
         out.append([words[0][0] + prefix + words[0][1:]] + nodes + [words[-1]])
     return out
@@ -68,24 +44,21 @@ def inlined(pins, body, actual, prefix):
 def opened_lpf(netlist_text, lpf_text):
     """lpf.spice's lpf with its xcmfb line replaced by the cmfb cell's body, in which the
     error amplifier's g pin is on a node of its own; the break sources sit between e and g."""
-    nets = subckts(netlist_text)
-    lpf = subckts(lpf_text).get("lpf")
-    for name in ("cmfb", EA_CELL):
+    nets, _ = lb.read_spice([netlist_text, lpf_text])
+    for name in ("cmfb", EA_CELL, "lpf"):
         if name not in nets:
-            raise lb.BenchError(f"the netlist has no subckt {name}")
-    if lpf is None:
-        raise lb.BenchError("cells/lpf.spice has no subckt lpf")
+            raise lb.BenchError(f"the netlist and cells/lpf.spice hold no subckt {name}")
     ea_pins = nets[EA_CELL][0]
     k_e, k_g = ea_pins.index(EA_DRIVER_PIN), ea_pins.index(EA_GATE_PIN)
+    lpf_pins, lpf_body = nets["lpf"]
     body, n_cmfb = [], 0
-    for ln in lpf[1]:
-        words = ln.split()
-        if words[-1].lower() != "cmfb":
-            body.append(ln)
+    for words in lpf_body:
+        if words[-1] != "cmfb":
+            body.append(" ".join(words))
             continue
         n_cmfb += 1
         inst = inlined(nets["cmfb"][0], nets["cmfb"][1], words[1:-1], PREFIX)
-        ea = [w for w in inst if w[-1].lower() == EA_CELL]
+        ea = [w for w in inst if w[-1] == EA_CELL]
         if len(ea) != 1:
             raise lb.BenchError(f"the cmfb cell holds {len(ea)} instances of {EA_CELL}")
         ea = ea[0]
@@ -100,7 +73,7 @@ def opened_lpf(netlist_text, lpf_text):
         body.append(f"iinj 0 {e_node} dc 0 ac 0")
     if n_cmfb != 1:
         raise lb.BenchError(f"lpf holds {n_cmfb} instances of cmfb")
-    return (f".subckt lpf {' '.join(lpf[0])}\n" + "\n".join(body) + "\n.ends lpf\n",
+    return (f".subckt lpf {' '.join(lpf_pins)}\n" + "\n".join(body) + "\n.ends lpf\n",
             e_node, g_node)
 
 

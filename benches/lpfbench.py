@@ -140,6 +140,42 @@ def run_ngspice(deck: Path) -> str:
     return text
 
 
+# ---- netlist reading
+def logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:]
+            continue
+        out.append(s)
+    return [s.lower() for s in out]
+
+
+def read_spice(texts):
+    """Subcircuits {name: (ports, element lines)} and the top level's element lines, each
+    line a list of lowercase tokens, continuations joined."""
+    subs, top, cur = {}, [], None
+    for text in texts:
+        for ln in logical_lines(text):
+            tok = ln.split()
+            if tok[0] == ".subckt":
+                cur = (tok[1], [t for t in tok[2:] if "=" not in t], [])
+            elif tok[0] == ".ends":
+                subs[cur[0]] = (cur[1], cur[2])
+                cur = None
+            elif tok[0].startswith("."):
+                continue
+            elif cur is not None:
+                cur[2].append(tok)
+            else:
+                top.append(tok)
+    return subs, top
+
+
 # ---- decks shared by the points of one run
 # Every point of a corner runs the same trim search, and every mismatch sample the same
 # nominal deck. A deck whose text and included files match one already run under the

@@ -37,41 +37,6 @@ IDS_ATOL = 1e-10
 AC_TOL_PCT = 5.0
 
 
-# ---- netlist reading
-def logical_lines(text):
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if out:
-                out[-1] += " " + s[1:]
-            continue
-        out.append(s)
-    return [s.lower() for s in out]
-
-
-def read_spice(texts):
-    """Subcircuits {name: (ports, element lines)} and the top level's element lines."""
-    subs, top, cur = {}, [], None
-    for text in texts:
-        for ln in logical_lines(text):
-            tok = ln.split()
-            if tok[0] == ".subckt":
-                cur = (tok[1], [t for t in tok[2:] if "=" not in t], [])
-            elif tok[0] == ".ends":
-                subs[cur[0]] = (cur[1], cur[2])
-                cur = None
-            elif tok[0].startswith("."):
-                continue
-            elif cur is not None:
-                cur[2].append(tok)
-            else:
-                top.append(tok)
-    return subs, top
-
-
 def si(text):
     m = re.fullmatch(r"([-+\d.e]+)(meg|[fpnumk]?)", text)
     if not m:
@@ -340,7 +305,7 @@ def static_parts(leaves, vals, p, n):
 def bench(env):
     texts = [env.netlist.read_text(), (lb.ROOT / "cells" / "lpf.spice").read_text(),
              (lb.ROOT / "benches" / "fixture.inc").read_text()]
-    subs, top = read_spice(texts)
+    subs, top = lb.read_spice(texts)
     leaves = flatten(subs, [t for t in top if t[0] in ("xdut", "clp", "cln")])
     pairs = dict(lb.CM_PAIRS)
     nodes = {nt for pn in pairs.values() for nt in pn}
