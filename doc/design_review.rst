@@ -7,7 +7,7 @@ lpf design review table
 
 The following table holds every finding of the plan's reviews (DR1-DR29), the five
 cases of the plan's second review (Case 1-5) and the findings of the runs of this cut
-(N1-N16). Each row gives the failing case, its severity, the fix or the reason for none,
+(N1-N17). Each row gives the failing case, its severity, the fix or the reason for none,
 the row or run that covers it with its figure, and the status. A figure marked sch is
 from the schematic, and one marked ext is from the extracted layout of biquad1. Figures
 at the three corners are written tt / slow / fast. A name in parentheses in the status
@@ -431,6 +431,13 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - Bench opens the loop in the filter; xrz 120 kOhm (doc/failures.md, 2.5)
      - cmfb (ext): 68.7 / 90.7 / 59.4 deg; 62.2 fast 27 C, 66.7 slow 0.66 V
      - answered
+   * - N17
+     - Datasheet's THD, start-up and extracted cutoff hold under fewer conditions
+       than written
+     - low
+     - Sections 1, 4 and 8 name each condition
+     - thd (ext, scratch, 16 mismatch samples): 2 / 10 over 1% at tt / fast
+     - open (thd_mismatch, nwell_substrate_junction)
 
 2 Runs
 ======

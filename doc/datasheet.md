@@ -13,10 +13,12 @@ sit at the reference vcmref.
 
 Every figure on this page names its source. "Extracted" means the filter with biquad1
 simulated from its drawn and extracted layout (devices and wiring capacitance) and the
-other cells on their schematics. "Schematic" means every cell on its schematic.
-"Model" means the real-number SystemVerilog model of section 11. Unless a figure says
-otherwise, it comes from the whole run `signoff run signoff/lpf.toml` of this release
-(`make`), whose tables are in doc/results/. Noise is a .noise estimate.
+other cells on their schematics. The input devices' n-well junctions to the substrate
+are in no simulation, so the cutoff figures leave their capacitance out. "Schematic"
+means every cell on its schematic. "Model" means the real-number SystemVerilog model of
+section 11. Unless a figure says otherwise, it comes from the whole run
+`signoff run signoff/lpf.toml` of this release (`make`), whose tables are in
+doc/results/. Noise is a .noise estimate.
 
 ![Cutoff at the three corners](plots/ac_corners.png)
 
@@ -73,7 +75,7 @@ value over the points that the row holds.
 | Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 51.0 | at least 40 | dB |
 | Input-referred noise, 1 kHz-1 MHz | .noise estimate | 892 | | | 1000 | uV rms |
 | Power, idle | 0.6 V, 27 C | 65.1 | | | 80 | uW |
-| Bias start-up from a 10 us ramp | to 2% of final current | 14.7 | 18.6 | 15.7 | 20 | us |
+| Bias start-up from a 10 us ramp | IP supply current within 2% of final | 14.7 | 18.6 | 15.7 | 20 | us |
 | Bias start-up, as above | fast, 70 C, 0.57 V | | | 18.0 | 20 | us |
 | Bias start-up, as above | 27 C, 0.57 V | | 18.1 | | 20 | us |
 | Bias start-up, as above | 70 C, 0.6 V | | 17.6 | | 20 | us |
@@ -90,6 +92,9 @@ value over the points that the row holds.
 | Model cutoff against transistors | same code and point | 0.11 | 0.20 | 0.01 | 3 | % |
 | Model cutoff after trim | corner's own point | 0.992 | 0.953 | 0.926 | 0.90-1.10 | MHz |
 | Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.4 | 46.6 | at least 48 (stretch) | dB |
+
+The THD figures are of the circuit without mismatch. Mismatch adds second harmonic
+through each sample's output offset, and some samples at tt and fast exceed 1% THD.
 
 The DC gain at slow (-2.78 dB at code 4, down to -3.62 dB after trim at 0 C and 0.57 V),
 the THD at 70 C with 0.57 V (1.36 / 1.56 / 1.83% at tt / slow / fast) and at fast,
@@ -118,7 +123,8 @@ In 40 fixed-seed mismatch samples at slow and 0.57 V, every sample at 0 C and 39
 at 70 C keep the output common mode within 50 mV of vcmref and the cutoff within 5% of
 the nominal circuit at the same code (limit 38 of 40). The one miss at 70 C reads +6.39%.
 The bias cell's own share, gmb sigma over mean in 40 samples at slow and 0.57 V, is
-1.407% against the project's budget of 1.5%.
+1.407% against the project's budget of 1.5%. The THD of mismatch samples is given in
+section 8.
 
 ## 7 Noise
 
@@ -136,7 +142,13 @@ The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.65 / 0.95% 
 tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.36 / 1.56 / 1.83%, over the
 limit on every process, and 1.44% at fast, 70 C, 0.6 V: the outputs' swing takes the
 input devices' drains towards triode and M3b into triode at the negative peaks, and
-their margin shrinks as the supply falls and kT/q grows. At tt, 70 C, 0.57 V the THD is
+their margin shrinks as the supply falls and kT/q grows. These figures are of the
+circuit without mismatch. Mismatch adds second harmonic through each sample's output
+offset, and some samples at tt and fast exceed 1% THD. In 16 fixed-seed mismatch samples
+at each corner's own point (a scratch copy of the thd bench with 16 samples, biquad1
+extracted), 2 at tt and 10 at fast exceed 1%, the highest reading 1.21% and 1.64%; the
+second harmonic of that fast sample is 1.38%, with the outputs 30 mV apart, against
+0.16% without mismatch (signoff/pending, thd_mismatch). At tt, 70 C, 0.57 V the THD is
 0.26% at 0.2 Vpp and 0.67% at 0.3 Vpp (scratch copies of the thd bench with the tone's
 amplitude changed, biquad1 extracted, on the cut before the start-up changes of
 doc/failures.md, section 3.4). The model's THD against the input amplitude at
@@ -250,6 +262,7 @@ signoff/pending with its attempts.
 | THD at fast, 70 C, 0.6 V | 1.44% | 1% |
 | Start-up on the second ramp after 20 us at 0 V, slow | 24.5 us | 20 us |
 | Start-up at tt, 70 C, 0.57 / 0.6 V (no row holds them; scratch runs) | 23.6 / 22.2 us | 20 us |
+| THD in mismatch samples (no row holds them; scratch run, 16 samples) | 2 of 16 at tt, 10 of 16 at fast over 1%; at most 1.21% / 1.64% | 1% |
 | biquad1's pole at slow, extracted block | 1.116 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
 | Cutoff within 6% (stretch) | 0.919 MHz at fast, 70 C, 0.57 V | 0.94-1.06 MHz |

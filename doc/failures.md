@@ -394,6 +394,13 @@
   the next cells, rises. The filter needs a CM sense that holds G_cm at high
   frequency without the loads' gate capacitance, and a bias loop set again for
   the wider replicas, before these rows can be met.
+- **THD over 1% in mismatch samples at tt and fast.** Row thd holds the circuit
+  without mismatch. In 16 fixed-seed samples at each corner's own point, 2 at tt
+  and 10 at fast read over 1% (at most 1.21% and 1.64%). A sample's output
+  offset unbalances the pseudo-differential halves, and the second harmonic grows
+  with it: 1.38% in the fast sample with 30 mV of offset, against 0.16% without
+  mismatch. No fix is run yet (signoff/pending, thd_mismatch). Seen in a scratch
+  copy of thd with a 16-sample row, extracted.
 
 ### 2.5 The master's phase margin inside the filter
 
