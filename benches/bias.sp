@@ -9,8 +9,8 @@
 vb vb 0 pwl(0 0 10u {vdd})
 vdd vdd 0 pwl(0 0 10u {vdd})
 vl vl 0 pwl(0 0 10u {vdd})
-rref1 vb vcmref 10Meg
-rref2 vcmref 0 10Meg
+rref1 vb vcmref 200k
+rref2 vcmref 0 200k
 cref vcmref 0 1p
 et2 t2s 0 vb 0 {b2}
 rt2 t2s t2 10k

@@ -6,8 +6,8 @@
 vb vb 0 {vdd}
 vdd vdd 0 {vdd}
 vl vl 0 {vdd}
-rref1 vb vcmref 10Meg
-rref2 vcmref 0 10Meg
+rref1 vb vcmref 200k
+rref2 vcmref 0 200k
 cref vcmref 0 1p
 et2 t2s 0 vb 0 {b2}
 rt2 t2s t2 10k

@@ -4,10 +4,10 @@
 * trim code 0-7, 4 nominal
 .param code=4
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-* vcmref from a high-impedance divider of the deck's bench supply vb (DR6): 1 MOhm
-* Thevenin with 1 pF of pin and wiring, a 1 us time constant (the IP takes under 1 nA)
-rref1 vb vcmref_div 2Meg
-rref2 vcmref_div 0 2Meg
+* vcmref from a divider of the deck's bench supply vb (DR6): 100 kOhm Thevenin, the
+* datasheet's most, with 1 pF of pin and wiring
+rref1 vb vcmref_div 200k
+rref2 vcmref_div 0 200k
 cref vcmref_div 0 1p
 * 0 V ammeter: the current into the IP's vcmref pin (DR6: gates and wells only)
 vrefpin vcmref_div vcmref dc 0

@@ -69,7 +69,9 @@ def post(folder, ramp=0.0):
     vdd = float(np.mean(r.v("vdd").real[keep][win]))
     vocm = float(np.mean(0.5 * (r.v("outp") + r.v("outn")).real[keep][win]))
     vref = float(np.mean(r.v("vcmref").real[keep][win]))
-    ipin = float(np.mean(r.v("i(vrefpin)").real[keep][win]))
+    iref = r.v("i(vrefpin)").real[keep]
+    ipin = float(np.mean(iref[win]))
+    ipeak = float(np.max(np.abs(iref[t < T_FINAL[0]])))
     ts = t_settle(t, idd, final)
     # A dead or latched bias settles too, so the final current and output CM must also
     # be near their design values, or the run's length is printed for both (DR9).
@@ -87,6 +89,8 @@ def post(folder, ramp=0.0):
     lb.figure("vocm_err_mv", 1e3 * (vocm - vref))
     # vcmref feeds gates and wells only (DR6)
     lb.figure("iref_pin_na", ipin * 1e9)
+    # the pin's gates and wells charging during power-up, which the source must carry
+    lb.figure("iref_peak_na", ipeak * 1e9)
 
 
 if __name__ == "__main__":

@@ -9,11 +9,11 @@ vb vb 0 pwl(0 0 10u {vdd})
 vdd vdd 0 pwl(0 0 10u {vdd})
 * the load devices' own source supply, so that i(vdd) is the bias cell's alone
 vl vl 0 pwl(0 0 10u {vdd})
-* vcmref from a high-impedance divider of the bench supply, vref_i reading the pin current
-rref1 vb vdiv 10Meg
-rref2 vdiv 0 10Meg
-* 0.2 pF: the 5 MOhm divider settles with 1 us (see benches/design/bias.sp)
-cref vdiv 0 0.2p
+* vcmref from a divider of the bench supply, 100 kOhm Thevenin as in benches/fixture.inc,
+* vref_i reading the pin current
+rref1 vb vdiv 200k
+rref2 vdiv 0 200k
+cref vdiv 0 1p
 vref_i vdiv vcmref 0
 * each trim pin tied to the bench supply or ground through its own 10 kOhm
 et2 t2s 0 vb 0 {b2}

@@ -31,7 +31,8 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met yet stand
               4 x gm, C1a C2a          4 x gm, C1b C2b
 ```
 
-Top cell `lpf` (cells/lpf.spice): `inp inn outp outn vcmref t2 t1 t0 vdd vss`. Leaf
+Top cell `lpf` (cells/lpf.spice): `inp inn outp outn vcmref t2 t1 t0 vdd vss`, vcmref
+from a source of at most 100 kOhm (datasheet, section 3). Leaf
 cells, one file each in `cells/`: `gm` (unit bulk-driven transconductor), `cmfb` (master
 transconductor and error amplifier), `bias` (constant-gmb loop, trim, start-up),
 `biquad1`, `biquad2` (four gm cells and their MIM capacitors each; biquad1 with an rppd
@@ -59,40 +60,40 @@ The rows of signoff/lpf.toml are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.91874 | MHz | fast temp=70 vdd=0.57 | 0.91874 | 1.0604 | met on the schematic |
-| DC gain | at least -1.5, at most 1.5 | -2.779 | dB | slow | -2.779 | -0.70766 | missed on the schematic |
-| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.95456 | % | fast | 0.38339 | 0.95456 | met on the schematic |
-| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.33 | uV | tt | 892.33 | 892.33 | met on the schematic |
+| Cutoff (-3 dB) after trim, every corner, over supply and temperature | at least 0.9, at most 1.1 | 0.9187 | MHz | fast temp=70 vdd=0.57 | 0.9187 | 1.0604 | met on the schematic |
+| DC gain | at least -1.5, at most 1.5 | -2.7789 | dB | slow | -2.7789 | -0.70754 | missed on the schematic |
+| THD, 0.4 Vpp differential at 330 kHz | at most 1 | 0.95512 | % | fast | 0.38335 | 0.95512 | met on the schematic |
+| Input-referred noise, 1 kHz to 1 MHz (.noise estimate) | at most 1000 | 892.32 | uV | tt | 892.32 | 892.32 | met on the schematic |
 | Share of 40 mismatch samples at slow, 0.57 V, 0 and 70 C with output common mode within 50 mV of reference and cutoff within 5% of the nominal circuit (38 of 40) | at least 0.95 | 0.975 |  | slow temp=70 vdd=0.57, mean of 40 samples | 0.975 | 1 | met on the schematic |
-| Phase margin of the master common-mode feedback loop | at least 50 | 59.361 | deg | fast | 59.361 | 90.716 | met on the schematic |
-| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 18.631 | us | slow | 14.69 | 18.631 | met on the schematic |
-| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 65.084 | uW | tt | 65.084 | 65.084 | met on the schematic |
-| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19708 | % | slow | 0.0091722 | 0.19708 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.676 | dB | tt | 53.676 | 53.676 | met on the schematic |
-| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.958 | dB | fast | 50.958 | 54.177 | met on the schematic |
-| Phase margin of the constant-gm bias loop | at least 50 | 57.603 | deg | fast | 57.603 | 68.354 | met on the schematic |
-| Dynamic range at 1% THD, on the model | at least 48 | 46.557 | dB | fast | 46.557 | 49.361 | missed on the schematic (stretch) |
-| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.91874 | MHz | fast temp=70 vdd=0.57 | 0.91874 | 1.0604 | missed on the schematic (stretch) |
-| Cutoff at the mid trim code (code 4), reported | no limit | 1.0174 | MHz | tt temp=0 vdd=0.57 | 0.83377 | 1.1374 | measured on the schematic (stretch) |
-| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.8287 | % | fast vdd=0.57 | 1.8287 | 1.8287 | missed on the schematic |
-| THD as row thd, at typical process, 70 C, 0.57 V | at most 1 | 1.358 | % | tt temp=70 vdd=0.57 | 1.358 | 1.358 | missed on the schematic |
-| THD as row thd, at slow process, 70 C, 0.57 V | at most 1 | 1.5644 | % | slow temp=70 vdd=0.57 | 1.5644 | 1.5644 | missed on the schematic |
-| THD as row thd, at fast process, 70 C, 0.6 V | at most 1 | 1.4396 | % | fast vdd=0.6 | 1.4396 | 1.4396 | missed on the schematic |
-| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 18.001 | us | fast vdd=0.57 | 18.001 | 18.001 | met on the schematic |
-| Start-up as row startup, at slow process, 27 C, 0.57 V | at most 20 | 18.143 | us | slow temp=27 vdd=0.57 | 18.143 | 18.143 | met on the schematic |
-| Start-up as row startup, at slow process, 70 C, 0.6 V | at most 20 | 17.588 | us | slow temp=70 vdd=0.6 | 17.588 | 17.588 | met on the schematic |
-| Start-up as row startup, at slow process, 0 C, 0.66 V | at most 20 | 19.14 | us | slow temp=0 vdd=0.66 | 19.14 | 19.14 | met on the schematic |
-| Start-up as row startup, at slow process, 70 C, 0.57 V | at most 20 | 19.438 | us | slow temp=70 vdd=0.57 | 19.438 | 19.438 | met on the schematic |
-| Start-up as row startup after 50 us on, a 1 us fall and 20 us at 0 V, from the start of the second 10 us ramp, at the slow corner | at most 20 | 24.469 | us | slow | 24.469 | 24.469 | missed on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 62.398 | deg | fast vdd=0.57 | 62.398 | 62.398 | met on the schematic |
-| Phase margin as row cmfb_pm, at fast process, 27 C, 0.66 V | at least 50 | 62.171 | deg | fast temp=27 | 62.171 | 62.171 | met on the schematic |
-| Phase margin as row cmfb_pm, at slow process, 0 C, 0.66 V | at least 50 | 66.671 | deg | slow vdd=0.66 | 66.671 | 66.671 | met on the schematic |
-| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 58.702 | deg | fast vdd=0.57 | 58.702 | 58.702 | met on the schematic |
+| Phase margin of the master common-mode feedback loop | at least 50 | 59.632 | deg | fast | 59.632 | 90.725 | met on the schematic |
+| Bias settled within 2% of its final current, from the start of a 10 us supply ramp | at most 20 | 18.416 | us | slow | 16.01 | 18.416 | met on the schematic |
+| Power at 0.6 V, 27 C, typical, idle, from a transient | at most 80 | 65.088 | uW | tt | 65.088 | 65.088 | met on the schematic |
+| The model's cutoff against the transistors' cutoff at the same corner | at most 3 | 0.19708 | % | slow | 0.012459 | 0.19708 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, typical | at least 40 | 53.674 | dB | tt | 53.674 | 53.674 | met on the schematic |
+| Whole circuit from power-up: output at 100 kHz over output at 5 MHz, equal input tones, every corner | at least 40 | 50.958 | dB | fast | 50.958 | 54.6 | met on the schematic |
+| Phase margin of the constant-gm bias loop | at least 50 | 57.243 | deg | fast | 57.243 | 68.194 | met on the schematic |
+| Dynamic range at 1% THD, on the model | at least 48 | 46.558 | dB | fast | 46.558 | 49.361 | missed on the schematic (stretch) |
+| Cutoff within 6% after trim over all corners | at least 0.94, at most 1.06 | 0.9187 | MHz | fast temp=70 vdd=0.57 | 0.9187 | 1.0604 | missed on the schematic (stretch) |
+| Cutoff at the mid trim code (code 4), reported | no limit | 1.0174 | MHz | tt temp=0 vdd=0.57 | 0.83377 | 1.1373 | measured on the schematic (stretch) |
+| THD as row thd, at fast process, 70 C, 0.57 V | at most 1 | 1.8324 | % | fast vdd=0.57 | 1.8324 | 1.8324 | missed on the schematic |
+| THD as row thd, at typical process, 70 C, 0.57 V | at most 1 | 1.3773 | % | tt temp=70 vdd=0.57 | 1.3773 | 1.3773 | missed on the schematic |
+| THD as row thd, at slow process, 70 C, 0.57 V | at most 1 | 1.557 | % | slow temp=70 vdd=0.57 | 1.557 | 1.557 | missed on the schematic |
+| THD as row thd, at fast process, 70 C, 0.6 V | at most 1 | 1.4429 | % | fast vdd=0.6 | 1.4429 | 1.4429 | missed on the schematic |
+| Start-up as row startup, at fast process, 70 C, 0.57 V | at most 20 | 18.722 | us | fast vdd=0.57 | 18.722 | 18.722 | met on the schematic |
+| Start-up as row startup, at slow process, 27 C, 0.57 V | at most 20 | 18.296 | us | slow temp=27 vdd=0.57 | 18.296 | 18.296 | met on the schematic |
+| Start-up as row startup, at slow process, 70 C, 0.6 V | at most 20 | 17.441 | us | slow temp=70 vdd=0.6 | 17.441 | 17.441 | met on the schematic |
+| Start-up as row startup, at slow process, 0 C, 0.66 V | at most 20 | 18.43 | us | slow temp=0 vdd=0.66 | 18.43 | 18.43 | met on the schematic |
+| Start-up as row startup, at slow process, 70 C, 0.57 V | at most 20 | 19.436 | us | slow temp=70 vdd=0.57 | 19.436 | 19.436 | met on the schematic |
+| Start-up as row startup after 50 us on, a 1 us fall and 20 us at 0 V, from the start of the second 10 us ramp, at the slow corner | at most 20 | 24.071 | us | slow | 24.071 | 24.071 | missed on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 70 C, 0.57 V | at least 50 | 62.392 | deg | fast vdd=0.57 | 62.392 | 62.392 | met on the schematic |
+| Phase margin as row cmfb_pm, at fast process, 27 C, 0.66 V | at least 50 | 62.166 | deg | fast temp=27 | 62.166 | 62.166 | met on the schematic |
+| Phase margin as row cmfb_pm, at slow process, 0 C, 0.66 V | at least 50 | 66.92 | deg | slow vdd=0.66 | 66.92 | 66.92 | met on the schematic |
+| Phase margin as row bias_pm, at fast process, 70 C, 0.57 V | at least 50 | 58.544 | deg | fast vdd=0.57 | 58.544 | 58.544 | met on the schematic |
 | The bias cell's gmb under mismatch, sigma over mean of 40 samples at slow, 0.57 V | at most 0.015 | 0.01407 |  | slow, sigma/mean of 40 samples | 0.01407 | 0.01407 | met on the schematic |
-| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.7017 | % | fast | 6.2993 | 7.7017 | met on the schematic |
+| Largest step of the cutoff between adjacent trim codes, nominal circuit at 0.6 V, 27 C | at most 8 | 7.7016 | % | fast | 6.2994 | 7.7016 | met on the schematic |
 | The model's cutoff after trim, at each corner's own supply and temperature | at least 0.9, at most 1.1 | 0.92593 | MHz | fast | 0.92593 | 0.99207 | met on the schematic |
-| DC gain at the trimmed code, every corner, over supply and temperature | at least -1.5, at most 1.5 | -3.6213 | dB | slow temp=0 vdd=0.57 | -3.6213 | -0.58578 | missed on the schematic |
-| Each output within 5 mV of its final value after power-up, from the start of the 10 us supply ramp | at most 30 | 15.741 | us | fast | 15.51 | 15.741 | met on the schematic |
+| DC gain at the trimmed code, every corner, over supply and temperature | at least -1.5, at most 1.5 | -3.6211 | dB | slow temp=0 vdd=0.57 | -3.6211 | -0.58565 | missed on the schematic |
+| Each output within 5 mV of its final value after power-up, from the start of the 10 us supply ramp | at most 30 | 17.776 | us | slow | 14.75 | 17.776 | met on the schematic |
 
 lv_yield passes 40 of 40 samples at slow 0 C and 39 of 40 at 70 C, where sample 21
 reads +6.39%. One of its runs stopped on a time step and passed when repeated with finer steps
@@ -113,7 +114,7 @@ extraction pass, and its planted layout fault is caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1155 | MHz | slow | 0.93484 | 1.1155 | missed |
+| Pole frequency of biquad1 after trim, extracted layout | at least 0.9, at most 1.1 | 1.1155 | MHz | slow | 0.93486 | 1.1155 | missed |
 
 More crossings of the ranges are run by `make crossings` (doc/crossings.md).
 

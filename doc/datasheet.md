@@ -30,7 +30,7 @@ The top cell is `lpf` (cells/lpf.spice). Its pins are listed in the following ta
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcmref |
 | outp, outn | output | differential output, common mode at vcmref, 0.25 pF a side nominal load |
-| vcmref | input | common-mode reference (gates and wells only, under 1 nA) |
+| vcmref | input | common-mode reference: gates and wells only, under 1 nA once the supply is up, up to 49 nA during power-up (section 3) |
 | t2, t1, t0 | input | static trim code, t2 the most significant bit, code 4 (1 0 0) nominal |
 | vdd | supply | 0.57-0.66 V |
 | vss | supply | ground |
@@ -44,11 +44,21 @@ The operating conditions of the rows of section 4 are given in the following tab
 | Supply vdd | 0.57 | 0.60 | 0.66 | V |
 | Temperature | 0 | 27 | 70 | C |
 | vcmref | | vdd/2 | | V |
+| vcmref source impedance | | | 100 | kOhm |
 | Source impedance, a side | | 10 | | kOhm |
 | Output load, a side | | 0.25 | | pF |
 
 The rows hold at the nominal load of 0.25 pF a side, which is counted in biquad2's output
 node. Section 9 gives the cutoff against the load.
+
+The benches of section 4's rows feed vcmref from 200 kOhm / 200 kOhm on the bench
+supply with 1 pF, a 100 kOhm source (benches/fixture.inc). The pin's gates and wells
+charge while the supply ramps and the bias starts: the startup bench reads the pin's
+peak current at 42 / 27 / 29 nA at tt / slow / fast, and a scratch sweep over the 27
+crossings of the three processes at most 49 nA (slow, 70 C, 0.66 V). A source of higher
+impedance leaves vcmref below vdd/2 at the end of the ramp and delays start-up: from
+1 MOhm and 1 pF, vcmref ends the ramp 45 mV low and start-up at tt, 70 C, 0.57 V takes
+23.6 us, against 18.2 us from 100 kOhm (scratch runs of startup, biquad1 extracted).
 
 The three corners are tt (typical, 0.6 V, 27 C), slow (ss MOS, high rppd and MIM, 0 C,
 0.57 V) and fast (ff MOS, low rppd and MIM, 70 C, 0.66 V). The cutoff is also held at
@@ -68,27 +78,27 @@ value over the points that the row holds.
 | Cutoff at code 4 | same points | 0.922-1.027 | 0.834-0.931 | 0.993-1.137 | reported | MHz |
 | DC gain | code 4 | -0.71 | -2.78 | -1.16 | -1.5 to 1.5 | dB |
 | DC gain after trim | 0.57-0.66 V, 0-70 C, 9 points a corner | -0.59 to -1.10 | -0.61 to -3.62 | -0.76 to -1.46 | -1.5 to 1.5 | dB |
-| THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.65 | 0.95 | 1 | % |
+| THD, 0.4 Vpp differential, 330 kHz | | 0.38 | 0.81 | 0.96 | 1 | % |
 | THD, as above | fast, 70 C, 0.57 V | | | 1.83 | 1 | % |
-| THD, as above | 70 C, 0.57 V | 1.36 | 1.56 | | 1 | % |
+| THD, as above | 70 C, 0.57 V | 1.38 | 1.56 | | 1 | % |
 | THD, as above | fast, 70 C, 0.6 V | | | 1.44 | 1 | % |
-| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.2 | 51.0 | at least 40 | dB |
+| Selectivity, G(100 kHz) - G(5 MHz) | from power-up | 53.7 | 54.6 | 51.0 | at least 40 | dB |
 | Input-referred noise, 1 kHz-1 MHz | .noise estimate | 892 | | | 1000 | uV rms |
 | Power, idle | 0.6 V, 27 C | 65.1 | | | 80 | uW |
-| Bias start-up from a 10 us ramp | IP supply current within 2% of final | 14.7 | 18.6 | 15.7 | 20 | us |
-| Bias start-up, as above | fast, 70 C, 0.57 V | | | 18.0 | 20 | us |
-| Bias start-up, as above | 27 C, 0.57 V | | 18.1 | | 20 | us |
-| Bias start-up, as above | 70 C, 0.6 V | | 17.6 | | 20 | us |
-| Bias start-up, as above | 0 C, 0.66 V | | 19.1 | | 20 | us |
+| Bias start-up from a 10 us ramp | IP supply current within 2% of final | 16.0 | 18.4 | 16.5 | 20 | us |
+| Bias start-up, as above | fast, 70 C, 0.57 V | | | 18.7 | 20 | us |
+| Bias start-up, as above | 27 C, 0.57 V | | 18.3 | | 20 | us |
+| Bias start-up, as above | 70 C, 0.6 V | | 17.4 | | 20 | us |
+| Bias start-up, as above | 0 C, 0.66 V | | 18.4 | | 20 | us |
 | Bias start-up, as above | 70 C, 0.57 V | | 19.4 | | 20 | us |
-| Bias start-up, as above | second ramp, after 20 us at 0 V | | 24.5 | | 20 | us |
-| Outputs settled after power-up | each within 5 mV of final | 15.5 | 15.6 | 15.7 | 30 | us |
-| Master CMFB phase margin | in the filter | 68.7 | 90.7 | 59.4 | at least 50 | deg |
+| Bias start-up, as above | second ramp, after 20 us at 0 V | | 24.1 | | 20 | us |
+| Outputs settled after power-up | each within 5 mV of final | 14.8 | 17.8 | 16.1 | 30 | us |
+| Master CMFB phase margin | in the filter | 68.6 | 90.7 | 59.6 | at least 50 | deg |
 | Master CMFB phase margin, as above | fast, 70 C, 0.57 V | | | 62.4 | at least 50 | deg |
 | Master CMFB phase margin, as above | fast, 27 C, 0.66 V | | | 62.2 | at least 50 | deg |
-| Master CMFB phase margin, as above | 0 C, 0.66 V | | 66.7 | | at least 50 | deg |
-| Bias loop phase margin | | 61.7 | 68.4 | 57.6 | at least 50 | deg |
-| Bias loop phase margin | fast, 70 C, 0.57 V | | | 58.7 | at least 50 | deg |
+| Master CMFB phase margin, as above | 0 C, 0.66 V | | 66.9 | | at least 50 | deg |
+| Bias loop phase margin | | 61.4 | 68.2 | 57.2 | at least 50 | deg |
+| Bias loop phase margin | fast, 70 C, 0.57 V | | | 58.5 | at least 50 | deg |
 | Model cutoff against transistors | same code and point | 0.11 | 0.20 | 0.01 | 3 | % |
 | Model cutoff after trim | corner's own point | 0.992 | 0.953 | 0.926 | 0.90-1.10 | MHz |
 | Dynamic range at 1% THD (model) | over the .noise estimate | 47.4 | 49.4 | 46.6 | at least 48 (stretch) | dB |
@@ -97,14 +107,14 @@ The THD figures are of the circuit without mismatch. Mismatch adds second harmon
 through each sample's output offset, and some samples at tt and fast exceed 1% THD.
 
 The DC gain at slow (-2.78 dB at code 4, down to -3.62 dB after trim at 0 C and 0.57 V),
-the THD at 70 C with 0.57 V (1.36 / 1.56 / 1.83% at tt / slow / fast) and at fast,
-70 C, 0.6 V (1.44%), and the start-up on the second ramp after 20 us at 0 V (24.5 us at
+the THD at 70 C with 0.57 V (1.38 / 1.56 / 1.83% at tt / slow / fast) and at fast,
+70 C, 0.6 V (1.44%), and the start-up on the second ramp after 20 us at 0 V (24.1 us at
 slow) miss their limits, and the cutoff misses the stretch window of 0.94-1.06 MHz at
 70 C (0.922 MHz at tt, 0.919 MHz at fast). Section 12 lists them. The slow column's
 start-up and phase-margin rows other than the corner's hold slow process at the supply
 and temperature given. The master CMFB's phase margin is that of its loop inside the
 whole filter, opened at the gate of the error amplifier's second stage by voltage and
-current injection; its crossover is 481 / 74.6 / 345 kHz.
+current injection; its crossover is 484 / 74.6 / 346 kHz.
 
 ## 5 Trim
 
@@ -138,8 +148,10 @@ and rises again toward 1 MHz as the filter's own gain falls.
 
 ## 8 Linearity
 
-The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.65 / 0.95% at
-tt / slow / fast (section 4). At 70 C and 0.57 V it is 1.36 / 1.56 / 1.83%, over the
+The transistors' THD at 0.4 Vpp differential and 330 kHz is 0.38 / 0.81 / 0.96% at
+tt / slow / fast (section 4). The slow figure is read 20-50 us after the tone starts,
+while the filter still settles under it, and reads 0.72% 300 us after the ramp
+(section 12). At 70 C and 0.57 V it is 1.38 / 1.56 / 1.83%, over the
 limit on every process, and 1.44% at fast, 70 C, 0.6 V: the outputs' swing takes the
 input devices' drains towards triode and M3b into triode at the negative peaks, and
 their margin shrinks as the supply falls and kT/q grows. These figures are of the
@@ -153,7 +165,7 @@ second harmonic of that fast sample is 1.38%, with the outputs 30 mV apart, agai
 amplitude changed, biquad1 extracted, on the cut before the start-up changes of
 doc/failures.md, section 3.4). The model's THD against the input amplitude at
 330 kHz is plotted below. The model reads 0.46 / 0.25 / 0.54% at 0.4 Vpp, against the
-transistors' 0.38 / 0.65 / 0.95%, because it holds only each cell's input cubic term
+transistors' 0.38 / 0.81 / 0.96%, because it holds only each cell's input cubic term
 from a DC sweep and none of the outputs' swing, which the transistors add at slow and
 fast. Its amplitude at 1% THD is 0.59 / 0.79 / 0.54 Vpp differential.
 
@@ -258,10 +270,9 @@ signoff/pending with its attempts.
 |---|---|---|
 | DC gain at slow (code 4) | -2.78 dB | -1.5 to 1.5 dB |
 | DC gain after trim at slow, 4 of 9 points | -3.62 dB at 0 C, 0.57 V | -1.5 to 1.5 dB |
-| THD at 70 C, 0.57 V: tt / slow / fast | 1.36% / 1.56% / 1.83% | 1% |
+| THD at 70 C, 0.57 V: tt / slow / fast | 1.38% / 1.56% / 1.83% | 1% |
 | THD at fast, 70 C, 0.6 V | 1.44% | 1% |
-| Start-up on the second ramp after 20 us at 0 V, slow | 24.5 us | 20 us |
-| Start-up at tt, 70 C, 0.57 / 0.6 V (no row holds them; scratch runs) | 23.6 / 22.2 us | 20 us |
+| Start-up on the second ramp after 20 us at 0 V, slow | 24.1 us | 20 us |
 | THD in mismatch samples (no row holds them; scratch run, 16 samples) | 2 of 16 at tt, 10 of 16 at fast over 1%; at most 1.21% / 1.64% | 1% |
 | biquad1's pole at slow, extracted block | 1.116 MHz | 0.90-1.10 MHz |
 | Dynamic range at 1% THD, model (stretch) | 47.4 / 46.6 dB at tt / fast | at least 48 dB |
@@ -269,14 +280,19 @@ signoff/pending with its attempts.
 
 biquad2's cells carry larger feed-forward capacitors (436 fF on node A's cells, 296 fF
 on Gm3), which damp the sections' common-mode ring after power-up: each output is within
-5 mV of its final value by 15.5 / 15.6 / 15.7 us. biquad1, drawn with 150 fF, still
-rings at tt: the outputs' CM moves 2.2 mV peak to peak between 30 and 40 us. At fast
-0.57 V below 70 C, a crossing that row cm_settle does not hold, the outputs ring for
-longer: within 5 mV by 49.9 us at 0 C and 38.7 us at 27 C (scratch copies of startup,
-biquad1 extracted; signoff/pending, cm_settle_fast_low_supply). Start-up at tt 70 C,
-crossings that no row holds, reads 23.6 us at 0.57 V and 22.2 us at 0.6 V in the same
-scratch runs: vbp falls from the end of the ramp to its final value on the bias
-follower's sink alone (signoff/pending, startup_typical_hot). After a power cycle the
-hold arms again, but from 0.17 V on its delay node, and the bias's detector latch keeps
-0.15 V, so start-up on the second ramp misses by 4.5 us. The larger capacitors raised
+5 mV of its final value by 14.8 / 17.8 / 16.1 us. biquad1, drawn with 150 fF, still
+rings at tt: the outputs' CM moves 2.3 mV peak to peak between 30 and 40 us. At fast,
+0 C, 0.57 V, a crossing that row cm_settle does not hold, the outputs ring for longer:
+within 5 mV by 36.7 us (a scratch sweep of startup over the 27 crossings of the three
+processes at code 4, biquad1 extracted; signoff/pending, cm_settle_fast_low_supply). In
+the same sweep, with vcmref from the source of section 3, start-up meets 20 us at every
+crossing, the longest 19.4 us at slow, 70 C, 0.57 V, and reads 18.2 us at tt, 70 C,
+0.57 V and 16.8 us at tt, 70 C, 0.6 V, crossings that no row holds. Under the THD
+bench's tone at slow, biquad2's sense nodes settle on their strings for some 300 us
+after the power-up hold releases: the outputs' CM rises 11 mV and the gain at 330 kHz
+falls 1.0 dB, and the THD reads 0.85% 70 us after the ramp and 0.72% after 300 us,
+against row thd's 0.81% over 40-70 us (scratch copies of thd; signoff/pending,
+thd_settling_slow). After a power cycle the hold arms again, but from 0.17 V on its
+delay node, and the bias's detector latch keeps 0.15 V, so start-up on the second ramp
+misses by 4.1 us. The larger capacitors raised
 the THD from 0.33 / 0.63 / 0.91% (doc/blocks/gm.md, section 7.1).

@@ -139,6 +139,15 @@
   tones still gave a figure. tran's post now prints selectivity_db = 0 where
   G(100 kHz) is more than 6 dB from 0 dB, with a line saying why, so the row
   function fails with a number. Seen in tran at slow.
+- **A reference source that set the start-up.** The fixture fed vcmref from
+  2 MOhm / 2 MOhm with 1 pF. The pin's gates and wells draw some 20-40 nA while
+  the supply ramps, so vcmref ended the ramp 45 mV under vdd/2 and the filter's
+  current came up some 5 us later: start-up at tt, 70 C read 23.6 us at 0.57 V
+  and 22.2 us at 0.6 V, and no bench saw that it came from the source. The
+  fixture and the bias benches now feed vcmref from 200 kOhm / 200 kOhm, the
+  datasheet states 100 kOhm as the most (section 3), and startup prints the
+  pin's peak current (iref_peak_na). tt 70 C reads 18.2 / 16.8 us. Seen in
+  startup at tt, 70 C, extracted.
 
 ## 2 The transconductor, the master CMFB and the biquads
 
@@ -401,6 +410,16 @@
   with it: 1.38% in the fast sample with 30 mV of offset, against 0.16% without
   mismatch. No fix is run yet (signoff/pending, thd_mismatch). Seen in a scratch
   copy of thd with a 16-sample row, extracted.
+- **Row thd at slow read during a tail.** Under the tone at slow, once the
+  power-up hold releases some 20 us after the ramp starts, biquad2's sense nodes
+  settle on their strings alone, hundreds of MOhm at ss 0 C, and fall: by 108 us
+  x1's sn is 8.6 mV lower, the outputs' CM 11 mV higher and node A's 7 mV lower
+  than at 25 us. Without the tone they stay (startup). The fundamental falls
+  1.0 dB from 25 to 300 us, and THD reads 0.59% at 25 us, 0.85% at 70 us and
+  0.72% at 300 us. Row thd reads 40-70 us after the ramp starts, so its figure
+  follows the start-up's timing: 0.65% with vcmref from 1 MOhm and 0.81% from
+  100 kOhm, both 0.72% at 300 us. No fix is run yet (signoff/pending, thd_settling_slow). Seen in
+  scratch copies of thd at slow run to 310 us, extracted.
 
 ### 2.5 The master's phase margin inside the filter
 

@@ -275,11 +275,11 @@ runs 400 us instead of 200 us (doc/failures.md).
 
 - Start-up meets row startup at every corner and at the slow crossings that the
   project's rows hold, with 0.6 us to spare at slow 70 C 0.57 V (section 11). After a
-  short power cycle it misses (row startup_power_cycle, 24.5 us). At slow 0 C 0.6 V,
-  which no row holds, it reads 19.8 us, and at tt 70 C, which no row holds either,
-  23.6 us at 0.57 V and 22.2 us at 0.6 V, as vbp falls to its final value on the
-  follower's sink alone (scratch copies of startup, signoff/pending,
-  startup_typical_hot). The crossings of doc/crossings.md (ss
+  short power cycle it misses (row startup_power_cycle, 24.1 us). Over the 27 crossings
+  of the three processes at code 4 it reads 12.7-19.4 us, 18.9 us at slow 0 C 0.6 V and
+  18.2 / 16.8 us at tt 70 C 0.57 / 0.6 V, which no row holds (scratch sweep of startup
+  with `--at`, biquad1 extracted). With vcmref from 1 MOhm, tt 70 C read 23.6 / 22.2 us
+  (datasheet, section 3). The crossings of doc/crossings.md (ss
   with bcs passives, ff with wcs) were run on the cut before section 11's changes
   (signoff/pending, crossings_startup).
 - The detector latch (su, kb) carries 37 fF on kb. Without it, power-up transients at
@@ -366,20 +366,19 @@ the detector did not engage. Sections 2 to 7 give the figures of the cut with th
 
 Row startup and the project's rows at slow 27 C 0.57 V, 70 C 0.6 V, 0 C 0.66 V and
 70 C 0.57 V, and after a short power cycle, read as follows in the whole run
-(`signoff run signoff/lpf.toml`, bias on its schematic, biquad1 extracted). The figures
-before this section's changes are from scratch runs of the same bench on that cell. The
-master's zero resistor (doc/failures.md, section 2.5) moved the whole run's figures by
-at most 0.65 us.
+(`signoff run signoff/lpf.toml`, bias on its schematic, biquad1 extracted, vcmref from
+the 100 kOhm source of datasheet section 3). The figures before this section's changes
+are from scratch runs of the same bench on that cell, with vcmref from 1 MOhm.
 
 | Point | Whole run (us) | Before this section's changes (us) |
 |---|---|---|
-| tt / slow / fast corners | 14.7 / 18.6 / 15.7 | 17.1 / 17.7 / 15.1 |
-| fast 70 C 0.57 V | 18.0 | 17.8 |
-| slow 27 C 0.57 V | 18.1 | 19.9 |
-| slow 70 C 0.6 V | 17.6 | 20.4 |
-| slow 0 C 0.66 V | 19.1 | 27.2 |
+| tt / slow / fast corners | 16.0 / 18.4 / 16.5 | 17.1 / 17.7 / 15.1 |
+| fast 70 C 0.57 V | 18.7 | 17.8 |
+| slow 27 C 0.57 V | 18.3 | 19.9 |
+| slow 70 C 0.6 V | 17.4 | 20.4 |
+| slow 0 C 0.66 V | 18.4 | 27.2 |
 | slow 70 C 0.57 V | 19.4 | 22.6 |
-| slow corner, second ramp after 20 us at 0 V | 24.5 | 38.0 |
+| slow corner, second ramp after 20 us at 0 V | 24.1 | 38.0 |
 
 Three changes of the cell make the difference, besides the gm cells' hold (doc/blocks/
 gm.md, section 1):
@@ -390,9 +389,10 @@ gm.md, section 1):
   zero's weak-inversion NMOS, whose Vgs is vdd - g1, followed it, and the loop crossed
   over at 199 kHz with 47.5 deg there.
 - xrzr2 at 0.5u/600u and xcg at 2.0 pF: over the 27 crossings of the three processes
-  bias_pm reads 51.7-70.0 deg and the crossover 72-161 kHz (bench bias, scratch sweep
-  with `--at`), against 47.5-77.3 deg and 54-199 kHz before. In the whole run bias_pm
-  reads 61.7 / 68.4 / 57.6 deg, and 58.7 deg at fast 70 C 0.57 V.
+  bias_pm reads 51.3-70.1 deg and the crossover 72-162 kHz (bench bias, scratch sweep
+  with `--at`), against 47.5-77.3 deg and 54-199 kHz before, with vcmref from 5 MOhm.
+  In the whole run bias_pm reads 61.4 / 68.2 / 57.2 deg, and 58.5 deg at fast 70 C
+  0.57 V.
 - The detector's pull-down xdn at 3u/2u: at 2u/2u it released later at 0.66 V, and the
   current overshot to 1.3 times its final value (21.1 us at slow 0 C 0.66 V).
 

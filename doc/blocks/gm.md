@@ -102,8 +102,8 @@ Inside the filter the sections' output CM reaches vbp through the input devices'
 gate-drain capacitance, and vbp carries it into the master's inputs, against the
 master's own path. cmfb_ea brings out e and M11's gate g, which cmfb ties, and bench cmfb
 opens the loop between them in the whole filter at each corner's trim code. The whole
-run reads 68.7 / 90.7 / 59.4 deg at tt / slow / fast (crossover 481 / 74.6 / 345 kHz),
-and scratch copies of cmfb read at least 54.4 deg (fast 0 C 0.57 V) over the three
+run reads 68.6 / 90.7 / 59.6 deg at tt / slow / fast (crossover 484 / 74.6 / 346 kHz),
+and a scratch sweep of cmfb reads at least 54.3 deg (fast 0 C 0.57 V) over the three
 processes at 0.57 / 0.6 / 0.66 V and 0 / 27 / 70 C, biquad1 extracted in both. With the
 previous 80 kOhm the same bench read 49.4 deg at fast (doc/failures.md, section 2.5).
 
@@ -394,8 +394,8 @@ between 30 and 40 us and 0.6 mV after 60 us, against 73 mV swings to past 60 us 
 biquad2, rhigh). Under the tran bench's tones at tt the outputs' CM moves 11.9 mV peak to
 peak between 30 and 40 us and 5.6 mV between 40 and 60 us. These figures are of the
 cut before the hold's later release (doc/failures.md, section 3.4). With it, the whole
-run reads row cm_settle 15.5 / 15.6 / 15.7 us, the outputs' CM 2.2 mV peak to peak
-between 30 and 40 us in startup at tt, and 4.3 and 4.6 mV between 30 and 40 us and
+run reads row cm_settle 14.8 / 17.8 / 16.1 us, the outputs' CM 2.3 mV peak to peak
+between 30 and 40 us in startup at tt, and 3.9 and 4.5 mV between 30 and 40 us and
 40 and 60 us under tran's tones.
 
 The larger capacitors cost linearity, Gm3's most. The sense node passes a larger share of
@@ -552,7 +552,7 @@ only the part present at 0.6 V and 27 C.
 ## 9 Open
 
 - The loss rule at slow (section 4) and the CM ring gain at tt (0.165 against 1/9).
-- The master loop's crossover at slow is 1/6.4 of tt's (74.6 against 481 kHz, the loop
+- The master loop's crossover at slow is 1/6.5 of tt's (74.6 against 484 kHz, the loop
   in the filter, whole run), over the factor of 5 that the plan allows.
 - The hold's release time follows the bias's start-up, and a bias that overshoots
   releases it early.
