@@ -440,11 +440,11 @@ column is the finding's entry in signoff/pending. The runs are named in section 
      - thd (ext, scratch, 16 mismatch samples): 2 / 10 over 1% at tt / fast
      - open (thd_mismatch, nwell_substrate_junction)
    * - N18
-     - Start-up at tt 70 C followed vcmref's source (23.6 us from 1 MOhm)
+     - Start-up at tt 70 C and slow THD followed vcmref's source
      - medium
-     - Benches take 100 kOhm, the datasheet's most (section 3)
-     - startup (ext, scratch sweep): 18.2 / 16.8 us at 0.57 / 0.6 V
-     - answered
+     - 100 kOhm source, the datasheet's most; THD tail not fixed
+     - scratch sweep (ext): 18.2 / 16.8 us; thd slow (ext): 0.72% at 300 us
+     - start-up answered; open (thd_settling_slow)
 
 2 Runs
 ======
